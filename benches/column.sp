@@ -1,0 +1,36 @@
+column bench: bit errors of one column with its row drivers and all 16 latches on vref, checkerboard and inverse
+.include ../circuits/column.sp
+.include column_slice.inc
+.include ctrl_bridges.inc
+.include macro_env.inc
+.include vref_table.inc
+.csparam vdd_level={vdd}
+
+* clock and reset
+vclk clk_s 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
+rclk clk_s clk 1k
+cclk clk 0 5f
+vrst rst_s 0 pwl(0 0 10n 0 10.1n {vdd})
+rrst rst_s rst_n 1k
+crst rst_n 0 5f
+
+.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_top.vvp"] delay=1n
+
+.control
+set num_threads=1
+tran 500p 1340n
+
+.include decode.inc
+let errors = counted + (32 - reads) + 512*(1 - done)
+print errors
+
+* reference shift while the latches fire
+meas tran vref_high max v(vref) from=40n to=1340n
+meas tran vref_low min v(vref) from=40n to=1340n
+let vref_shift_mv = 1000*(vref_high - vref_level)
+if vref_level - vref_low > vref_high - vref_level
+  let vref_shift_mv = 1000*(vref_level - vref_low)
+end
+print vref_shift_mv
+.endc
+.end

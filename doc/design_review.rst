@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each finding below names the case that fails, the fix that was taken and the bench or run that now covers it. A covering run marked pending belongs to a part that is not built yet, and that part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A kick of k times VDD that is large enough for V0 at 1.08 V takes VNEG to about -0.43 V at 1.32 V, so the written row's MW and the word line drivers see 1.75 V against the 1.65 V gate rating.
+     - high
+     - The kick capacitor is sized for 0.21 VDD, the fixed VNEG capacitor is a MIM like the kick capacitor so that the ratio does not move with the capacitance corner, and two clamp diodes to ground (an nMOS and a pMOS in its own well) hold VNEG at the fast corners. V0 at slow is traded for it (about 0.37 V against the 0.35 V budget).
+     - ``oxide_v`` printed by the pattern, window and retention benches at every corner. The crossing at slow process, 1.32 V and -40 C was run once outside CI (see the README).
+   * - R2
+     - The 16 MW gates load VNEG about 21 fF more for a written one than for a zero, so one kick ratio cannot serve both 0x0000 and 0xFFFF words at sf and fs.
+     - medium
+     - A fixed 340 fF MIM on VNEG. The data-dependent shift of VNEG is 8 to 10 mV (3 to 4 %), above the 2 % budget, and is recorded as a miss of the budget.
+     - Window bench with 0x0000, 0xFFFF and 0xAAAA words at every corner.
+   * - R3
+     - WEN off and HOLD on at the edge that releases the word line move WBL to HB while MW still conducts, and a reset in cycle 2 does the same.
+     - high
+     - The controller releases WWL and BOOST half a cycle before WEN and HOLD. The line buffers delay the fall of WEN by four slow stages and the closing of HOLD by eight, so that a reset, which drops everything at once, still releases the word line first.
+     - Window bench, reset in cycle 2 of a write of 0x0000, with the cut row and its neighbours in the window figure; pattern at slow and fs.
+   * - R4
+     - Kickback of 16 latches on a VREF node of a few fF moves it by 0.15 to 0.28 V during the decision.
+     - high
+     - A 430 fF MIM decoupler on VREF inside the array. The latch's kickback (3 to 5 fC) is larger than the 10 mV budget allows with that decoupler, and the shift is recorded as a miss of the budget.
+     - ``vref_shift_mv`` printed by the column and access benches, which fire all 16 latches on the array's VREF network.
+   * - R5
+     - A clock stopped in the middle of a read leaves RWL high and RBL released, and in a write leaves WBL off HB.
+     - medium
+     - The clock may stop only while BUSY is low, and RST_N returns the array to hold without a clock edge.
+     - Standby bench stops the clock with BUSY low and prints BUSY there; window bench reset run; controller reset checks in ``tests/rtl``.
+   * - R6
+     - A stress force on the tristate driver's input never parks WBL at ground.
+     - medium
+     - A stress-hold state in the controller with HOLD open and the drivers enabled on zero data. The write driver needs nothing more.
+     - pending: the test mode and its bist bench.
+   * - R7
+     - The controller's fill and leakage take standby to 1.64 uW, and a bench that runs the controller in Icarus draws nothing for it.
+     - high
+     - Fill cells only in the flow, the routed controller in the standby bench, ladder budget 0.7 uA.
+     - pending: the standby bench measures the array alone until the flow gives a routed netlist.
+   * - R8
+     - A 3 um2 MIM breaks the 3 um pitch, and a 1.3 um2 MIM gives too little storage capacitance at bcs.
+     - medium
+     - CS is 1.4 um by 1.4 um (1.96 um2); retention is judged at the fast corner with bcs capacitors.
+     - Window and retention benches at fast; the drawn column is pending.
+   * - R9
+     - At slow and cold a minimum-length transmission gate passes nothing between about 0.43 and 0.66 V.
+     - medium
+     - Taps between 0.6 and 0.95 VDD and long-channel devices in the tree and in the park switch.
+     - ``holdbias`` bench at slow for every code (``make holdbias``).
+   * - R10
+     - A checkerboard burst pulls HB down to about 0.74 V, and a standby window taken right after it reads 0.45 uW too much.
+     - medium
+     - HB settling is a budget, the standby window starts 6.6 us after the clock stops and the bench prints the drift of HB across it, and HOLD opens before WEN closes in every write.
+     - Standby bench (``hb_drift_mv``); retention bench counts hold from the end of the last write.
+   * - R11
+     - The pattern bench at five corners and the other benches may not fit the CI budget.
+     - medium
+     - Every bench is timed and the times are kept in the README.
+     - CI log; bench times in the README.
+   * - C1
+     - Retention is shown for nominal cells, while the worst of 256 cells at fast leaks about 3 times the nominal current through MW's threshold spread.
+     - medium
+     - The nominal retention at fast is far above 5 us (the stored one decays through MR's gate leakage and the zero through MW), so a factor of 3 keeps the worst cell above the limit. A mismatch run of the retention bench at fast is the covering case.
+     - Row ``retention_mismatch`` of the project's configuration: 16 fixed-seed samples of one column (256 cells) at fast.

@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+out=${BUILD_DIR:-$root/build}/rtl
+mkdir -p "$out"
+
+# d_cosim drives the first top-level module that it finds, so name it.
+build() {
+    local name=$1 top=$2 driver=$3
+    shift 3
+    iverilog -g2012 -Wall -s "$top" "$@" -o "$out/$name.vvp" \
+        "$root/rtl/asaki_ctrl.sv" "$root/benches/$driver"
+}
+
+# PATTERN=solid writes 0x0000 and 0xFFFF in place of the checkerboard.
+case ${PATTERN:-checker} in
+    checker) build pattern_top pattern_top pattern_driver.sv ;;
+    solid) build pattern_top pattern_top pattern_driver.sv -P "pattern_top.SOLID=1'b1" ;;
+    *) echo "PATTERN is checker or solid" >&2; exit 2 ;;
+esac
+
+# The column, retention and access decks have cells in column 0 only.
+build column_top pattern_top pattern_driver.sv -P "pattern_top.MASK=16'h0001"
+build retention_top retention_top retention_driver.sv -P "retention_top.MASK=16'h0001"
+build access_top access_top access_driver.sv -P "access_top.MASK=16'h0001"
+
+build window_top window_top window_driver.sv
+
+# Standby writes the checkerboard and then stays idle.
+build standby_top pattern_top pattern_driver.sv -P "pattern_top.ACCESSES=16"

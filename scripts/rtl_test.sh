@@ -1,0 +1,170 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+out=${BUILD_DIR:-$root/build}/rtl_test
+rm -rf "$out"
+mkdir -p "$out"
+cd "$root"
+
+ctrl=rtl/asaki_ctrl.sv
+driver=benches/pattern_driver.sv
+model=tests/rtl/array_model.sv
+bench_case=tests/rtl/bench_case.sv
+failed=0
+
+# compile and run one bench, keeping its log
+simulate() {
+    local name=$1 top=$2
+    shift 2
+    if ! iverilog -g2012 -Wall -s "$top" -o "$out/$name.vvp" "$@" >"$out/$name.build.log" 2>&1; then
+        cat "$out/$name.build.log"
+        return 1
+    fi
+    vvp -n "$out/$name.vvp" >"$out/$name.log" 2>&1 || true
+}
+
+# figure printed as "name = N", empty when missing
+figure() {
+    [ -f "$out/$1.log" ] || return 0
+    sed -n "s/^$2 = \([0-9][0-9]*\)\$/\1/p" "$out/$1.log" | tail -n 1
+}
+
+# A planted bug that no longer applies is a failure, never a silent pass.
+planted() {
+    copy=$out/$3
+    if ! patch -s -F 0 -o "$copy" "$2" <"tests/rtl/$1" >"$out/$1.log" 2>&1; then
+        printf 'FAIL  %s does not apply\n' "$1"
+        failed=1
+        return 1
+    fi
+}
+
+verdict() {
+    if [ "$1" = pass ]; then
+        printf 'pass  %s\n' "$2"
+    else
+        printf 'FAIL  %s\n' "$2"
+        failed=1
+    fi
+}
+
+# bench top log that must end with failures = 0, with its case lines
+outcome() {
+    local count
+    count=$(figure "$1" failures)
+    [ "$count" = 0 ] && result=pass || result=fail
+    verdict $result "$2 (failures = ${count:-missing})"
+    [ -f "$out/$1.log" ] && grep -E '^FAIL|errors = ' "$out/$1.log" | sed 's/^/      /' || true
+}
+
+# top-level module of a compiled bench
+root_scope() {
+    sed -n 's/^S_[0-9a-fx]* \.scope module, "\([a-z_]*\)" "[a-z_]*" [0-9]* [0-9]*;$/\1/p' "$1"
+}
+
+# controller sequence
+simulate ctrl ctrl_tb "$ctrl" "$model" tests/rtl/ctrl_tb.sv || true
+count=$(figure ctrl failures)
+[ "$count" = 0 ] && ! grep -q '^FAIL' "$out/ctrl.log" && result=pass || result=fail
+verdict $result "controller sequence (failures = ${count:-missing})"
+
+# pattern checker, checkerboard and then solid
+simulate pattern pattern_tb "$ctrl" "$driver" "$model" tests/rtl/pattern_tb.sv || true
+count=$(figure pattern failures)
+[ "$count" = 0 ] && grep -q '^pattern: checkerboard' "$out/pattern.log" && result=pass || result=fail
+verdict $result "pattern checker, checkerboard (failures = ${count:-missing})"
+grep -E 'errors = ' "$out/pattern.log" | sed 's/^/      /' || true
+
+vvp -n "$out/pattern.vvp" +solid >"$out/pattern_solid.log" 2>&1 || true
+count=$(figure pattern_solid failures)
+[ "$count" = 0 ] && grep -q '^pattern: solid' "$out/pattern_solid.log" && result=pass || result=fail
+verdict $result "pattern checker, solid (failures = ${count:-missing})"
+grep -E 'errors = ' "$out/pattern_solid.log" | sed 's/^/      /' || true
+
+# reset bench on the product
+simulate reset reset_tb "$ctrl" benches/reset_tb.sv || true
+count=$(figure reset unknown_outputs)
+[ "$count" = 0 ] && result=pass || result=fail
+verdict $result "reset (unknown_outputs = ${count:-missing})"
+
+# Each planted bug must be caught. The exact counts show that the check
+# counts bits, not just notices them.
+planted planted_dout_reset.patch "$ctrl" dout_reset.sv &&
+simulate reset_dout reset_tb "$copy" benches/reset_tb.sv || true
+count=$(figure reset_dout unknown_outputs)
+[ "$count" = 16 ] && result=pass || result=fail
+verdict $result "planted: DOUT without reset gives unknown_outputs = ${count:-missing}, expected 16"
+
+planted planted_wen_reset.patch "$ctrl" wen_reset.sv &&
+simulate reset_wen reset_tb "$copy" benches/reset_tb.sv || true
+count=$(figure reset_wen unknown_outputs)
+[ "$count" = 2 ] && result=pass || result=fail
+verdict $result "planted: WEN without reset gives unknown_outputs = ${count:-missing}, expected 2"
+
+planted planted_hold_early.patch "$ctrl" hold_early.sv &&
+simulate ctrl_hold ctrl_tb "$copy" "$model" tests/rtl/ctrl_tb.sv || true
+count=$(figure ctrl_hold failures)
+[ -n "$count" ] && [ "$count" -gt 0 ] && grep -q 'wen or hold moved while a write word line was selected' "$out/ctrl_hold.log" \
+    && result=pass || result=fail
+verdict $result "planted: HOLD closing under the word line gives failures = ${count:-missing}, expected more than 0"
+
+planted planted_compare_x.patch "$driver" compare_x.sv &&
+simulate pattern_x pattern_tb "$ctrl" "$copy" "$model" tests/rtl/pattern_tb.sv || true
+count=$(figure pattern_x failures)
+[ -n "$count" ] && [ "$count" -gt 0 ] && result=pass || result=fail
+verdict $result "planted: x and z compared as equal gives failures = ${count:-missing}, expected more than 0"
+
+# bench tops as the decks load them
+result=pass
+BUILD_DIR=$out/build bash scripts/rtl_build.sh >"$out/build.log" 2>&1 || result=fail
+for top in pattern_top:pattern_top column_top:pattern_top window_top:window_top \
+    retention_top:retention_top access_top:access_top; do
+    vvp_file=$out/build/rtl/${top%%:*}.vvp
+    [ -f "$vvp_file" ] && [ "$(root_scope "$vvp_file")" = "${top##*:}" ] || result=fail
+done
+grep -q '"MASK" .*C4<0000000000000001>;$' "$out/build/rtl/column_top.vvp" 2>/dev/null || result=fail
+verdict $result "build of the five bench tops, column_top with MASK = 16'h0001"
+
+# column top, column 0 compared
+simulate column column_tb "$ctrl" "$driver" "$model" "$bench_case" tests/rtl/column_tb.sv || true
+outcome column "column top"
+
+# window top, reset in cycle 2 of the write of 0x0000 to row 2
+simulate window window_tb "$ctrl" benches/window_driver.sv "$model" "$bench_case" tests/rtl/window_tb.sv || true
+outcome window "window top, rst_n low for three cycles"
+vvp -n "$out/window.vvp" +short >"$out/window_short.log" 2>&1 || true
+outcome window_short "window top, rst_n low inside one cycle"
+
+# retention top on a gated clock
+simulate retention retention_tb "$ctrl" benches/retention_driver.sv "$model" "$bench_case" tests/rtl/retention_tb.sv || true
+outcome retention "retention top, exact bursts"
+vvp -n "$out/retention.vvp" +extra >"$out/retention_extra.log" 2>&1 || true
+outcome retention_extra "retention top, 8 extra edges over the run"
+vvp -n "$out/retention.vvp" +reset_hold >"$out/retention_reset.log" 2>&1 || true
+outcome retention_reset "retention top, rst_n low over every stop, 8 extra edges in every burst"
+
+# access top
+simulate access access_tb "$ctrl" benches/access_driver.sv "$model" "$bench_case" tests/rtl/access_tb.sv || true
+outcome access "access top"
+
+# planted bugs in the bench tops
+planted planted_column_unmasked.patch "$driver" column_unmasked.sv &&
+simulate column_unmasked column_tb "$ctrl" "$copy" "$model" "$bench_case" tests/rtl/column_tb.sv || true
+count=$(figure column_unmasked failures)
+[ "$count" = 4 ] && result=pass || result=fail
+verdict $result "planted: compare without the mask gives failures = ${count:-missing}, expected 4"
+
+planted planted_window_rewind.patch benches/window_driver.sv window_rewind.sv &&
+simulate window_rewind window_tb "$ctrl" "$copy" "$model" "$bench_case" tests/rtl/window_tb.sv || true
+count=$(figure window_rewind failures)
+[ -n "$count" ] && [ "$count" -gt 0 ] && result=pass || result=fail
+verdict $result "planted: window sequence rewound by rst_n gives failures = ${count:-missing}, expected more than 0"
+
+planted planted_retention_no_wait.patch benches/retention_driver.sv retention_no_wait.sv &&
+simulate retention_no_wait retention_tb "$ctrl" "$copy" "$model" "$bench_case" tests/rtl/retention_tb.sv || true
+count=$(figure retention_no_wait failures)
+[ -n "$count" ] && [ "$count" -gt 0 ] && result=pass || result=fail
+verdict $result "planted: pairs without the idle wait give failures = ${count:-missing}, expected more than 0"
+
+exit $failed
