@@ -5,6 +5,7 @@ access bench: time from the read word line at 50% to a valid latch output, one c
 .include macro_env.inc
 .include vref_table.inc
 .csparam vdd_level={vdd}
+.csparam vref_cs={vref_level}
 
 * clock and reset
 vclk clk_s 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
@@ -44,9 +45,9 @@ print errors
 
 meas tran vref_top max v(vref) from=40n to=470n
 meas tran vref_bottom min v(vref) from=40n to=470n
-let vref_shift_mv = 1000*(vref_top - vref_level)
-if vref_level - vref_bottom > vref_top - vref_level
-  let vref_shift_mv = 1000*(vref_level - vref_bottom)
+let vref_shift_mv = 1000*(vref_top - vref_cs)
+if vref_cs - vref_bottom > vref_top - vref_cs
+  let vref_shift_mv = 1000*(vref_cs - vref_bottom)
 end
 print vref_shift_mv
 .endc

@@ -5,6 +5,7 @@ column bench: bit errors of one column with its row drivers and all 16 latches o
 .include macro_env.inc
 .include vref_table.inc
 .csparam vdd_level={vdd}
+.csparam vref_cs={vref_level}
 
 * clock and reset
 vclk clk_s 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
@@ -27,9 +28,9 @@ print errors
 * reference shift while the latches fire
 meas tran vref_high max v(vref) from=40n to=1340n
 meas tran vref_low min v(vref) from=40n to=1340n
-let vref_shift_mv = 1000*(vref_high - vref_level)
-if vref_level - vref_low > vref_high - vref_level
-  let vref_shift_mv = 1000*(vref_level - vref_low)
+let vref_shift_mv = 1000*(vref_high - vref_cs)
+if vref_cs - vref_low > vref_high - vref_cs
+  let vref_shift_mv = 1000*(vref_cs - vref_low)
 end
 print vref_shift_mv
 .endc

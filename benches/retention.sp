@@ -6,108 +6,27 @@ retention bench: hold time until the read margin of one column falls below six t
 .include vref_table.inc
 .csparam vdd_level={vdd}
 
-* clock in bursts: the writes, then one read pair after each hold time
-vclk clk_s 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
+* clock in bursts: 71 edges for reset and the writes, then 17 for each read pair after its hold
+vclk0 clk_s clk_n0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n 71)
+vclk1 clk_n0 clk_n1 pulse(0 {vdd} 1362.5n 100p 100p 2.4n 5n 17)
+vclk2 clk_n1 clk_n2 pulse(0 {vdd} 3362.5n 100p 100p 2.4n 5n 17)
+vclk3 clk_n2 clk_n3 pulse(0 {vdd} 10362.5n 100p 100p 2.4n 5n 17)
+vclk4 clk_n3 clk_n4 pulse(0 {vdd} 30362.5n 100p 100p 2.4n 5n 17)
+vclk5 clk_n4 clk_n5 pulse(0 {vdd} 100362.5n 100p 100p 2.4n 5n 17)
+vclk6 clk_n5 clk_n6 pulse(0 {vdd} 300362.5n 100p 100p 2.4n 5n 17)
+vclk7 clk_n6 clk_n7 pulse(0 {vdd} 1000362.5n 100p 100p 2.4n 5n 17)
+vclk8 clk_n7 0 pulse(0 {vdd} 3000362.5n 100p 100p 2.4n 5n 17)
 rclk clk_s clk 1k
 cclk clk 0 5f
 vrst rst_s 0 pwl(0 0 10n 0 10.1n {vdd})
 rrst rst_s rst_n 1k
 crst rst_n 0 5f
 
-* marks where the clock is stopped and started; a stop lands up to one time step late,
-* so each burst is armed 300 ns before its first edge and the step is held to 100 ns
-vmark mark 0 pwl(0 0 356.0n 0 356.1n 1 1062.5n 1 1062.6n 0 1446.0n 0 1446.1n 1 3062.5n 1 3062.6n 0 3446.0n 0 3446.1n 1 10062.5n 1 10062.6n 0 10446.0n 0 10446.1n 1 30062.5n 1 30062.6n 0 30446.0n 0 30446.1n 1 100062.5n 1 100062.6n 0 100446.0n 0 100446.1n 1 300062.5n 1 300062.6n 0 300446.0n 0 300446.1n 1 1000062.5n 1 1000062.6n 0 1000446.0n 0 1000446.1n 1 3000062.5n 1 3000062.6n 0 3000446.0n 0 3000446.1n 1)
-rmark mark 0 1meg
-
 .model ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/retention_top.vvp"] delay=1n
 
 .control
 set num_threads=1
-stop when v(mark) > 0.5
-tran 1n 3000512.5n 0 100n
-delete all
-alter @vclk[pulse] = [ 0 0 1 100p 100p 2.4n 5n ]
-
-* pair 0, hold 1 us
-stop when v(mark) < 0.5
-resume
-delete all
-alter @vclk[pulse] = [ 0 $&vdd_level 1362.5n 100p 100p 2.4n 5n ]
-stop when v(mark) > 0.5
-resume
-delete all
-alter @vclk[pulse] = [ 0 0 1 100p 100p 2.4n 5n ]
-
-* pair 1, hold 3 us
-stop when v(mark) < 0.5
-resume
-delete all
-alter @vclk[pulse] = [ 0 $&vdd_level 3362.5n 100p 100p 2.4n 5n ]
-stop when v(mark) > 0.5
-resume
-delete all
-alter @vclk[pulse] = [ 0 0 1 100p 100p 2.4n 5n ]
-
-* pair 2, hold 10 us
-stop when v(mark) < 0.5
-resume
-delete all
-alter @vclk[pulse] = [ 0 $&vdd_level 10362.5n 100p 100p 2.4n 5n ]
-stop when v(mark) > 0.5
-resume
-delete all
-alter @vclk[pulse] = [ 0 0 1 100p 100p 2.4n 5n ]
-
-* pair 3, hold 30 us
-stop when v(mark) < 0.5
-resume
-delete all
-alter @vclk[pulse] = [ 0 $&vdd_level 30362.5n 100p 100p 2.4n 5n ]
-stop when v(mark) > 0.5
-resume
-delete all
-alter @vclk[pulse] = [ 0 0 1 100p 100p 2.4n 5n ]
-
-* pair 4, hold 100 us
-stop when v(mark) < 0.5
-resume
-delete all
-alter @vclk[pulse] = [ 0 $&vdd_level 100362.5n 100p 100p 2.4n 5n ]
-stop when v(mark) > 0.5
-resume
-delete all
-alter @vclk[pulse] = [ 0 0 1 100p 100p 2.4n 5n ]
-
-* pair 5, hold 300 us
-stop when v(mark) < 0.5
-resume
-delete all
-alter @vclk[pulse] = [ 0 $&vdd_level 300362.5n 100p 100p 2.4n 5n ]
-stop when v(mark) > 0.5
-resume
-delete all
-alter @vclk[pulse] = [ 0 0 1 100p 100p 2.4n 5n ]
-
-* pair 6, hold 1000 us
-stop when v(mark) < 0.5
-resume
-delete all
-alter @vclk[pulse] = [ 0 $&vdd_level 1000362.5n 100p 100p 2.4n 5n ]
-stop when v(mark) > 0.5
-resume
-delete all
-alter @vclk[pulse] = [ 0 0 1 100p 100p 2.4n 5n ]
-
-* pair 7, hold 3000 us
-stop when v(mark) < 0.5
-resume
-delete all
-alter @vclk[pulse] = [ 0 $&vdd_level 3000362.5n 100p 100p 2.4n 5n ]
-stop when v(mark) > 0.5
-resume
-delete all
-alter @vclk[pulse] = [ 0 0 1 100p 100p 2.4n 5n ]
-resume
+tran 1n 3000512.5n 0 1u
 
 * read margin at each sense enable, hold counted from the end of the last write
 let vtrip = vdd_level/2

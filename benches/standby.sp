@@ -7,15 +7,13 @@ standby bench: supply power of the whole array with the clock stopped after a ch
 .include vref_table.inc
 .csparam vdd_level={vdd}
 
-* clock runs for the 16 writes and stops with busy low
-vclk clk_s 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
+* clock runs for reset and the 16 writes and stops with busy low
+vclk clk_s 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n 71)
 rclk clk_s clk 1k
 cclk clk 0 5f
 vrst rst_s 0 pwl(0 0 10n 0 10.1n {vdd})
 rrst rst_s rst_n 1k
 crst rst_n 0 5f
-vmark mark 0 pwl(0 0 356n 0 356.1n 1)
-rmark mark 0 1meg
 
 .model ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/standby_top.vvp"] delay=1n
 
@@ -26,11 +24,7 @@ xmacro wwl_sel0 wwl_sel1 wwl_sel2 wwl_sel3 wwl_sel4 wwl_sel5 wwl_sel6 wwl_sel7 w
 
 .control
 set num_threads=1
-stop when v(mark) > 0.5
 tran 1n 8u 0 20n
-delete all
-alter @vclk[pulse] = [ 0 0 1 100p 100p 2.4n 5n ]
-resume
 
 * mean supply power over the last microsecond, once the hold bias has settled
 meas tran busy_at_stop find v(busy) at=356n

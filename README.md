@@ -1,0 +1,160 @@
+# asaki-hold
+
+asaki-hold is a 256-bit gain-cell eDRAM macro for the IHP SG13G2 process, built from sg13_lv devices only. It is organised as 16 rows of 16-bit words. Each bit is a two-transistor pMOS cell with a MIM storage capacitor, and during hold every write bitline (WBL) is parked at a hold bias HB taken from a switched rhigh ladder. The bias keeps a stored one from leaking away through the write device while the stored zero stays behind a reverse gate drive. The macro runs from one 1.08 to 1.32 V supply at -40 to 85 C and is meant for a sensor microcontroller that keeps calibration and state in microwatt standby.
+
+```
+ CLK WE RE ADDR DIN         HB[2:0]                         VREF
+  |  |  |   |   |              |                              |
+ +v--v--v---v---v-----+   +----v------+                       |
+ | controller (SV)    |   |hold_ladder|---HB---------+        |
+ | decode and timing  |   +-----------+              |        |
+ +-+-----+----+-------+                              |        |
+   |     |    | WDATA WEN HOLD PDIS SAE        +-----v--------v-------------+
+   |     |    +------------> line_buffers ---->|  column x16                |
+ +-v---+ +v------+                             |  16 gc_cell on WWL and RWL |
+ | wwl | | rwl   |-------------RWL------------->|  write_driver, HB park     |
+ | drv | | drv   |                             |  rbl_predischarge          |
+ | x16 | | x16   |-------------WWL------------->|  sense_latch -> Q          |
+ +-^---+ +-------+                             +----------------------------+
+   | VNEG                                         Q[15:0] -> controller -> DOUT
+ +-+--------+
+ | wwl_boost|
+ +----------+
+```
+
+## Results
+
+All figures are from transistor-level ngspice runs of the schematic netlists with estimated wire loads (3 um of wire a cell at 0.15 fF/um). The column is not drawn yet, so no figure is extracted, and the rows that the specification states on the extracted column are judged on the schematic until it is. Each figure names the `signoff sim` command that made it; the corners are those of `signoff/asaki.limits.toml`.
+
+| row | limit | figure | corner | source | run |
+|---|---|---|---|---|---|
+| pattern at typical | 0 bit errors | 0 | typ | schematic | `signoff sim signoff/asaki.toml pattern --corner typ` |
+| pattern at every corner | 0 bit errors | RESULT_PATTERN | slow (others in CI) | schematic | `signoff sim signoff/asaki.toml pattern --corner slow` |
+| storage-node window | at least 0.3 V | RESULT_WINDOW | typ | schematic | `signoff sim signoff/asaki.toml window --corner typ` |
+| retention | at least 5 us | RESULT_RETENTION | fast | schematic | `signoff sim signoff/asaki.toml retention --corner fast` |
+| read access | at most 8 ns | 5.56 ns | slow | schematic | `signoff sim signoff/asaki.toml access --corner slow` |
+| sense offset sigma | at most 10 mV | 3.0 to 4.8 mV (40 samples a corner) | all five | schematic | `signoff sim signoff/asaki.toml offset --corner C -j 2` |
+| standby power | at most 1.5 uW | RESULT_STANDBY | typ | schematic, array only | `signoff sim signoff/asaki.toml standby --corner typ` |
+| largest VDD-VNEG (oxide) | at most 1.6 V | 1.44 V at typ, 1.59 V at slow process, 1.32 V, -40 C | see text | schematic | pattern bench, and the crossing run below |
+
+The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Rows still open are listed in `signoff/pending` with their reasons, and CI prints that list.
+
+## Set-up
+
+The macro needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog 13, Python 3, the IHP SG13G2 PDK under `PDK_ROOT`, and the `signoff` command. `signoff` is the sign-off of this project: only a run whose last line is `SIGNOFF PASS` is signed off.
+
+Write and read a checkerboard and its inverse on all 256 bits at typical:
+
+    make typ PATTERN=checker
+
+Run the tests of the logic, the bench top modules and the bench measurements:
+
+    make test
+
+`make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column, and `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold sweep of one column. `make ioff` and `make holdbias` run the two design benches described below. `make column`, `make pex`, `make model`, `make bist` and `make flow` stop with the name of the open item, since those parts are not built yet.
+
+## Operation
+
+A write stores one row in four cycles of the 5 ns clock. HOLD opens at the first rising edge and WEN drives the 16 bitlines half a cycle later. The selected WWL falls to ground in cycle 1 and to VNEG in cycle 2, when `wwl_boost` kicks its rail below ground, so that the pMOS write device passes a strong zero. The word line returns to VDD at the start of cycle 3, and half a cycle later WEN falls and HOLD reconnects the bitlines to HB.
+
+A read predischarges every read bitline (RBL) to ground, releases it, and raises the selected RWL one cycle later. A cell that holds zero turns its read device on and charges RBL, and a cell that holds one leaves it near ground. One cycle after RWL rises, SAE fires the 16 latches, which compare each RBL with VREF. DOUT is registered from the latch outputs at the start of cycle 3.
+
+In hold every WWL is at VDD, every RWL and RBL at ground, and every WBL at HB. The clock may stop only while BUSY is low, and RST_N returns the array to hold without a clock edge.
+
+### Ports
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| CLK | in | 5 ns clock |
+| RST_N | in | asynchronous reset to hold |
+| WE, RE | in | write and read request, sampled on the rising edge (WE wins when both are high) |
+| ADDR[3:0] | in | row |
+| DIN[15:0], DOUT[15:0] | in, out | row data; DOUT is registered on the third rising edge after the one that samples RE |
+| BUSY | out | an access is in progress; the clock may stop only while it is low |
+| HB[2:0] | in, static | hold-bias tap, code 0 at 0.60 VDD to code 7 at 0.95 VDD in steps of 0.05 VDD; code 6 is the chosen one |
+| VREF | analog in | latch reference, 0.15 V at every supply level (`benches/vref_table.inc`) |
+| TM_EN, TM_STRESS, WAIT[7:0] | in | retention test mode, not built yet (tie low) |
+| TM_DONE, TM_FAILS[8:0], TM_FIRST[7:0] | out | test results, held at 0 until the test mode is built |
+
+## Blocks
+
+| block | file | contents |
+|---|---|---|
+| gc_cell | `circuits/gc_cell.sp` | MW pMOS 0.15/0.5 um, MR pMOS 0.5/0.13 um, CS cap_cmim 1.4 x 1.4 um (bottom plate on SN) |
+| wwl_driver | `circuits/wwl_driver.sp` | input inverter, level shifter to the VNEG rail, last stage on VDD and VNEG |
+| wwl_boost | `circuits/wwl_boost.sp` | 116 fF MIM kick capacitor and its five-stage driver, 340 fF fixed MIM on VNEG, reset switch whose gate follows VNEG, clamp diodes to ground |
+| rwl_driver | `circuits/rwl_driver.sp` | two inverters, 6 um pull-up |
+| write_driver | `circuits/write_driver.sp` | tristate inverter and a long-channel transmission gate to HB |
+| hold_ladder | `circuits/hold_ladder.sp` | 20 rhigh units, eight taps, three-level long-channel tree on HB[2:0], 200 fF decoupler |
+| rbl_predischarge | `circuits/rbl_predischarge.sp` | nMOS 0.3/0.13 um |
+| sense_latch | `circuits/sense_latch.sp` | pMOS-input latch with nMOS regeneration and a NAND SR output latch |
+| line_buffers | `circuits/line_buffers.sp` | buffers of WEN, HOLD, PDIS and SAE; WEN falls and HOLD closes late |
+| column | `circuits/column.sp` | 16 cells, write driver, predischarge, latch, wire loads |
+| array | `circuits/array.sp` | 16 columns, 32 row drivers, wwl_boost, hold_ladder, 430 fF MIM on VREF |
+| asaki_hold | `circuits/asaki_hold.sp` | the array with its line buffers |
+| controller | `rtl/asaki_ctrl.sv` | decode and access timing, 49 flip-flops |
+
+The controller joins the analog macro in every bench through ngspice's d_cosim with Icarus, with 100 ps bridge edges and 1 kOhm on every output. Its routed netlist will replace it once the flow exists.
+
+## Design notes
+
+### Write device length
+
+The length of MW was chosen from its off current at fast, 1.32 V and 85 C, with gate and storage node at VDD and the bitline at 0 V or at 0.85 VDD (`make ioff`, schematic):
+
+| L (um) | 0.13 | 0.2 | 0.3 | 0.5 | 0.7 | 1.0 | 1.5 | 2.0 | 3.0 |
+|---|---|---|---|---|---|---|---|---|---|
+| I_off, bitline at 0 V (pA) | 705 | 428 | 236 | 119 | 80 | 54 | 36 | 27 | 18 |
+| I_off, bitline at 0.85 VDD (pA) | 312 | 340 | 218 | 116 | 78 | 53 | 35 | 27 | 18 |
+
+The halo implants show at short lengths, where 0.2 um leaks more than 0.13 um with the bitline at the hold bias. Above 0.3 um the off current falls as 1/L. MW is 0.5 um long. A 1 um device would halve the off current, but the channel charge that it releases when the word line returns from VNEG lifts a written one 0.25 V above VDD at fast (1.57 V on MR's gate oxide) and doubles the data-dependent load on VNEG. In the hold runs at fast the stored one is limited by MR's gate leakage rather than by MW, so the longer device buys little retention.
+
+### Hold bias
+
+The hold runs at fast (scratch, schematic, single cells) show that the stored one decays through the gate leakage of MR into RWL and RBL at ground, and that only a bias close to VDD lets MW feed it back. With HB at 0.9 VDD the one is at 1.14 V after 100 us and the zero at 0.29 V; at 0.95 VDD the one holds at HB but the zero reaches 0.69 V by 100 us. Code 6 (0.90 VDD) is the chosen code.
+
+### Negative word line
+
+The kick is 0.21 VDD with the kick and fixed capacitors both MIM, so the ratio does not move with the MIM corner. Two diodes to ground hold VNEG at the hot corners. A crossing run of the VNEG rail alone (scratch, schematic, 16 cell gates on the word line) gave these levels:
+
+| process, supply, temperature | VNEG (V) | VDD-VNEG (V) |
+|---|---|---|
+| ss, 1.32 V, -40 C | -0.273 | 1.593 |
+| ff, 1.32 V, 85 C | -0.249 | 1.569 |
+| sf, 1.32 V, 85 C | -0.259 | 1.579 |
+| fs, 1.32 V, -40 C | -0.265 | 1.585 |
+| ss, 1.08 V, -40 C | -0.219 | 1.299 |
+
+The price is V0 at slow, about 0.37 V against the 0.35 V budget, which still leaves a window near 0.8 V.
+
+### Latch reference and kickback
+
+The latch has no cross-coupled pMOS pair, because at slow and cold the stack put the input pair in triode. Its offset sigma is 3.0 to 4.8 mV. Each latch puts 3 to 5 fC of kickback into its inputs, so the 430 fF decoupler on VREF moves by RESULT_KICK mV when all 16 fire, against a 10 mV budget. The kick is close to common mode, because RBL takes a similar charge, and the read margins are several hundred millivolts, so the reads are right; the budget miss stays recorded.
+
+## Bench times
+
+CPU time of one run on this machine, from the first run of each bench (schematic, one thread):
+
+| bench | what it runs | CPU time |
+|---|---|---|
+| pattern | whole macro, 64 accesses, 1.34 us | 14.6 min at typ |
+| column | one column, 32 row drivers, 16 latches, 64 accesses | RESULT_COLUMN_CPU |
+| window | whole macro, 24 accesses and a reset, 0.6 us | 6.6 min at typ |
+| retention | one column, 16 writes and 8 read pairs over 3 ms | RESULT_RET_CPU |
+| access | one column, 21 accesses | 3.0 min at slow |
+| offset | one latch, bisection of 12 steps | 6.5 s a sample |
+| standby | whole macro, 16 writes, 8 us | RESULT_STANDBY_CPU |
+| reset | Icarus | 1 s |
+
+## Directory
+
+| folder | contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit a block |
+| `rtl/` | the controller |
+| `benches/` | ngspice decks, their includes, and the SystemVerilog bench tops run through d_cosim |
+| `scripts/` | build of the bench tops, RTL test runner, post-processing of the window and retention figures |
+| `tests/` | Icarus tests of the controller and bench tops, tests of the offset bisection and of the post-processing |
+| `signoff/` | the sign-off configuration, the copy of the locked limits and the list of open items |
+| `doc/` | the design review table and the notes on design failures |
