@@ -49,6 +49,8 @@ flow:
 test: rtl
 	bash scripts/rtl_test.sh
 	python3 -m unittest discover -s tests/measure
+	python3 tests/decode/test_decode.py
+	python3 tests/offset/test_offset_bench.py
 
 signoff: rtl
 	signoff run $(CONFIG)

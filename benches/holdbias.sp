@@ -1,5 +1,6 @@
 * hold bias recovery after a 16-row checkerboard write burst, ladder current and write driver timing
 .param code = 5
+.param wire_cap = 7.2f
 .param tclk = 5n
 .param tburst = 20n
 .param tstress = {tburst + 16*4*tclk + 2u}
@@ -12,7 +13,7 @@
 .csparam tburst = {tburst}
 .csparam tstress = {tstress}
 
-* Sparse 1.3 spends minutes a run refactoring this matrix at -40 C, so KLU is used.
+* sparse 1.3 spends about 20 cpu minutes a run refactoring this matrix at -40 C, so klu is used
 .option klu
 
 * supplies, split per block
@@ -70,7 +71,7 @@ X12 WWL RWL WBL RBL VDD VSS gc_cell
 X13 WWL RWL WBL RBL VDD VSS gc_cell
 X14 WWL RWL WBL RBL VDD VSS gc_cell
 X15 WWL RWL WBL RBL VDD VSS gc_cell
-XCW WBL VSS cparasitic c=7.2f
+XCW WBL VSS cparasitic c={wire_cap}
 .ends column_load
 
 * sixteen drivers on the shared hold bias

@@ -66,6 +66,6 @@ XC1N B1 HB2 HB VSS sg13_lv_nmos w=0.5u l=0.5u ; as XA0N
 XC1P B1 HB2B HB VDD sg13_lv_pmos w=1u l=0.5u ; as XA0P
 
 * decoupler
-XCD HB VSS cap_cmim w=11.5u l=11.5u ; 200 ff, burst droop against recovery time
+XCD HB VSS cap_cmim w=5.7u l=5.7u ; 50 ff, the parked bitlines add 180 to 320 ff
 
 .ends hold_ladder

@@ -20,7 +20,7 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
    * - R2
      - The 16 MW gates load VNEG about 21 fF more for a written one than for a zero, so one kick ratio cannot serve both 0x0000 and 0xFFFF words at sf and fs.
      - medium
-     - A fixed 340 fF MIM on VNEG. The data-dependent shift of VNEG is 8 to 10 mV (3 to 4 %), above the 2 % budget, and is recorded as a miss of the budget.
+     - A fixed 340 fF MIM on VNEG. The data-dependent shift of VNEG is 4 to 8 mV (1.5 to 3.5 %), above the 2 % budget at 1.08 V, and is recorded as a miss of the budget.
      - Window bench with 0x0000, 0xFFFF and 0xAAAA words at every corner.
    * - R3
      - WEN off and HOLD on at the edge that releases the word line move WBL to HB while MW still conducts, and a reset in cycle 2 does the same.

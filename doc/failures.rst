@@ -38,3 +38,12 @@ Controller held at x in co-simulation
 
 Parameters in sim_args
    ngspice reads a ``+name=value`` entry of d_cosim's sim_args as a parameter and stops. The pattern choice is a Verilog parameter set when the testbench is built.
+
+Clock bursts skipped in the retention bench
+   The first retention bench stopped the transient, altered the clock's pulse to start at the next burst and resumed. An altered pulse registers no breakpoints, so with a 1 us step limit the whole burst fell between two time points and no read was made. The bench now puts one pulse source for each burst in series, each with its pulse count, so every edge is a breakpoint and the hold between bursts runs on long steps.
+
+Word line indices in the window bench
+   The first window deck took the first rise of WWL2 and WWL3 as the writes it judges, but rows 1 to 15 are written once as background, so it measured the background zeros as ones (window -1.06 V at typ). The deck now counts the background write.
+
+Ones misread with 75 mV of margin
+   In one mismatch sample at fast two ones read at 1 ms and 3 ms came out wrong with 75 mV between VREF and RBL at SAE. The latch's kickback leaves a systematic offset of some tens of millivolts that the six-sigma margin of the specification does not include. This is open, with the kickback budget, in the list of open items.

@@ -29,13 +29,16 @@ All figures are from transistor-level ngspice runs of the schematic netlists wit
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
 | pattern at typical | 0 bit errors | 0 | typ | schematic | `signoff sim signoff/asaki.toml pattern --corner typ` |
-| pattern at every corner | 0 bit errors | RESULT_PATTERN | slow (others in CI) | schematic | `signoff sim signoff/asaki.toml pattern --corner slow` |
-| storage-node window | at least 0.3 V | RESULT_WINDOW | typ | schematic | `signoff sim signoff/asaki.toml window --corner typ` |
-| retention | at least 5 us | RESULT_RETENTION | fast | schematic | `signoff sim signoff/asaki.toml retention --corner fast` |
+| pattern at every corner | 0 bit errors | 0 at typ, slow, fast, sf and fs | all five | schematic | `signoff sim signoff/asaki.toml pattern --corner C` |
+| pattern on one column with mismatch | 0 bit errors | 0 without mismatch; 20 samples in CI | typ | schematic | `signoff sim signoff/asaki.toml column --corner typ --samples 0` |
+| storage-node window | at least 0.3 V | 0.736 V at slow, 0.955 V at typ | slow, typ (the rest in CI) | schematic | `signoff sim signoff/asaki.toml window --corner slow` |
+| retention | at least 5 us | 963 us | fast | schematic | `signoff sim signoff/asaki.toml retention --corner fast` |
+| retention, worst of 16 mismatch samples (256 cells) | at least 5 us | 472 us over 4 samples; 16 in CI | fast | schematic | `signoff sim signoff/asaki.toml retention --corner fast --samples 4` |
+| retention at typical (stretch) | at least 200 us | over 3000 us (every read held; the longest hold is a lower bound) | typ | schematic | `signoff sim signoff/asaki.toml retention --corner typ` |
 | read access | at most 8 ns | 5.56 ns | slow | schematic | `signoff sim signoff/asaki.toml access --corner slow` |
 | sense offset sigma | at most 10 mV | 3.0 to 4.8 mV (40 samples a corner) | all five | schematic | `signoff sim signoff/asaki.toml offset --corner C -j 2` |
-| standby power | at most 1.5 uW | RESULT_STANDBY | typ | schematic, array only | `signoff sim signoff/asaki.toml standby --corner typ` |
-| largest VDD-VNEG (oxide) | at most 1.6 V | 1.44 V at typ, 1.59 V at slow process, 1.32 V, -40 C | see text | schematic | pattern bench, and the crossing run below |
+| standby power | at most 1.5 uW | 0.72 uW without the controller | typ | schematic, array only | `signoff sim signoff/asaki.toml standby --corner typ` |
+| largest VDD-VNEG (oxide) | at most 1.6 V | 1.58 V at sf, 1.57 V at fast, 1.44 V at typ, 1.30 V at slow and fs; 1.59 V at slow process, 1.32 V, -40 C | all five, one crossing | schematic | pattern bench, and the crossing run below |
 
 The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Rows still open are listed in `signoff/pending` with their reasons, and CI prints that list.
 
@@ -112,7 +115,7 @@ The halo implants show at short lengths, where 0.2 um leaks more than 0.13 um wi
 
 ### Hold bias
 
-The hold runs at fast (scratch, schematic, single cells) show that the stored one decays through the gate leakage of MR into RWL and RBL at ground, and that only a bias close to VDD lets MW feed it back. With HB at 0.9 VDD the one is at 1.14 V after 100 us and the zero at 0.29 V; at 0.95 VDD the one holds at HB but the zero reaches 0.69 V by 100 us. Code 6 (0.90 VDD) is the chosen code.
+The hold runs at fast (scratch, schematic, single cells) show that the stored one decays through the gate leakage of MR into RWL and RBL at ground, and that only a bias close to VDD lets MW feed it back. With HB at 0.9 VDD the one is at 1.14 V after 100 us and the zero at 0.29 V; at 0.95 VDD the one holds at HB but the zero reaches 0.69 V by 100 us. Code 6 (0.90 VDD) is the chosen code. In the retention bench at fast with that code the read margin of the one is 156 mV after 1 us, 136 mV after 300 us and 58 mV after 1 ms, while the zero keeps more than 600 mV until 1 ms, so the 60 mV crossing lies at 963 us. At typical every read holds to 3 ms with 131 mV left.
 
 ### Negative word line
 
@@ -130,7 +133,7 @@ The price is V0 at slow, about 0.37 V against the 0.35 V budget, which still lea
 
 ### Latch reference and kickback
 
-The latch has no cross-coupled pMOS pair, because at slow and cold the stack put the input pair in triode. Its offset sigma is 3.0 to 4.8 mV. Each latch puts 3 to 5 fC of kickback into its inputs, so the 430 fF decoupler on VREF moves by RESULT_KICK mV when all 16 fire, against a 10 mV budget. The kick is close to common mode, because RBL takes a similar charge, and the read margins are several hundred millivolts, so the reads are right; the budget miss stays recorded.
+The latch has no cross-coupled pMOS pair, because at slow and cold the stack put the input pair in triode. Its offset sigma is 3.0 to 4.8 mV. Each latch puts 3 to 5 fC of kickback into its inputs, so the 430 fF decoupler on VREF moves by up to 125 mV (column bench at typ) when all 16 fire, against a 10 mV budget. The kick is close to common mode, because RBL takes a similar charge, and the read margins at the specified hold times are 150 mV or more, so the reads are right; the budget miss stays recorded. The kick still leaves a systematic offset: in one mismatch sample at fast (retention bench, sample 1) the ones read at 1 ms and 3 ms came out wrong with 75 mV of margin at SAE, while the retention figure, which the specification defines by the margin, is over 3 ms there.
 
 ## Bench times
 
@@ -138,13 +141,13 @@ CPU time of one run on this machine, from the first run of each bench (schematic
 
 | bench | what it runs | CPU time |
 |---|---|---|
-| pattern | whole macro, 64 accesses, 1.34 us | 14.6 min at typ |
-| column | one column, 32 row drivers, 16 latches, 64 accesses | RESULT_COLUMN_CPU |
-| window | whole macro, 24 accesses and a reset, 0.6 us | 6.6 min at typ |
-| retention | one column, 16 writes and 8 read pairs over 3 ms | RESULT_RET_CPU |
+| pattern | whole macro, 64 accesses, 1.34 us | 14.6 min at typ, 14.2 min at slow |
+| column | one column, 32 row drivers, 16 latches, 64 accesses | 7.2 min a sample at typ |
+| window | whole macro, 24 accesses and a reset, 0.6 us | 6.6 min at typ, 6.8 min at slow |
+| retention | one column, 16 writes and 8 read pairs over 3 ms | 6.1 min at fast, 5.9 min at typ |
 | access | one column, 21 accesses | 3.0 min at slow |
 | offset | one latch, bisection of 12 steps | 6.5 s a sample |
-| standby | whole macro, 16 writes, 8 us | RESULT_STANDBY_CPU |
+| standby | whole macro, 16 writes, 8 us | 4.8 min at typ |
 | reset | Icarus | 1 s |
 
 ## Directory
