@@ -32,7 +32,7 @@ ioff:
 	signoff sim $(CONFIG) ioff --corner fast
 
 holdbias:
-	signoff sim $(CONFIG) holdbias --corner slow
+	signoff sim $(CONFIG) holdbias --corner typ,slow,fast,sf,fs --at code=0,1,2,3,4,5,6,7 -j 2
 
 column pex:
 	@echo "not built yet: the drawn column (pending rows asaki:spec:pattern, retention, read_access and sense_offset on the extracted column)"; exit 1

@@ -55,12 +55,12 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
    * - R9
      - At slow and cold a minimum-length transmission gate passes nothing between about 0.43 and 0.66 V.
      - medium
-     - Taps between 0.6 and 0.95 VDD and long-channel devices in the tree and in the park switch.
-     - ``holdbias`` bench at slow for every code (``make holdbias``).
+     - Taps between 0.6 and 0.95 VDD and long-channel devices (0.5 um) in the tree and in the park switch. At slow the lowest tap is 0.65 V, and a run of a minimum-length gate showed that it would also pass there (430 kOhm at its worst, at 0.54 V), so the long channel is margin.
+     - ``holdbias`` bench for every code at the five corners and at ss and ff with the other supply end (``make holdbias``); HB within 1 mV of every tap.
    * - R10
      - A checkerboard burst pulls HB down to about 0.74 V, and a standby window taken right after it reads 0.45 uW too much.
      - medium
-     - HB settling is a budget, the standby window starts 6.6 us after the clock stops and the bench prints the drift of HB across it, and HOLD opens before WEN closes in every write.
+     - HB settling is a budget. HB is within 4 mV of its tap after a burst (14.4 mV with 20 fF bitlines, against 20 mV) with a 50 fF decoupler, since the parked bitlines already decouple HB. The standby window starts 6.6 us after the clock stops and the bench prints the drift of HB across it, and HOLD opens before WEN closes in every write.
      - Standby bench (``hb_drift_mv``); retention bench counts hold from the end of the last write.
    * - R11
      - The pattern bench at five corners and the other benches may not fit the CI budget.

@@ -47,3 +47,15 @@ Word line indices in the window bench
 
 Ones misread with 75 mV of margin
    In one mismatch sample at fast two ones read at 1 ms and 3 ms came out wrong with 75 mV between VREF and RBL at SAE. The latch's kickback leaves a systematic offset of some tens of millivolts that the six-sigma margin of the specification does not include. This is open, with the kickback budget, in the list of open items.
+
+Hold-bias runs at -40 C
+   With the whole column of 256 cells the default sparse solver spent about 20 CPU minutes a run at -40 C, most of it refactoring the matrix. KLU brought a run under a minute, and every bench now uses it.
+
+Tap resistance from an AC analysis
+   The tap resistance was first taken from an AC analysis after the transient, whose operating point failed at slow and voided the run. A 10 nA step into a second, unloaded ladder during the transient replaced it.
+
+Hold-bias decoupler too large
+   With a 200 fF decoupler and each WBL at its 20 fF budget, HB was still 27.8 mV off its tap 1 us after a burst (ss, 1.32 V, -40 C, code 2). In hold the 16 parked bitlines already decouple HB, so extra capacitance only slowed the recovery. The decoupler is 50 fF (14.4 mV), and a wider tree, which was tried as well, was worse.
+
+Hold bias sampled at the switch edge
+   The settled HB was first sampled at the HOLD edge, where the switches' charge injection made it read 8 mV low. It is sampled 5 ns before the edge.

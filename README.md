@@ -89,7 +89,7 @@ In hold every WWL is at VDD, every RWL and RBL at ground, and every WBL at HB. T
 | wwl_boost | `circuits/wwl_boost.sp` | 116 fF MIM kick capacitor and its five-stage driver, 340 fF fixed MIM on VNEG, reset switch whose gate follows VNEG, clamp diodes to ground |
 | rwl_driver | `circuits/rwl_driver.sp` | two inverters, 6 um pull-up |
 | write_driver | `circuits/write_driver.sp` | tristate inverter and a long-channel transmission gate to HB |
-| hold_ladder | `circuits/hold_ladder.sp` | 20 rhigh units, eight taps, three-level long-channel tree on HB[2:0], 200 fF decoupler |
+| hold_ladder | `circuits/hold_ladder.sp` | 20 rhigh units, eight taps, three-level long-channel tree on HB[2:0], 50 fF decoupler |
 | rbl_predischarge | `circuits/rbl_predischarge.sp` | nMOS 0.3/0.13 um |
 | sense_latch | `circuits/sense_latch.sp` | pMOS-input latch with nMOS regeneration and a NAND SR output latch |
 | line_buffers | `circuits/line_buffers.sp` | buffers of WEN, HOLD, PDIS and SAE; WEN falls and HOLD closes late |
@@ -116,6 +116,19 @@ The halo implants show at short lengths, where 0.2 um leaks more than 0.13 um wi
 ### Hold bias
 
 The hold runs at fast (scratch, schematic, single cells) show that the stored one decays through the gate leakage of MR into RWL and RBL at ground, and that only a bias close to VDD lets MW feed it back. With HB at 0.9 VDD the one is at 1.14 V after 100 us and the zero at 0.29 V; at 0.95 VDD the one holds at HB but the zero reaches 0.69 V by 100 us. Code 6 (0.90 VDD) is the chosen code. In the retention bench at fast with that code the read margin of the one is 156 mV after 1 us, 136 mV after 300 us and 58 mV after 1 ms, while the zero keeps more than 600 mV until 1 ms, so the 60 mV crossing lies at 963 us. At typical every read holds to 3 ms with 131 mV left.
+
+### Hold-bias ladder
+
+During hold every WBL is parked at HB through a long-channel transmission gate in its write driver. HB comes from a string of twenty equal rhigh units whose eight taps, 0.60 to 0.95 VDD in steps of 0.05 VDD, are selected by a three-level transmission-gate tree on HB[2:0]. The string draws 0.59 uA at 1.2 V and 27 C (0.99 uA at fast). The tap resistance is 119 to 528 kOhm at typical and up to 801 kOhm at slow. A 50 fF MIM decoupler is enough, because in hold the sixteen parked bitlines add 180 to 320 fF to HB, and a larger one only slows the recovery. The design bench `holdbias` (`make holdbias`, schematic, every code at the five corners and at ss and ff with the other supply end) gives these results:
+
+| figure | budget | worst over codes and runs |
+|---|---|---|
+| HB error 1 us after a 16-row checkerboard burst | 20 mV | 4.0 mV (ss, 1.32 V, -40 C); 14.4 mV with each WBL at its 20 fF budget |
+| tap passed by tree and park switch at slow and cold | every tap | every tap, within 1 mV |
+| WBL settling to within 20 mV | 2 ns | 0.75 ns (slow, full swing) |
+| write driver current with WEN low and HOLD high | | 0.04 nA at typ, 3.4 nA at fast |
+
+The stress hold of the test mode needs nothing more from the driver: HOLD open and WEN on with zero data holds WBL at ground.
 
 ### Negative word line
 
