@@ -24,19 +24,19 @@ asaki-hold is a 256-bit gain-cell eDRAM macro for the IHP SG13G2 process, built 
 
 ## Results
 
-All figures are from transistor-level ngspice runs of the schematic netlists with estimated wire loads (3 um of wire a cell at 0.15 fF/um). The column is not drawn yet, so no figure is extracted, and the rows that the specification states on the extracted column are judged on the schematic until it is. Each figure names the `signoff sim` command that made it; the corners are those of `signoff/asaki.limits.toml`.
+All figures are from transistor-level ngspice runs of the schematic netlists with estimated wire loads (3 um of wire a cell at 0.15 fF/um). The figures at every corner come from one `signoff run signoff/asaki.toml` in CI (58 minutes on 8 cores, 394 CPU-minutes, against the 30 minute aim), the others from the `signoff sim` command named in the row. The column is not drawn yet, so no figure is extracted, and the rows that the specification states on the extracted column are judged on the schematic until it is. Each figure names the `signoff sim` command that made it; the corners are those of `signoff/asaki.limits.toml`.
 
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
 | pattern at typical | 0 bit errors | 0 | typ | schematic | `signoff sim signoff/asaki.toml pattern --corner typ` |
-| pattern at every corner | 0 bit errors | 0 at typ, slow, fast, sf and fs | all five | schematic | `signoff sim signoff/asaki.toml pattern --corner C` |
-| pattern on one column with mismatch | 0 bit errors | 0 without mismatch; 20 samples in CI | typ | schematic | `signoff sim signoff/asaki.toml column --corner typ --samples 0` |
-| storage-node window | at least 0.3 V | 0.736 V at slow, 0.955 V at typ | slow, typ (the rest in CI) | schematic | `signoff sim signoff/asaki.toml window --corner slow` |
+| pattern at every corner | 0 bit errors | 0 at typ, slow, fast, sf and fs | all five | schematic | `signoff run signoff/asaki.toml` |
+| pattern on one column with mismatch | 0 bit errors | 0 in each of 20 samples | typ | schematic | `signoff run signoff/asaki.toml` |
+| storage-node window | at least 0.3 V | 0.736 V at slow, 0.769 V at fs, 0.955 V at typ, 1.137 V at sf, 1.157 V at fast | all five | schematic | `signoff run signoff/asaki.toml` |
 | retention | at least 5 us | 963 us | fast | schematic | `signoff sim signoff/asaki.toml retention --corner fast` |
-| retention, worst of 16 mismatch samples (256 cells) | at least 5 us | 472 us over 4 samples; 16 in CI | fast | schematic | `signoff sim signoff/asaki.toml retention --corner fast --samples 4` |
+| retention, worst of 16 mismatch samples (256 cells) | at least 5 us | 458 us (samples from 458 to over 3000 us) | fast | schematic | `signoff run signoff/asaki.toml` |
 | retention at typical (stretch) | at least 200 us | over 3000 us (every read held; the longest hold is a lower bound) | typ | schematic | `signoff sim signoff/asaki.toml retention --corner typ` |
 | read access | at most 8 ns | 5.56 ns | slow | schematic | `signoff sim signoff/asaki.toml access --corner slow` |
-| sense offset sigma | at most 10 mV | 3.0 to 4.8 mV (40 samples a corner) | all five | schematic | `signoff sim signoff/asaki.toml offset --corner C -j 2` |
+| sense offset sigma | at most 10 mV | 3.0 mV at slow to 4.8 mV at fast (40 samples a corner) | all five | schematic | `signoff run signoff/asaki.toml` |
 | standby power | at most 1.5 uW | 0.72 uW without the controller | typ | schematic, array only | `signoff sim signoff/asaki.toml standby --corner typ` |
 | largest VDD-VNEG (oxide) | at most 1.6 V | 1.58 V at sf, 1.57 V at fast, 1.44 V at typ, 1.30 V at slow and fs; 1.59 V at slow process, 1.32 V, -40 C | all five, one crossing | schematic | pattern bench, and the crossing run below |
 
