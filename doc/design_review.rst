@@ -71,4 +71,4 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
      - Retention is shown for nominal cells, while the worst of 256 cells at fast leaks about 3 times the nominal current through MW's threshold spread.
      - medium
      - The nominal retention at fast is far above 5 us (the stored one decays through MR's gate leakage and the zero through MW), so a factor of 3 keeps the worst cell above the limit. A mismatch run of the retention bench at fast is the covering case.
-     - Row ``retention_mismatch`` of the project's configuration: 16 fixed-seed samples of one column (256 cells) at fast.
+     - Row ``retention_mismatch`` of the project's configuration: 16 fixed-seed samples of one column (256 cells) at fast, 458 us at the least in the last sign-off run (schematic).

@@ -24,7 +24,7 @@ asaki-hold is a 256-bit gain-cell eDRAM macro for the IHP SG13G2 process, built 
 
 ## Results
 
-All figures are from transistor-level ngspice runs of the schematic netlists with estimated wire loads (3 um of wire a cell at 0.15 fF/um). The figures at every corner come from one `signoff run signoff/asaki.toml` in CI (58 minutes on 8 cores, 394 CPU-minutes, against the 30 minute aim), the others from the `signoff sim` command named in the row. The column is not drawn yet, so no figure is extracted, and the rows that the specification states on the extracted column are judged on the schematic until it is. Each figure names the `signoff sim` command that made it; the corners are those of `signoff/asaki.limits.toml`.
+All figures are from transistor-level ngspice runs of the schematic netlists with estimated wire loads (3 um of wire a cell at 0.15 fF/um). The figures at every corner come from one `signoff run signoff/asaki.toml` in CI (58 minutes on 8 cores, 394 CPU-minutes, against the 30 minute aim), the others from the `signoff sim` command named in the row. The column is not drawn yet, so no figure is extracted, and the rows that the specification states on the extracted column are judged on the schematic until it is. The corners are those of `signoff/asaki.limits.toml`.
 
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
