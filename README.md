@@ -40,7 +40,7 @@ All figures are from transistor-level ngspice runs of the schematic netlists wit
 | standby power | at most 1.5 uW | 0.72 uW without the controller | typ | schematic, array only | `signoff sim signoff/asaki.toml standby --corner typ` |
 | largest VDD-VNEG (oxide) | at most 1.6 V | 1.58 V at sf, 1.57 V at fast, 1.44 V at typ, 1.30 V at slow and fs; 1.59 V at slow process, 1.32 V, -40 C | all five, one crossing | schematic | pattern bench, and the crossing run below |
 
-The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Rows still open are listed in `signoff/pending` with their reasons, and CI prints that list.
+The area is not measured yet, because nothing is drawn. The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Rows still open are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Set-up
 
