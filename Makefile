@@ -8,7 +8,7 @@ HB      ?= 6
 
 corner_of = $(or $(filter typ slow fast sf fs,$(1)),$(if $(filter tt,$(1)),typ),$(if $(filter ss,$(1)),slow),$(if $(filter ff,$(1)),fast))
 
-.PHONY: all rtl typ corners retention column pex model bist flow test ioff holdbias signoff clean
+.PHONY: all rtl typ corners retention column pex model bist flow test ioff holdbias vneg signoff clean
 
 all: rtl
 
@@ -30,6 +30,10 @@ retention: rtl
 
 ioff:
 	signoff sim $(CONFIG) ioff --corner fast
+
+vneg:
+	signoff sim $(CONFIG) vneg --corner slow --at vdd=1.08,1.32 --at temp=-40,85 --at data=0,1 -j 2
+	signoff sim $(CONFIG) vneg --corner fast,sf,fs --at vdd=1.32 --at temp=-40,85 --at data=0,1 -j 2
 
 holdbias:
 	signoff sim $(CONFIG) holdbias --corner typ,slow,fast,sf,fs --at code=0,1,2,3,4,5,6,7 -j 2

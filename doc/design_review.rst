@@ -16,12 +16,12 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
      - A kick of k times VDD that is large enough for V0 at 1.08 V takes VNEG to about -0.43 V at 1.32 V, so the written row's MW and the word line drivers see 1.75 V against the 1.65 V gate rating.
      - high
      - The kick capacitor is sized for 0.21 VDD, the fixed VNEG capacitor is a MIM like the kick capacitor so that the ratio does not move with the capacitance corner, and two clamp diodes to ground (an nMOS and a pMOS in its own well) hold VNEG at the fast corners. V0 at slow is traded for it (about 0.37 V against the 0.35 V budget).
-     - ``oxide_v`` printed by the pattern, window and retention benches at every corner. The crossing at slow process, 1.32 V and -40 C was run once outside CI (see the README).
+     - ``oxide_v`` printed by the pattern, window and retention benches at every corner; ``vneg`` bench at the crossings (``make vneg``), 1.593 V at its worst (slow process, 1.32 V, -40 C).
    * - R2
      - The 16 MW gates load VNEG about 21 fF more for a written one than for a zero, so one kick ratio cannot serve both 0x0000 and 0xFFFF words at sf and fs.
      - medium
-     - A fixed 340 fF MIM on VNEG. The data-dependent shift of VNEG is 4 to 8 mV (1.5 to 3.5 %), above the 2 % budget at 1.08 V, and is recorded as a miss of the budget.
-     - Window bench with 0x0000, 0xFFFF and 0xAAAA words at every corner.
+     - A fixed 340 fF MIM on VNEG, and the kick capacitor also a MIM. VNEG moves 2.8 to 4.7 mV (1.1 to 1.9 %) between 0x0000 and 0xFFFF words, inside the 2 % budget.
+     - ``vneg`` bench with both words at the five processes and both supply ends (``make vneg``); window bench with 0x0000, 0xFFFF and 0xAAAA words at every corner.
    * - R3
      - WEN off and HOLD on at the edge that releases the word line move WBL to HB while MW still conducts, and a reset in cycle 2 does the same.
      - high

@@ -59,3 +59,6 @@ Hold-bias decoupler too large
 
 Hold bias sampled at the switch edge
    The settled HB was first sampled at the HOLD edge, where the switches' charge injection made it read 8 mV low. It is sampled 5 ns before the edge.
+
+Bench names that the control section could not see
+   The access and column decks read ``vref_level``, a netlist parameter, inside ``.control``, and the retention deck probed ``xcolumn.wwl15``, a port that has no node of its own. Each run lost its figure. The decks now pass the reference through ``.csparam`` and probe the top-level ``wwl15``.

@@ -38,7 +38,7 @@ All figures are from transistor-level ngspice runs of the schematic netlists wit
 | read access | at most 8 ns | 5.56 ns | slow | schematic | `signoff sim signoff/asaki.toml access --corner slow` |
 | sense offset sigma | at most 10 mV | 3.0 mV at slow to 4.8 mV at fast (40 samples a corner) | all five | schematic | `signoff run signoff/asaki.toml` |
 | standby power | at most 1.5 uW | 0.72 uW without the controller | typ | schematic, array only | `signoff sim signoff/asaki.toml standby --corner typ` |
-| largest VDD-VNEG (oxide) | at most 1.6 V | 1.58 V at sf, 1.57 V at fast, 1.44 V at typ, 1.30 V at slow and fs; 1.59 V at slow process, 1.32 V, -40 C | all five, one crossing | schematic | pattern bench, and the crossing run below |
+| largest VDD-VNEG (oxide) | at most 1.6 V | 1.58 V at sf, 1.57 V at fast, 1.44 V at typ, 1.30 V at slow and fs; 1.59 V at slow process, 1.32 V, -40 C | all five, and the crossings | schematic | pattern bench in `signoff run signoff/asaki.toml`; crossings by `make vneg` |
 
 The area is not measured yet, because nothing is drawn. The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Rows still open are listed in `signoff/pending` with their reasons, and CI prints that list.
 
@@ -54,7 +54,7 @@ Run the tests of the logic, the bench top modules and the bench measurements:
 
     make test
 
-`make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column, and `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold sweep of one column. `make ioff` and `make holdbias` run the two design benches described below. `make column`, `make pex`, `make model`, `make bist` and `make flow` stop with the name of the open item, since those parts are not built yet.
+`make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column, and `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold sweep of one column. `make ioff`, `make vneg` and `make holdbias` run the three design benches described below. `make column`, `make pex`, `make model`, `make bist` and `make flow` stop with the name of the open item, since those parts are not built yet.
 
 ## Operation
 
@@ -115,7 +115,7 @@ The halo implants show at short lengths, where 0.2 um leaks more than 0.13 um wi
 
 ### Hold bias
 
-The hold runs at fast (scratch, schematic, single cells) show that the stored one decays through the gate leakage of MR into RWL and RBL at ground, and that only a bias close to VDD lets MW feed it back. With HB at 0.9 VDD the one is at 1.14 V after 100 us and the zero at 0.29 V; at 0.95 VDD the one holds at HB but the zero reaches 0.69 V by 100 us. Code 6 (0.90 VDD) is the chosen code. In the retention bench at fast with that code the read margin of the one is 156 mV after 1 us, 136 mV after 300 us and 58 mV after 1 ms, while the zero keeps more than 600 mV until 1 ms, so the 60 mV crossing lies at 963 us. At typical every read holds to 3 ms with 131 mV left.
+Single-cell hold runs at fast (schematic, scratch decks that are not kept in the project) showed that the stored one decays through the gate leakage of MR into RWL and RBL at ground, and that only a bias close to VDD lets MW feed it back. With HB at 0.9 VDD the one is at 1.14 V after 100 us and the zero at 0.29 V; at 0.95 VDD the one holds at HB but the zero reaches 0.69 V by 100 us. Code 6 (0.90 VDD) is the chosen code. In the retention bench at fast with that code the read margin of the one is 156 mV after 1 us, 136 mV after 300 us and 58 mV after 1 ms, while the zero keeps more than 600 mV until 1 ms, so the 60 mV crossing lies at 963 us. At typical every read holds to 3 ms with 131 mV left.
 
 ### Hold-bias ladder
 
@@ -132,17 +132,18 @@ The stress hold of the test mode needs nothing more from the driver: HOLD open a
 
 ### Negative word line
 
-The kick is 0.21 VDD with the kick and fixed capacitors both MIM, so the ratio does not move with the MIM corner. Two diodes to ground hold VNEG at the hot corners. A crossing run of the VNEG rail alone (scratch, schematic, 16 cell gates on the word line) gave these levels:
+The kick is 0.21 VDD with the kick and fixed capacitors both MIM, so the ratio does not move with the MIM corner. Two diodes to ground hold VNEG at the hot corners. The design bench `vneg` (`make vneg`, schematic, one write pulse on a row of 16 cells holding zeros or ones) gives these levels, worst over the two data words:
 
-| process, supply, temperature | VNEG (V) | VDD-VNEG (V) |
-|---|---|---|
-| ss, 1.32 V, -40 C | -0.273 | 1.593 |
-| ff, 1.32 V, 85 C | -0.249 | 1.569 |
-| sf, 1.32 V, 85 C | -0.259 | 1.579 |
-| fs, 1.32 V, -40 C | -0.265 | 1.585 |
-| ss, 1.08 V, -40 C | -0.219 | 1.299 |
+| process, supply, temperature | VNEG (V) | VDD-VNEG (V) | change between 0x0000 and 0xFFFF |
+|---|---|---|---|
+| ss, 1.32 V, -40 C | -0.273 | 1.593 | 4.3 mV (1.6 %) |
+| sf, 1.32 V, -40 C | -0.268 | 1.588 | 4.6 mV (1.7 %) |
+| fs, 1.32 V, -40 C | -0.266 | 1.586 | 4.5 mV (1.7 %) |
+| ff, 1.32 V, -40 C | -0.258 | 1.578 | 4.7 mV (1.8 %) |
+| ff, 1.32 V, 85 C | -0.251 | 1.571 | 2.8 mV (1.1 %) |
+| ss, 1.08 V, -40 C | -0.224 | 1.304 | 3.6 mV (1.6 %) |
 
-The price is V0 at slow, about 0.37 V against the 0.35 V budget, which still leaves a window near 0.8 V.
+The word line falls to 10 % within 0.34 ns in every case. The price is V0 at slow, 0.38 V against the 0.35 V budget (window bench), which still leaves a window of 0.74 V.
 
 ### Latch reference and kickback
 
