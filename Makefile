@@ -5,10 +5,18 @@ CORNER  ?= ff
 VDD     ?= 1.32
 T       ?= 85
 HB      ?= 6
+JOBS    ?= 2
 
 corner_of = $(or $(filter typ slow fast sf fs,$(1)),$(if $(filter tt,$(1)),typ),$(if $(filter ss,$(1)),slow),$(if $(filter ff,$(1)),fast))
 
-.PHONY: all rtl typ corners retention column pex model bist flow test ioff holdbias vneg signoff clean
+# A bad value stops the target before any simulation, with the variable's name and range.
+in_range = python3 scripts/check_var.py range '$(1)' '$(2)' $(3) $(4)
+whole    = python3 scripts/check_var.py whole '$(1)' '$(2)' $(3) $(4)
+one_of   = python3 scripts/check_var.py choice '$(1)' '$(2)' '$(3)'
+
+SIM = signoff sim $(CONFIG) -j $(JOBS)
+
+.PHONY: all rtl typ corners retention column pex model bist flow test ioff holdbias vneg trip disturb crossings signoff clean
 
 all: rtl
 
@@ -16,30 +24,41 @@ rtl:
 	bash scripts/rtl_build.sh
 
 typ:
+	@$(call one_of,PATTERN,$(PATTERN),checker solid)
+	@$(call whole,JOBS,$(JOBS),1,64)
 	PATTERN=$(PATTERN) bash scripts/rtl_build.sh
-	signoff sim $(CONFIG) pattern --corner typ
+	$(SIM) pattern --corner typ --samples 0
 	bash scripts/rtl_build.sh
 
 corners: rtl
-	signoff sim $(CONFIG) pattern --corner typ,slow,fast,sf,fs
-	signoff sim $(CONFIG) column --samples $(SEEDS)
+	@$(call whole,SEEDS,$(SEEDS),1,200)
+	@$(call whole,JOBS,$(JOBS),1,64)
+	$(SIM) pattern --corner typ,slow,fast,sf,fs --samples 0
+	$(SIM) column --corner typ --samples $(SEEDS)
 
-retention: rtl
-	@test -n "$(call corner_of,$(CORNER))" || { echo "CORNER is one of tt ss ff sf fs (or typ slow fast)"; exit 2; }
-	signoff sim $(CONFIG) retention --corner $(call corner_of,$(CORNER)) --at vdd=$(VDD) --at temp=$(T) --at hb_code=$(HB)
+retention:
+	@$(call one_of,CORNER,$(CORNER),tt ss ff sf fs typ slow fast)
+	@$(call in_range,VDD,$(VDD),1.08,1.32)
+	@$(call in_range,T,$(T),-40,85)
+	@$(call whole,HB,$(HB),0,7)
+	@$(call whole,JOBS,$(JOBS),1,64)
+	bash scripts/rtl_build.sh
+	$(SIM) retention --corner $(call corner_of,$(CORNER)) --samples 0 --at vdd=$(VDD) --at temp=$(T) --at hb_code=$(HB)
 
 ioff:
-	signoff sim $(CONFIG) ioff --corner fast
+	$(SIM) ioff --corner fast --samples 0
 
 vneg:
-	signoff sim $(CONFIG) vneg --corner slow --at vdd=1.08,1.32 --at temp=-40,85 --at data=0,1 -j 2
-	signoff sim $(CONFIG) vneg --corner fast,sf,fs --at vdd=1.32 --at temp=-40,85 --at data=0,1 -j 2
+	@$(call whole,JOBS,$(JOBS),1,64)
+	$(SIM) vneg --corner slow --samples 0 --at vdd=1.08,1.32 --at temp=-40,85 --at data=0,1
+	$(SIM) vneg --corner fast,sf,fs --samples 0 --at vdd=1.32 --at temp=-40,85 --at data=0,1
 
 holdbias:
-	signoff sim $(CONFIG) holdbias --corner typ,slow,fast,sf,fs --at code=0,1,2,3,4,5,6,7 -j 2
+	@$(call whole,JOBS,$(JOBS),1,64)
+	$(SIM) holdbias --corner typ,slow,fast,sf,fs --samples 0 --at code=0,1,2,3,4,5,6,7
 
 column pex:
-	@echo "not built yet: the drawn column (pending rows asaki:spec:pattern, retention, read_access and sense_offset on the extracted column)"; exit 1
+	@echo "not built yet: the drawn column (pending rows drawn_column and column:*)"; exit 1
 
 model:
 	@echo "not built yet: the real-number model (pending row asaki:spec:model_agreement)"; exit 1
@@ -55,6 +74,7 @@ test: rtl
 	python3 -m unittest discover -s tests/measure
 	python3 tests/decode/test_decode.py
 	python3 tests/offset/test_offset_bench.py
+	bash tests/make/test_vars.sh
 
 signoff: rtl
 	signoff run $(CONFIG)

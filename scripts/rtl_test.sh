@@ -123,8 +123,10 @@ for top in pattern_top:pattern_top column_top:pattern_top window_top:window_top 
     vvp_file=$out/build/rtl/${top%%:*}.vvp
     [ -f "$vvp_file" ] && [ "$(root_scope "$vvp_file")" = "${top##*:}" ] || result=fail
 done
-grep -q '"MASK" .*C4<0000000000000001>;$' "$out/build/rtl/column_top.vvp" 2>/dev/null || result=fail
-verdict $result "build of the five bench tops, column_top with MASK = 16'h0001"
+for top in column_top retention_top access_top; do
+    grep -q '"MASK" .*C4<0000000000000001>;$' "$out/build/rtl/$top.vvp" 2>/dev/null || result=fail
+done
+verdict $result "build of the five bench tops, the column, retention and access tops with MASK = 16'h0001"
 
 # column top, column 0 compared
 simulate column column_tb "$ctrl" "$driver" "$model" "$bench_case" tests/rtl/column_tb.sv || true

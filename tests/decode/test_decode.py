@@ -3,6 +3,7 @@
 
 The array is replaced by ideal Q sources that play the checkerboard reads back, so the known answers are
 0 errors, 16 errors with one column stuck at one, and a large count when the run ends before the reads do.
+The counts 1, 22 and 511 give every bit of the error counter a weight that a slip in decode.inc would change.
 """
 
 import re
@@ -16,21 +17,30 @@ BENCHES = ROOT / "benches"
 VVP = ROOT / "build/rtl/pattern_top.vvp"
 
 
-def q_levels(odd):
+def q_levels(odd, wrong=0):
+    """Q of one column over the 32 reads, its first `wrong` reads inverted."""
     points = [(0.0, 0)]
-    for access in list(range(16, 32)) + list(range(48, 64)):
+    for read, access in enumerate(list(range(16, 32)) + list(range(48, 64))):
         row, inverse = access % 16, access // 32
         word_aaaa = (row % 2) ^ inverse == 0
         level = int(word_aaaa) if odd else int(not word_aaaa)
+        if read < wrong:
+            level = 1 - level
         start = 32.5 + 20 * access + 2.5
         points += [(start, points[-1][1]), (start + 0.1, level)]
     return " ".join(f"{time:.1f}n {'{vdd}' if level else 0}" for time, level in points)
 
 
-def deck(folder, stuck=None, stop="1340n"):
-    sources = [f"vqodd q_odd 0 pwl({q_levels(True)})", f"vqeven q_even 0 pwl({q_levels(False)})", "vstuck q_stuck 0 {vdd}"]
+def deck(folder, stuck=None, wrong=None, stop="1340n"):
+    """wrong maps a column to the number of its first reads that come back inverted."""
+    wrong = wrong or {}
+    sources = ["vstuck q_stuck 0 {vdd}"]
     for column in range(16):
-        source = "q_stuck" if column == stuck else "q_odd" if column % 2 else "q_even"
+        if column == stuck:
+            source = "q_stuck"
+        else:
+            source = f"q_source{column}"
+            sources.append(f"vq{column} {source} 0 pwl({q_levels(column % 2 == 1, wrong.get(column, 0))})")
         sources += [f"rq{column} {source} q{column} 1k", f"cq{column} q{column} 0 5f"]
     (folder / "pattern_top.vvp").symlink_to(VVP)
     text = f"""decode test: bit errors of the pattern top with ideal q sources
@@ -79,6 +89,9 @@ if __name__ == "__main__":
         run("perfect read-back", lambda value: value == 0),
         run("column 3 stuck at one", lambda value: value == 16, stuck=3),
         run("run cut before the reads end", lambda value: value >= 512, stop="700n"),
+        run("one wrong read in column 9", lambda value: value == 1, wrong={9: 1}),
+        run("22 wrong reads in column 2", lambda value: value == 22, wrong={2: 22}),
+        run("511 wrong bits", lambda value: value == 511, wrong={column: 32 for column in range(15)} | {15: 31}),
     ]
     print(f"{sum(results)} passed, {len(results) - sum(results)} failed")
     sys.exit(0 if all(results) else 1)

@@ -11,13 +11,14 @@ module access_tb;
     always #(PERIOD / 2) clk = !clk;
 
     // Row 0 is read holding 0x0000, 0xFFFF and 0x0000, so a bit stuck at
-    // one is wrong in two reads and a bit stuck at zero in one.
+    // one is wrong in two reads and a bit stuck at zero in one. The deck has
+    // cells in column 0 only, so faults in the open columns count nothing.
     bench_case #(.TOP("access"), .NAME("perfect"), .READS(3)) perfect (clk, rst_n);
     bench_case #(.TOP("access"), .NAME("column 0 stuck at one"), .STUCK_ONE(16'h0001), .ERRORS(2), .READS(3)) stuck_one (clk, rst_n);
-    bench_case #(.TOP("access"), .NAME("column 13 stuck at zero"), .STUCK_ZERO(16'h2000), .ERRORS(1), .READS(3)) stuck_zero (clk, rst_n);
-    bench_case #(.TOP("access"), .NAME("column 6 unknown"), .UNKNOWN(16'h0040), .ERRORS(3), .READS(3)) unknown (clk, rst_n);
-    bench_case #(.TOP("access"), .NAME("column 11 floating"), .FLOAT(16'h0800), .ERRORS(3), .READS(3)) floating (clk, rst_n);
-    bench_case #(.TOP("access"), .NAME("no array"), .FLOAT(16'hFFFF), .ERRORS(48), .READS(3)) no_array (clk, rst_n);
+    bench_case #(.TOP("access"), .NAME("column 0 stuck at zero"), .STUCK_ZERO(16'h0001), .ERRORS(1), .READS(3)) stuck_zero (clk, rst_n);
+    bench_case #(.TOP("access"), .NAME("column 0 unknown"), .UNKNOWN(16'h0001), .ERRORS(3), .READS(3)) unknown (clk, rst_n);
+    bench_case #(.TOP("access"), .NAME("open columns floating"), .FLOAT(16'hFFFE), .ERRORS(0), .READS(3)) floating (clk, rst_n);
+    bench_case #(.TOP("access"), .NAME("no array"), .FLOAT(16'hFFFF), .ERRORS(3), .READS(3)) no_array (clk, rst_n);
 
     int failed [6];
     int failures = 0;
