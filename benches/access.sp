@@ -1,11 +1,13 @@
-access bench: time from the read word line at 50% to a valid latch output, one column, worst background, all 16 latches firing
+access bench
 .include ../circuits/column.sp
 .include column_slice.inc
 .include ctrl_bridges.inc
 .include macro_env.inc
 .include vref_table.inc
+.include trip_table.inc
 .csparam vdd_level={vdd}
 .csparam vref_cs={vref_level}
+.csparam trip_cs={trip_mv}
 
 * clock and reset
 vclk clk_s 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
@@ -32,12 +34,20 @@ meas tran t_q_zero when v(q0)=qlow fall=1 td=$&t_rwl_zero
 let access_one_ns = 1e9*(t_q_one - t_rwl_one)
 let access_zero_ns = 1e9*(t_q_zero - t_rwl_zero)
 let access_ns = access_one_ns
-if access_zero_ns > access_one_ns
+if access_zero_ns gt access_one_ns
   let access_ns = access_zero_ns
 end
 print access_one_ns
 print access_zero_ns
 print access_ns
+
+* read margins at sae against the latch's trip point, positive when the read is right
+meas tran rbl_one find v(xcolumn.rbl) when v(sae_a)=vtrip rise=1 td=$&t_rwl_one
+meas tran rbl_zero find v(xcolumn.rbl) when v(sae_a)=vtrip rise=1 td=$&t_rwl_zero
+let margin_one_mv = 1000*(vref_cs - rbl_one) + trip_cs
+let margin_zero_mv = 1000*(rbl_zero - vref_cs) - trip_cs
+print margin_one_mv
+print margin_zero_mv
 
 .include decode.inc
 let errors = counted + (3 - reads) + 512*(1 - done)

@@ -5,7 +5,7 @@
 + WEN HOLD PDIS SAE HB2 HB1 HB0 VREF Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 XBOOST BOOST VNEG VDD VSS wwl_boost
 XLADDER HB2 HB1 HB0 HB VDD VSS hold_ladder
-XCREF VREF VSS cap_cmim w=17u l=17u                ; 430 ff, over 16 c_rbl against latch kickback
+XCREF VREF VSS cap_cmim w=17u l=17u                ; 430 ff, takes the charge of the 16 latches' reference switches at each sae edge
 
 * row drivers
 XWWL0 WWL_SEL0 VNEG WWL0 VDD VSS wwl_driver

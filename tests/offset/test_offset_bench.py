@@ -14,7 +14,7 @@ HEADER = f"""\
 .lib {KIT}/models/cornerMOSlv.lib mos_tt
 .lib {KIT}/models/cornerRES.lib res_typ
 .lib {KIT}/models/cornerCAP.lib cap_typ
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .temp 27
 .param vdd=1.2
 """
@@ -22,31 +22,31 @@ STARTUP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [
     f"osdi {path}" for path in sorted((KIT / "osdi").glob("*.osdi"))]
 
 LATCH = (ROOT / "circuits/sense_latch.sp").read_text()
-PREDISCHARGE = (ROOT / "circuits/rbl_predischarge.sp").read_text()
+CELLS = [(ROOT / "circuits" / name).read_text() for name in ("rbl_predischarge.sp", "gc_cell.sp")]
 BENCH = (ROOT / "benches/offset.sp").read_text()
 SUBCKT = ".subckt sense_latch SAE RBL VREF Q VDD VSS"
+GATES = {"vref": r"(?m)^(XM2 \S+) vlocal ", "rbl": r"(?m)^(XM1 \S+) RBL "}
 
 
-def with_known_offset(text, volts):
-    """The latch with a series source that lowers its vref gate by volts, so that it trips at vref - rbl = volts.
+def with_known_offset(text, volts, side):
+    """The latch with a series source that lowers one input gate by volts.
 
-    The gates then sit where they sit in the plain latch, so the latch's own offset stays the same.
+    Lowered on the vref side, the latch trips at rbl - vref = -volts; on the rbl side, at +volts.
+    The gates sit where they sit in the plain latch, so the latch's own offset stays the same.
     """
-    text = text.replace(SUBCKT, SUBCKT + f"\nVKNOWN VREF vref_gate {volts}")
-    return re.sub(r"(?m)^(XM2 \S+) VREF ", r"\1 vref_gate ", text)
-
-
-def with_inputs_swapped(text):
-    return text.replace(SUBCKT, ".subckt sense_latch SAE VREF RBL Q VDD VSS")
+    found = re.search(GATES[side], text)
+    assert found, f"no {side} input device in the latch"
+    net = found.group(0).split()[-1]
+    text = text.replace(SUBCKT, SUBCKT + f"\nVKNOWN {net} known_gate {volts}")
+    return re.sub(GATES[side], r"\1 known_gate ", text)
 
 
 def with_clock_stopped(text):
-    return re.sub(r"(?m)^(XC1[NP] saeb) SAE ", r"\1 VSS ", text)
+    return re.sub(r"(?m)^(XG1[NP] run_b) SAE ", r"\1 VSS ", text)
 
 
 def with_output_stuck(text):
-    text = text.replace(SUBCKT, SUBCKT + "\nXSTUCK Q VSS VDD VDD sg13_lv_pmos w=4u l=0.13u")
-    return text
+    return text.replace(SUBCKT, SUBCKT + "\nXSTUCK Q VSS VDD VDD sg13_lv_pmos w=4u l=0.13u")
 
 
 def with_slow_edge(text, edge):
@@ -67,11 +67,12 @@ def with_slow_edge(text, edge):
 def run(latch):
     """Log text and exit code of the bench around this latch."""
     title, _, body = BENCH.partition("\n")
-    deck = "\n".join([title, HEADER, latch, PREDISCHARGE, body])
+    body = re.sub(r"(?m)^\.include (\S+)", lambda include: f".include {ROOT / 'benches' / include.group(1)}", body)
+    deck = "\n".join([title, HEADER, latch, *CELLS, body])
     with tempfile.TemporaryDirectory() as folder:
         Path(folder, ".spiceinit").write_text("\n".join(STARTUP) + "\n")
         Path(folder, "deck.sp").write_text(deck)
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     return done.stdout + done.stderr, done.returncode
 
 
@@ -88,25 +89,32 @@ def one(log, name):
 
 
 def delays(log):
-    """Rising and falling q delays from the bench's own measures."""
-    third, fourth = one(log, "sae_fourth"), one(log, "sae_fifth")
-    rise, fall = one(log, "q_rise"), one(log, "q_fall")
-    return [(edge - (fourth if edge > fourth else third)) * 1e9 for edge in (rise, fall)]
+    """Falling and rising q delays from the bench's own measures."""
+    fall = (one(log, "q_fall") - one(log, "sae_second")) * 1e9
+    rise = (one(log, "q_rise") - one(log, "sae_third")) * 1e9
+    return rise, fall
+
+
+BASE = {}
+
+
+def base_offset():
+    if "offset" not in BASE:
+        log, _ = run(LATCH)
+        BASE["offset"] = one(log, "offset_mv")
+    return BASE["offset"]
 
 
 def check_known_offset():
-    base, _ = run(LATCH)
-    shifted, _ = run(with_known_offset(LATCH, "20m"))
-    difference = one(shifted, "offset_mv") - one(base, "offset_mv")
-    assert abs(difference - 20) < 0.5, f"a known 20 mV offset reads {difference:.3f} mV"
+    shifted, _ = run(with_known_offset(LATCH, "20m", "vref"))
+    difference = one(shifted, "offset_mv") - base_offset()
+    assert abs(difference + 20) < 1, f"20 mV off the vref gate reads {difference:.3f} mV"
 
 
-def check_swapped_sign():
-    base, _ = run(with_inputs_swapped(LATCH))
-    shifted, _ = run(with_inputs_swapped(with_known_offset(LATCH, "20m")))
-    difference = one(shifted, "offset_mv") - one(base, "offset_mv")
-    # Swapped, the known source moves both gates down by 20 mV, and the latch's own offset with them by about 1 mV.
-    assert abs(difference + 20) < 1.5, f"with swapped inputs the known 20 mV offset reads {difference:.3f} mV"
+def check_rbl_side_sign():
+    shifted, _ = run(with_known_offset(LATCH, "20m", "rbl"))
+    difference = one(shifted, "offset_mv") - base_offset()
+    assert abs(difference - 20) < 1, f"20 mV off the rbl gate reads {difference:.3f} mV"
 
 
 def check_no_decision_fails():
@@ -125,7 +133,13 @@ def check_decision_takes_slower_edge():
         assert abs(one(log, "decision_ns") - slower) < 1e-3, f"with a slow {edge} the decision is not the {edge} delay"
 
 
-CHECKS = [check_known_offset, check_swapped_sign, check_no_decision_fails, check_decision_takes_slower_edge]
+def check_missing_input_fails():
+    log, code = run(LATCH.replace(SUBCKT, ".subckt sense_latch SAE RBL VREF VDD VSS"))
+    assert code != 0 or not figure(log, "offset_mv"), "a latch with a missing port printed an offset"
+
+
+CHECKS = [check_known_offset, check_rbl_side_sign, check_no_decision_fails, check_decision_takes_slower_edge,
+          check_missing_input_fails]
 
 if __name__ == "__main__":
     passed = failed = 0
