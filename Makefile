@@ -16,6 +16,10 @@ one_of   = python3 scripts/check_var.py choice '$(1)' '$(2)' '$(3)'
 
 SIM = signoff sim $(CONFIG) -j $(JOBS)
 
+# crossings of the supply, temperature and passive ranges, defined in benches/crossings.toml
+CROSSINGS := ss_hv_cold,ff_lv_hot,ff_cold,ss_bcs,ff_wcs
+CROSS = signoff sim benches/crossings.toml -j $(JOBS) --corner $(CROSSINGS)
+
 .PHONY: all rtl typ corners retention column pex model bist flow test ioff holdbias vneg trip disturb crossings signoff clean
 
 all: rtl
@@ -57,8 +61,28 @@ holdbias:
 	@$(call whole,JOBS,$(JOBS),1,64)
 	$(SIM) holdbias --corner typ,slow,fast,sf,fs --samples 0 --at code=0,1,2,3,4,5,6,7
 
-column pex:
-	@echo "not built yet: the drawn column (pending rows drawn_column and column:*)"; exit 1
+crossings: rtl
+	@$(call whole,JOBS,$(JOBS),1,64)
+	$(CROSS) window --samples 0 --out build/crossings/window
+	$(CROSS) retention --samples 0 --out build/crossings/retention
+	$(CROSS) access --samples 0 --out build/crossings/access
+	$(CROSS) trip --samples 0 --out build/crossings/trip
+	$(CROSS) offset --samples 10 --out build/crossings/offset
+	$(CROSS) holdbias --samples 0 --at code=0,1,2,3,4,5,6,7 --out build/crossings/holdbias
+	$(CROSS) vneg --samples 0 --at data=0,1 --out build/crossings/vneg
+
+KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+# The kit's PCells load only inside the klayout binary, so the drawing needs it and PYTHON_EXE only renders the figure.
+column:
+	@command -v klayout >/dev/null || { echo "make column: klayout is not on PATH (KLayout 0.30 draws the column from the kit's PCells)"; exit 1; }
+	@"$(PYTHON_EXE)" -c "import klayout.lay" 2>/dev/null || { echo "make column: PYTHON_EXE ('$(PYTHON_EXE)') must name a Python with the klayout module, which renders doc/column_layout.png"; exit 1; }
+	@test -d "$(KLAYOUT_TECH)" || { echo "make column: no KLayout technology at $(KLAYOUT_TECH); set PDK_ROOT"; exit 1; }
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r scripts/draw_column.py -rd out=build/gds/column.gds
+	$(PYTHON_EXE) scripts/column_figure.py build/gds/column.gds doc/column_layout.png
+
+pex:
+	@echo "not built yet: the extracted column placed in the array benches (pending row pex)"; exit 1
 
 model:
 	@echo "not built yet: the real-number model (pending row asaki:spec:model_agreement)"; exit 1

@@ -23,7 +23,4 @@ XWD WDATA WEN HOLD HB WBL VDD VSS write_driver
 XPD PDIS RBL VDD VSS rbl_predischarge
 XSA SAE RBL VREF Q VDD VSS sense_latch
 
-* estimated wire, 16 cells of 3 um at 0.15 ff/um, until the column is drawn
-XWIREW WBL VSS cparasitic c=7.2f
-XWIRER RBL VSS cparasitic c=7.2f
 .ends column
