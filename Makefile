@@ -49,6 +49,14 @@ retention:
 	bash scripts/rtl_build.sh
 	$(SIM) retention --corner $(call corner_of,$(CORNER)) --samples 0 --at vdd=$(VDD) --at temp=$(T) --at hb_code=$(HB)
 
+trip:
+	@$(call whole,JOBS,$(JOBS),1,64)
+	$(SIM) trip --corner typ,slow,fast,sf,fs --samples 0
+
+disturb: rtl
+	@$(call whole,JOBS,$(JOBS),1,64)
+	$(SIM) disturb --corner fast,sf --samples 0 --at data=0,1
+
 ioff:
 	$(SIM) ioff --corner fast --samples 0
 
@@ -98,6 +106,7 @@ test: rtl
 	python3 -m unittest discover -s tests/measure
 	python3 tests/decode/test_decode.py
 	python3 tests/offset/test_offset_bench.py
+	python3 tests/offset/test_trip_pick.py
 	bash tests/make/test_vars.sh
 
 signoff: rtl

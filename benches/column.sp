@@ -1,4 +1,4 @@
-column bench: bit errors of one column with its row drivers and all 16 latches on vref, checkerboard and inverse
+column bench
 .include ../circuits/column.sp
 .include column_slice.inc
 .include ctrl_bridges.inc
@@ -19,6 +19,9 @@ crst rst_n 0 5f
 
 .control
 set num_threads=1
+save v(vref)
++ v(errors0) v(errors1) v(errors2) v(errors3) v(errors4) v(errors5) v(errors6) v(errors7) v(errors8) v(errors9)
++ v(reads0) v(reads1) v(reads2) v(reads3) v(reads4) v(reads5) v(done)
 tran 500p 1340n
 
 .include decode.inc

@@ -1,5 +1,7 @@
-* one column of the array with its row drivers, negative rail, ladder and the 15 other latches on vref
-* the other columns are their word line load (wire plus 15 cell gates) and their latches with a quiet rbl
+* one column of the array with its row drivers, negative rail, ladder and reference decoupler
+* the other columns are their word line load (wire plus 15 cell gates)
+* Their latches are left out. Each latch holds its reference on its own sampled capacitor, so the
+* other latches move this one's trip point by 0.5 to 2.3 mV (trip bench, others_shift_mv).
 xboost boost vneg vdd 0 wwl_boost
 xbuf wen hold pdis sae wen_a hold_a pdis_a sae_a vdd 0 line_buffers
 xladder hb2 hb1 hb0 hb vdd 0 hold_ladder
@@ -75,48 +77,19 @@ xcolumn wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl1
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wdata0 wen_a hold_a hb pdis_a sae_a vref q0 vdd 0 column
 
-xpd1 pdis_a rbl1 vdd 0 rbl_predischarge
-xsa1 sae_a rbl1 vref q1 vdd 0 sense_latch
-xwirerbl1 rbl1 0 cparasitic c=18f
-xpd2 pdis_a rbl2 vdd 0 rbl_predischarge
-xsa2 sae_a rbl2 vref q2 vdd 0 sense_latch
-xwirerbl2 rbl2 0 cparasitic c=18f
-xpd3 pdis_a rbl3 vdd 0 rbl_predischarge
-xsa3 sae_a rbl3 vref q3 vdd 0 sense_latch
-xwirerbl3 rbl3 0 cparasitic c=18f
-xpd4 pdis_a rbl4 vdd 0 rbl_predischarge
-xsa4 sae_a rbl4 vref q4 vdd 0 sense_latch
-xwirerbl4 rbl4 0 cparasitic c=18f
-xpd5 pdis_a rbl5 vdd 0 rbl_predischarge
-xsa5 sae_a rbl5 vref q5 vdd 0 sense_latch
-xwirerbl5 rbl5 0 cparasitic c=18f
-xpd6 pdis_a rbl6 vdd 0 rbl_predischarge
-xsa6 sae_a rbl6 vref q6 vdd 0 sense_latch
-xwirerbl6 rbl6 0 cparasitic c=18f
-xpd7 pdis_a rbl7 vdd 0 rbl_predischarge
-xsa7 sae_a rbl7 vref q7 vdd 0 sense_latch
-xwirerbl7 rbl7 0 cparasitic c=18f
-xpd8 pdis_a rbl8 vdd 0 rbl_predischarge
-xsa8 sae_a rbl8 vref q8 vdd 0 sense_latch
-xwirerbl8 rbl8 0 cparasitic c=18f
-xpd9 pdis_a rbl9 vdd 0 rbl_predischarge
-xsa9 sae_a rbl9 vref q9 vdd 0 sense_latch
-xwirerbl9 rbl9 0 cparasitic c=18f
-xpd10 pdis_a rbl10 vdd 0 rbl_predischarge
-xsa10 sae_a rbl10 vref q10 vdd 0 sense_latch
-xwirerbl10 rbl10 0 cparasitic c=18f
-xpd11 pdis_a rbl11 vdd 0 rbl_predischarge
-xsa11 sae_a rbl11 vref q11 vdd 0 sense_latch
-xwirerbl11 rbl11 0 cparasitic c=18f
-xpd12 pdis_a rbl12 vdd 0 rbl_predischarge
-xsa12 sae_a rbl12 vref q12 vdd 0 sense_latch
-xwirerbl12 rbl12 0 cparasitic c=18f
-xpd13 pdis_a rbl13 vdd 0 rbl_predischarge
-xsa13 sae_a rbl13 vref q13 vdd 0 sense_latch
-xwirerbl13 rbl13 0 cparasitic c=18f
-xpd14 pdis_a rbl14 vdd 0 rbl_predischarge
-xsa14 sae_a rbl14 vref q14 vdd 0 sense_latch
-xwirerbl14 rbl14 0 cparasitic c=18f
-xpd15 pdis_a rbl15 vdd 0 rbl_predischarge
-xsa15 sae_a rbl15 vref q15 vdd 0 sense_latch
-xwirerbl15 rbl15 0 cparasitic c=18f
+* the bench tops compare column 0 only; the other latch inputs are tied low
+rq1 q1 0 1k
+rq2 q2 0 1k
+rq3 q3 0 1k
+rq4 q4 0 1k
+rq5 q5 0 1k
+rq6 q6 0 1k
+rq7 q7 0 1k
+rq8 q8 0 1k
+rq9 q9 0 1k
+rq10 q10 0 1k
+rq11 q11 0 1k
+rq12 q12 0 1k
+rq13 q13 0 1k
+rq14 q14 0 1k
+rq15 q15 0 1k

@@ -26,8 +26,10 @@ xmacro wwl_sel0 wwl_sel1 wwl_sel2 wwl_sel3 wwl_sel4 wwl_sel5 wwl_sel6 wwl_sel7 w
 
 .control
 set num_threads=1
+save v(xmacro.xarray.vneg)
++ v(errors0) v(errors1) v(errors2) v(errors3) v(errors4) v(errors5) v(errors6) v(errors7) v(errors8) v(errors9)
++ v(reads0) v(reads1) v(reads2) v(reads3) v(reads4) v(reads5) v(done)
 tran 500p 1340n
-
 
 .include decode.inc
 

@@ -1,21 +1,21 @@
-retention bench: hold time until the read margin of one column falls below six times the 10 mV offset limit
+retention bench
 .include ../circuits/column.sp
 .include column_slice.inc
 .include ctrl_bridges.inc
 .include macro_env.inc
 .include vref_table.inc
+.include trip_table.inc
 .csparam vdd_level={vdd}
+.csparam trip_cs={trip_mv}
 
-* clock in bursts: 71 edges for reset and the writes, then 17 for each read pair after its hold
+* clock in bursts: 71 edges for reset and the writes, then 73 for each round of 16 reads
+* Each row is read 20 ns after the one before, as it was written, so every cell of a round
+* has the same hold, the burst delay plus 2.5 ns.
 vclk0 clk_s clk_n0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n 71)
-vclk1 clk_n0 clk_n1 pulse(0 {vdd} 1362.5n 100p 100p 2.4n 5n 17)
-vclk2 clk_n1 clk_n2 pulse(0 {vdd} 3362.5n 100p 100p 2.4n 5n 17)
-vclk3 clk_n2 clk_n3 pulse(0 {vdd} 10362.5n 100p 100p 2.4n 5n 17)
-vclk4 clk_n3 clk_n4 pulse(0 {vdd} 30362.5n 100p 100p 2.4n 5n 17)
-vclk5 clk_n4 clk_n5 pulse(0 {vdd} 100362.5n 100p 100p 2.4n 5n 17)
-vclk6 clk_n5 clk_n6 pulse(0 {vdd} 300362.5n 100p 100p 2.4n 5n 17)
-vclk7 clk_n6 clk_n7 pulse(0 {vdd} 1000362.5n 100p 100p 2.4n 5n 17)
-vclk8 clk_n7 0 pulse(0 {vdd} 3000362.5n 100p 100p 2.4n 5n 17)
+vclk1 clk_n0 clk_n1 pulse(0 {vdd} 4000n 100p 100p 2.4n 5n 73)
+vclk2 clk_n1 clk_n2 pulse(0 {vdd} 100000n 100p 100p 2.4n 5n 73)
+vclk3 clk_n2 clk_n3 pulse(0 {vdd} 1000000n 100p 100p 2.4n 5n 73)
+vclk4 clk_n3 0 pulse(0 {vdd} 3000000n 100p 100p 2.4n 5n 73)
 rclk clk_s clk 1k
 cclk clk 0 5f
 vrst rst_s 0 pwl(0 0 10n 0 10.1n {vdd})
@@ -26,111 +26,53 @@ crst rst_n 0 5f
 
 .control
 set num_threads=1
-tran 1n 3000512.5n 0 1u
+save v(xcolumn.rbl) v(vref) v(sae_a) v(q0) v(vneg)
++ v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7)
++ v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
++ v(errors0) v(errors1) v(errors2) v(errors3) v(errors4) v(errors5) v(errors6) v(errors7) v(errors8) v(errors9)
++ v(reads0) v(reads1) v(reads2) v(reads3) v(reads4) v(reads5) v(done)
+tran 1n 3000380n 0 10u
 
-* read margin at each sense enable, hold counted from the end of the last write
+print vdd_level
+print trip_cs
+
+* end of each row's write
 let vtrip = vdd_level/2
-meas tran t_write_end when v(wwl15)=vtrip rise=1
-meas tran t_sae_zero0 when v(sae_a)=vtrip rise=1
-meas tran t_sae_one0 when v(sae_a)=vtrip rise=2
-meas tran rbl_zero0 find v(xcolumn.rbl) when v(sae_a)=vtrip rise=1
-meas tran ref_zero0 find v(vref) when v(sae_a)=vtrip rise=1
-meas tran rbl_one0 find v(xcolumn.rbl) when v(sae_a)=vtrip rise=2
-meas tran ref_one0 find v(vref) when v(sae_a)=vtrip rise=2
-let hold_us_0 = 1e6*(t_sae_zero0 - t_write_end)
-let margin_zero_mv_0 = 1000*(rbl_zero0 - ref_zero0)
-let margin_one_mv_0 = 1000*(ref_one0 - rbl_one0)
-print hold_us_0
-print margin_zero_mv_0
-print margin_one_mv_0
-meas tran t_sae_zero1 when v(sae_a)=vtrip rise=3
-meas tran t_sae_one1 when v(sae_a)=vtrip rise=4
-meas tran rbl_zero1 find v(xcolumn.rbl) when v(sae_a)=vtrip rise=3
-meas tran ref_zero1 find v(vref) when v(sae_a)=vtrip rise=3
-meas tran rbl_one1 find v(xcolumn.rbl) when v(sae_a)=vtrip rise=4
-meas tran ref_one1 find v(vref) when v(sae_a)=vtrip rise=4
-let hold_us_1 = 1e6*(t_sae_zero1 - t_write_end)
-let margin_zero_mv_1 = 1000*(rbl_zero1 - ref_zero1)
-let margin_one_mv_1 = 1000*(ref_one1 - rbl_one1)
-print hold_us_1
-print margin_zero_mv_1
-print margin_one_mv_1
-meas tran t_sae_zero2 when v(sae_a)=vtrip rise=5
-meas tran t_sae_one2 when v(sae_a)=vtrip rise=6
-meas tran rbl_zero2 find v(xcolumn.rbl) when v(sae_a)=vtrip rise=5
-meas tran ref_zero2 find v(vref) when v(sae_a)=vtrip rise=5
-meas tran rbl_one2 find v(xcolumn.rbl) when v(sae_a)=vtrip rise=6
-meas tran ref_one2 find v(vref) when v(sae_a)=vtrip rise=6
-let hold_us_2 = 1e6*(t_sae_zero2 - t_write_end)
-let margin_zero_mv_2 = 1000*(rbl_zero2 - ref_zero2)
-let margin_one_mv_2 = 1000*(ref_one2 - rbl_one2)
-print hold_us_2
-print margin_zero_mv_2
-print margin_one_mv_2
-meas tran t_sae_zero3 when v(sae_a)=vtrip rise=7
-meas tran t_sae_one3 when v(sae_a)=vtrip rise=8
-meas tran rbl_zero3 find v(xcolumn.rbl) when v(sae_a)=vtrip rise=7
-meas tran ref_zero3 find v(vref) when v(sae_a)=vtrip rise=7
-meas tran rbl_one3 find v(xcolumn.rbl) when v(sae_a)=vtrip rise=8
-meas tran ref_one3 find v(vref) when v(sae_a)=vtrip rise=8
-let hold_us_3 = 1e6*(t_sae_zero3 - t_write_end)
-let margin_zero_mv_3 = 1000*(rbl_zero3 - ref_zero3)
-let margin_one_mv_3 = 1000*(ref_one3 - rbl_one3)
-print hold_us_3
-print margin_zero_mv_3
-print margin_one_mv_3
-meas tran t_sae_zero4 when v(sae_a)=vtrip rise=9
-meas tran t_sae_one4 when v(sae_a)=vtrip rise=10
-meas tran rbl_zero4 find v(xcolumn.rbl) when v(sae_a)=vtrip rise=9
-meas tran ref_zero4 find v(vref) when v(sae_a)=vtrip rise=9
-meas tran rbl_one4 find v(xcolumn.rbl) when v(sae_a)=vtrip rise=10
-meas tran ref_one4 find v(vref) when v(sae_a)=vtrip rise=10
-let hold_us_4 = 1e6*(t_sae_zero4 - t_write_end)
-let margin_zero_mv_4 = 1000*(rbl_zero4 - ref_zero4)
-let margin_one_mv_4 = 1000*(ref_one4 - rbl_one4)
-print hold_us_4
-print margin_zero_mv_4
-print margin_one_mv_4
-meas tran t_sae_zero5 when v(sae_a)=vtrip rise=11
-meas tran t_sae_one5 when v(sae_a)=vtrip rise=12
-meas tran rbl_zero5 find v(xcolumn.rbl) when v(sae_a)=vtrip rise=11
-meas tran ref_zero5 find v(vref) when v(sae_a)=vtrip rise=11
-meas tran rbl_one5 find v(xcolumn.rbl) when v(sae_a)=vtrip rise=12
-meas tran ref_one5 find v(vref) when v(sae_a)=vtrip rise=12
-let hold_us_5 = 1e6*(t_sae_zero5 - t_write_end)
-let margin_zero_mv_5 = 1000*(rbl_zero5 - ref_zero5)
-let margin_one_mv_5 = 1000*(ref_one5 - rbl_one5)
-print hold_us_5
-print margin_zero_mv_5
-print margin_one_mv_5
-meas tran t_sae_zero6 when v(sae_a)=vtrip rise=13
-meas tran t_sae_one6 when v(sae_a)=vtrip rise=14
-meas tran rbl_zero6 find v(xcolumn.rbl) when v(sae_a)=vtrip rise=13
-meas tran ref_zero6 find v(vref) when v(sae_a)=vtrip rise=13
-meas tran rbl_one6 find v(xcolumn.rbl) when v(sae_a)=vtrip rise=14
-meas tran ref_one6 find v(vref) when v(sae_a)=vtrip rise=14
-let hold_us_6 = 1e6*(t_sae_zero6 - t_write_end)
-let margin_zero_mv_6 = 1000*(rbl_zero6 - ref_zero6)
-let margin_one_mv_6 = 1000*(ref_one6 - rbl_one6)
-print hold_us_6
-print margin_zero_mv_6
-print margin_one_mv_6
-meas tran t_sae_zero7 when v(sae_a)=vtrip rise=15
-meas tran t_sae_one7 when v(sae_a)=vtrip rise=16
-meas tran rbl_zero7 find v(xcolumn.rbl) when v(sae_a)=vtrip rise=15
-meas tran ref_zero7 find v(vref) when v(sae_a)=vtrip rise=15
-meas tran rbl_one7 find v(xcolumn.rbl) when v(sae_a)=vtrip rise=16
-meas tran ref_one7 find v(vref) when v(sae_a)=vtrip rise=16
-let hold_us_7 = 1e6*(t_sae_zero7 - t_write_end)
-let margin_zero_mv_7 = 1000*(rbl_zero7 - ref_zero7)
-let margin_one_mv_7 = 1000*(ref_one7 - rbl_one7)
-print hold_us_7
-print margin_zero_mv_7
-print margin_one_mv_7
+let write_ends = vector(16)
+let row = 0
+while row < 16
+  meas tran write_end when v(wwl$&row)=vtrip rise=1
+  let write_ends[row] = write_end
+  unlet write_end
+  let row = row + 1
+end
 
+* rbl, reference and latch output of every read; the latch output is taken as sae falls,
+* when the controller registers it
+let read = 0
+while read < 64
+  let round = floor(read/16)
+  let row = read - 16*round
+  let edge = read + 1
+  meas tran sae_rise when v(sae_a)=vtrip rise=$&edge
+  meas tran rbl_at_sae find v(xcolumn.rbl) when v(sae_a)=vtrip rise=$&edge
+  meas tran ref_at_sae find v(vref) when v(sae_a)=vtrip rise=$&edge
+  meas tran q_at_sae find v(q0) when v(sae_a)=vtrip fall=$&edge
+  let hold_us = 1e6*(sae_rise - write_ends[row])
+  let rbl_mv = 1000*rbl_at_sae
+  let ref_mv = 1000*ref_at_sae
+  echo "hold_us_{$&round}_{$&row} = $&hold_us"
+  echo "rbl_mv_{$&round}_{$&row} = $&rbl_mv"
+  echo "ref_mv_{$&round}_{$&row} = $&ref_mv"
+  echo "q_v_{$&round}_{$&row} = $&q_at_sae"
+  unlet sae_rise rbl_at_sae ref_at_sae q_at_sae hold_us
+  let read = read + 1
+end
+
+* wrong reads as the bench top counted them; an unfinished run counts 16 for each missing round
 .include decode.inc
-let errors = counted + (16 - reads) + 512*(1 - done)
-print errors
+let wrong_reads = counted + 16*(4 - reads) + 512*(1 - done)
+print wrong_reads
 
 meas tran vneg_low min v(vneg)
 let oxide_v = vdd_level - vneg_low

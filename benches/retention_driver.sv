@@ -1,7 +1,10 @@
 `timescale 1ns/1ps
 
+// The retention deck has cells in column 0 only, so only that bit of Q is
+// compared.
 module retention_top #(
-    parameter logic [15:0] MASK = 16'hFFFF
+    parameter logic [15:0] MASK = 16'h0001,
+    parameter int ROUNDS = 4
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -22,11 +25,11 @@ module retention_top #(
 
     localparam int START_CYCLES = 4;
     localparam int IDLE_CYCLES  = 8;
-    localparam int ACCESSES     = 32;
+    localparam int ACCESSES     = 16 * (ROUNDS + 1);
 
     // The deck gates the clock in bursts and stops it only while busy is
     // low. Edges are counted from the first rising edge after rst_n rises
-    // (write burst) or after the clock restarts (pair burst). At least one
+    // (write burst) or after the clock restarts (read round). At least one
     // rising edge must come while rst_n is low before the write burst,
     // because d_cosim gives no falling edge to an input that is low from
     // time 0 and the controller then never leaves x.
@@ -34,16 +37,15 @@ module retention_top #(
     //   burst        edges  accesses
     //   writes       69     write row n at edge 5 + 4n, rows 0-7 <- 0x0000
     //                       and rows 8-15 <- 0xFFFF, busy low from edge 69
-    //   pair k       17     read row k at edge 9 and row 8 + k at edge 13,
-    //                       SAE on at edges 11 and 15, busy low from edge 17
+    //   round k      73     read row n at edge 9 + 4n, SAE on at edge
+    //                       11 + 4n, busy low from edge 73
     //
-    // With a free-running clock and cycles counted from the first write,
-    // write n starts in cycle 4n, read row k in cycle 73 + 17k, read row
-    // 8 + k in cycle 77 + 17k, and done rises in cycle 200.
+    // The reads output counts finished rounds, since the bridge carries six
+    // bits and a run has more than 63 reads.
     //
-    // A pair waits for 8 rising edges in a row with busy low, because the
+    // A round waits for 8 rising edges in a row with busy low, because the
     // driver cannot tell a stopped clock from a running one. Extra edges at
-    // the end of a burst count toward that wait and move the next pair
+    // the end of a burst count toward that wait and move the next round
     // earlier by as many edges, and the shifts add up from burst to burst.
     // The whole run may therefore carry at most 8 extra edges, unless rst_n
     // is held low over every stop. That restarts the count, and then every
@@ -55,11 +57,12 @@ module retention_top #(
 
     logic [2:0]  settle = '0;
     logic [3:0]  quiet = '0;
-    logic [5:0]  index = '0;
+    logic [6:0]  index = '0;
     logic [1:0]  phase = '0;
     logic        check = 1'b0;
     logic [15:0] expected = '0;
     logic [15:0] dout;
+    logic [4:0]  in_round = '0;
 
     initial begin
         errors = '0;
@@ -67,10 +70,10 @@ module retention_top #(
         done   = 1'b0;
     end
 
-    // access list: 16 writes, then 8 pairs of reads
-    assign writing = index < 6'd16;
-    assign pause   = !writing && !index[0];
-    assign row     = writing ? index[3:0] : {index[0], index[3:1]};
+    // access list: 16 writes, then rounds of 16 reads in row order
+    assign writing = index < 7'd16;
+    assign row     = index[3:0];
+    assign pause   = !writing && row == 4'd0;
     assign word    = {16{row[3]}};
 
     wire ready   = settle == START_CYCLES;
@@ -142,12 +145,16 @@ module retention_top #(
             else begin
                 if (check) begin
                     errors <= errors + 10'(bit_errors(dout & MASK, expected & MASK));
-                    reads  <= reads + 6'd1;
+                    if (in_round == 5'd15) begin
+                        in_round <= '0;
+                        reads    <= reads + 6'd1;
+                    end else
+                        in_round <= in_round + 5'd1;
                 end
                 check    <= go && !writing;
                 expected <= word;
                 if (go) begin
-                    index <= index + 6'd1;
+                    index <= index + 7'd1;
                     phase <= 2'd1;
                 end else if (!pending)
                     done <= 1'b1;

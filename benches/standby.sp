@@ -24,6 +24,7 @@ xmacro wwl_sel0 wwl_sel1 wwl_sel2 wwl_sel3 wwl_sel4 wwl_sel5 wwl_sel6 wwl_sel7 w
 
 .control
 set num_threads=1
+save i(vdd) v(busy) v(xmacro.xarray.hb)
 tran 1n 8u 0 20n
 
 * mean supply power over the last microsecond, once the hold bias has settled

@@ -1,7 +1,9 @@
 `timescale 1ns/1ps
 
+// The window deck has a latch in column 0 only, so only that bit of Q is
+// compared.
 module window_top #(
-    parameter logic [15:0] MASK = 16'hFFFF
+    parameter logic [15:0] MASK = 16'h0001
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -20,12 +20,16 @@ case ${PATTERN:-checker} in
     *) echo "PATTERN is checker or solid" >&2; exit 2 ;;
 esac
 
-# The column, retention and access decks have cells in column 0 only.
+# The column, retention and access decks have cells in column 0 only. The
+# retention top compares column 0 by default, so its test sees the same mask.
 build column_top pattern_top pattern_driver.sv -P "pattern_top.MASK=16'h0001"
-build retention_top retention_top retention_driver.sv -P "retention_top.MASK=16'h0001"
+build retention_top retention_top retention_driver.sv
 build access_top access_top access_driver.sv -P "access_top.MASK=16'h0001"
 
 build window_top window_top window_driver.sv
 
 # Standby writes the checkerboard and then stays idle.
 build standby_top pattern_top pattern_driver.sv -P "pattern_top.ACCESSES=16"
+
+# Disturb writes one row and then the opposite word to another row.
+build disturb_top disturb_top disturb_driver.sv

@@ -119,14 +119,14 @@ verdict $result "planted: x and z compared as equal gives failures = ${count:-mi
 result=pass
 BUILD_DIR=$out/build bash scripts/rtl_build.sh >"$out/build.log" 2>&1 || result=fail
 for top in pattern_top:pattern_top column_top:pattern_top window_top:window_top \
-    retention_top:retention_top access_top:access_top; do
+    retention_top:retention_top access_top:access_top disturb_top:disturb_top; do
     vvp_file=$out/build/rtl/${top%%:*}.vvp
     [ -f "$vvp_file" ] && [ "$(root_scope "$vvp_file")" = "${top##*:}" ] || result=fail
 done
 for top in column_top retention_top access_top; do
     grep -q '"MASK" .*C4<0000000000000001>;$' "$out/build/rtl/$top.vvp" 2>/dev/null || result=fail
 done
-verdict $result "build of the five bench tops, the column, retention and access tops with MASK = 16'h0001"
+verdict $result "build of the six bench tops, the column, retention and access tops with MASK = 16'h0001"
 
 # column top, column 0 compared
 simulate column column_tb "$ctrl" "$driver" "$model" "$bench_case" tests/rtl/column_tb.sv || true
@@ -149,6 +149,10 @@ outcome retention_reset "retention top, rst_n low over every stop, 8 extra edges
 # access top
 simulate access access_tb "$ctrl" benches/access_driver.sv "$model" "$bench_case" tests/rtl/access_tb.sv || true
 outcome access "access top"
+
+# disturb top, bit 0 of row 0 flipping after a set number of opposite writes
+simulate disturb disturb_tb "$ctrl" benches/disturb_driver.sv "$model" tests/rtl/disturb_tb.sv || true
+outcome disturb "disturb top"
 
 # planted bugs in the bench tops
 planted planted_column_unmasked.patch "$driver" column_unmasked.sv &&

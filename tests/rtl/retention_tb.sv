@@ -4,21 +4,26 @@ module retention_tb;
 
     localparam real PERIOD      = 5.0;
     localparam int  WRITE_EDGES = 69;
-    localparam int  PAIR_EDGES  = 17;
+    localparam int  ROUND_EDGES = 73;
+    localparam int  ROUNDS      = 4;
 
     logic clk = 1'b0;
     logic rst_n;
 
-    // Rows 0-7 hold zeros and rows 8-15 ones, so a stuck bit is wrong in
-    // the eight reads of one half.
-    bench_case #(.TOP("retain"), .NAME("perfect"), .READS(16)) perfect (clk, rst_n);
-    bench_case #(.TOP("retain"), .NAME("column 5 stuck at one"), .STUCK_ONE(16'h0020), .ERRORS(8), .READS(16)) stuck_one (clk, rst_n);
-    bench_case #(.TOP("retain"), .NAME("column 15 stuck at zero"), .STUCK_ZERO(16'h8000), .ERRORS(8), .READS(16)) stuck_zero (clk, rst_n);
-    bench_case #(.TOP("retain"), .NAME("column 3 unknown"), .UNKNOWN(16'h0008), .ERRORS(16), .READS(16)) unknown (clk, rst_n);
-    bench_case #(.TOP("retain"), .NAME("column 10 floating"), .FLOAT(16'h0400), .ERRORS(16), .READS(16)) floating (clk, rst_n);
-    bench_case #(.TOP("retain"), .NAME("row 6 lost"), .LOST_ROW(6), .ERRORS(16), .READS(16)) lost (clk, rst_n);
+    // Rows 0-7 hold zeros and rows 8-15 ones, and each of the 4 rounds reads
+    // every row, so a stuck bit is wrong in 32 reads. The deck has cells in
+    // column 0 only, and the faults in other columns must count nothing.
+    // reads counts finished rounds.
+    bench_case #(.TOP("retain"), .NAME("perfect"), .READS(4)) perfect (clk, rst_n);
+    bench_case #(.TOP("retain"), .NAME("column 0 stuck at one"), .STUCK_ONE(16'h0001), .ERRORS(32), .READS(4)) stuck_one (clk, rst_n);
+    bench_case #(.TOP("retain"), .NAME("column 0 stuck at zero"), .STUCK_ZERO(16'h0001), .ERRORS(32), .READS(4)) stuck_zero (clk, rst_n);
+    bench_case #(.TOP("retain"), .NAME("column 0 unknown"), .UNKNOWN(16'h0001), .ERRORS(64), .READS(4)) unknown (clk, rst_n);
+    bench_case #(.TOP("retain"), .NAME("column 0 floating"), .FLOAT(16'h0001), .ERRORS(64), .READS(4)) floating (clk, rst_n);
+    bench_case #(.TOP("retain"), .NAME("row 6 lost"), .LOST_ROW(6), .ERRORS(4), .READS(4)) lost (clk, rst_n);
+    bench_case #(.TOP("retain"), .NAME("column 5 stuck at one"), .STUCK_ONE(16'h0020), .READS(4)) open_one (clk, rst_n);
+    bench_case #(.TOP("retain"), .NAME("columns 1-15 floating"), .FLOAT(16'hFFFE), .READS(4)) open_rest (clk, rst_n);
 
-    int failed [6];
+    int failed [8];
     int failures = 0;
 
     task automatic fail(input string what);
@@ -28,8 +33,8 @@ module retention_tb;
 
     // Burst b starts when the clock restarts, and its edge n comes n - 0.5
     // periods later.
-    realtime burst_start [9];
-    int      extra [9] = '{0, 0, 0, 0, 0, 0, 0, 0, 0};
+    realtime burst_start [ROUNDS + 1];
+    int      extra [ROUNDS + 1] = '{0, 0, 0, 0, 0};
     logic    reset_hold;
 
     task automatic pulses(input int edges);
@@ -41,7 +46,7 @@ module retention_tb;
 
     task automatic locate(input realtime at, output int burst, output int edge_number);
         burst = 0;
-        for (int b = 1; b < 9; b++)
+        for (int b = 1; b <= ROUNDS; b++)
             if (at >= burst_start[b])
                 burst = b;
         edge_number = int'((at - burst_start[burst]) / PERIOD + 0.5);
@@ -54,12 +59,58 @@ module retention_tb;
 
     int burst, edge_number, shift, want_burst, want_edge;
 
+    // access log of the fault-free case; bench_case keeps only 64 entries
+    localparam int LOG = 128;
+
+    realtime     start_at [LOG];
+    bit          start_write [LOG];
+    int          starts = 0;
+    int          write_row [LOG];
+    logic [15:0] write_data [LOG];
+    int          writes_seen = 0;
+    int          read_row [LOG];
+    int          reads_seen = 0;
+
+    function automatic int row_of(input logic [15:0] lines);
+        for (int r = 0; r < 16; r++)
+            if (lines === 16'd1 << r)
+                return r;
+        return -1;
+    endfunction
+
+    always @(negedge perfect.hold)
+        if (starts < LOG) begin
+            start_at[starts] = $realtime;
+            start_write[starts] = 1'b1;
+            starts++;
+        end
+
+    always @(negedge perfect.pdis)
+        if (starts < LOG) begin
+            start_at[starts] = $realtime;
+            start_write[starts] = 1'b0;
+            starts++;
+        end
+
+    always @(posedge perfect.boost)
+        if (writes_seen < LOG) begin
+            write_row[writes_seen] = row_of(perfect.wwl_sel);
+            write_data[writes_seen] = perfect.wdata;
+            writes_seen++;
+        end
+
+    always @(posedge perfect.sae)
+        if (reads_seen < LOG) begin
+            read_row[reads_seen] = row_of(perfect.rwl_sel);
+            reads_seen++;
+        end
+
     initial begin
         reset_hold = $test$plusargs("reset_hold");
         if ($test$plusargs("extra"))
-            extra = '{3, 2, 3, 0, 0, 0, 0, 0, 0};
+            extra = '{3, 2, 3, 0, 0};
         if (reset_hold)
-            extra = '{8, 8, 8, 8, 8, 8, 8, 8, 8};
+            extra = '{8, 8, 8, 8, 8};
 
         // edges while in reset do not count
         rst_n = 1'b0;
@@ -71,63 +122,65 @@ module retention_tb;
         pulses(WRITE_EDGES + extra[0]);
         stopped(0);
 
-        // log-spaced holds from 0.2 to 25.6 us
-        for (int k = 0; k < 8; k++) begin
+        // log-spaced holds from 0.2 to 1.6 us
+        for (int k = 0; k < ROUNDS; k++) begin
             if (reset_hold)
                 #50 rst_n = 1'b0;
             #(200.0 * (1 << k));
             rst_n = 1'b1;
             #2;
             burst_start[k + 1] = $realtime;
-            pulses(PAIR_EDGES + extra[k + 1]);
+            pulses(ROUND_EDGES + extra[k + 1]);
             stopped(k + 1);
         end
         #10;
 
-        if (perfect.writes_seen != 16 || perfect.reads_seen != 16 || perfect.starts != 32)
-            fail($sformatf("%0d writes, %0d reads and %0d accepts, expected 16, 16 and 32",
-                           perfect.writes_seen, perfect.reads_seen, perfect.starts));
+        if (writes_seen != 16 || reads_seen != 64 || starts != 80)
+            fail($sformatf("%0d writes, %0d reads and %0d accepts, expected 16, 64 and 80",
+                           writes_seen, reads_seen, starts));
 
-        for (int n = 0; n < 16 && n < perfect.writes_seen; n++)
-            if (perfect.write_row[n] != n || perfect.write_data[n] !== {16{n >= 8}})
-                fail($sformatf("write %0d went to row %0d with %h", n, perfect.write_row[n], perfect.write_data[n]));
+        for (int n = 0; n < 16 && n < writes_seen; n++)
+            if (write_row[n] != n || write_data[n] !== {16{n >= 8}})
+                fail($sformatf("write %0d went to row %0d with %h", n, write_row[n], write_data[n]));
 
         // Without rst_n over the stops, the extra edges of the earlier
-        // bursts move each pair earlier.
+        // bursts move each round earlier.
         shift = 0;
-        for (int n = 0; n < 32 && n < perfect.starts; n++) begin
-            locate(perfect.start_at[n], burst, edge_number);
+        for (int n = 0; n < 80 && n < starts; n++) begin
+            locate(start_at[n], burst, edge_number);
             if (n < 16) begin
                 want_burst = 0;
                 want_edge = 5 + 4 * n;
             end else begin
-                want_burst = (n - 16) / 2 + 1;
-                shift = reset_hold ? 0 : shift + (n % 2 == 0 ? extra[want_burst - 1] : 0);
-                want_edge = 9 + 4 * (n % 2) - shift;
+                want_burst = (n - 16) / 16 + 1;
+                shift = reset_hold ? 0 : shift + (n % 16 == 0 ? extra[want_burst - 1] : 0);
+                want_edge = 9 + 4 * (n % 16) - shift;
             end
-            if (burst != want_burst || edge_number != want_edge || perfect.start_write[n] != (n < 16))
+            if (burst != want_burst || edge_number != want_edge || start_write[n] != (n < 16))
                 fail($sformatf("access %0d started on edge %0d of burst %0d, expected edge %0d of burst %0d",
                                n, edge_number, burst, want_edge, want_burst));
         end
 
-        for (int n = 0; n < 16 && n < perfect.reads_seen; n++)
-            if (perfect.read_row[n] != (n % 2) * 8 + n / 2)
-                fail($sformatf("read %0d came from row %0d", n, perfect.read_row[n]));
+        for (int n = 0; n < 64 && n < reads_seen; n++)
+            if (read_row[n] != n % 16)
+                fail($sformatf("read %0d came from row %0d", n, read_row[n]));
 
         locate(perfect.done_at, burst, edge_number);
-        if (burst != 8 || edge_number != PAIR_EDGES - shift)
-            fail($sformatf("done on edge %0d of burst %0d, expected edge %0d of burst 8", edge_number, burst,
-                           PAIR_EDGES - shift));
+        if (burst != ROUNDS || edge_number != ROUND_EDGES - shift)
+            fail($sformatf("done on edge %0d of burst %0d, expected edge %0d of burst %0d", edge_number, burst,
+                           ROUND_EDGES - shift, ROUNDS));
 
-        $display("retention: %0s, extra edges %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+        $display("retention: %0s, extra edges %0d %0d %0d %0d %0d",
                  reset_hold ? "rst_n low over every stop" : "clock stops only",
-                 extra[0], extra[1], extra[2], extra[3], extra[4], extra[5], extra[6], extra[7], extra[8]);
+                 extra[0], extra[1], extra[2], extra[3], extra[4]);
         perfect.report(failed[0]);
         stuck_one.report(failed[1]);
         stuck_zero.report(failed[2]);
         unknown.report(failed[3]);
         floating.report(failed[4]);
         lost.report(failed[5]);
+        open_one.report(failed[6]);
+        open_rest.report(failed[7]);
         foreach (failed[i])
             failures += failed[i];
         $display("failures = %0d", failures);

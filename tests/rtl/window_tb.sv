@@ -10,16 +10,17 @@ module window_tb;
 
     always #(PERIOD / 2) clk = !clk;
 
-    // Row 0 ends with 0xAAAA and row 3 with 0xFFFF, so a stuck bit is wrong
-    // in one read or in both. Row 2 is read but not judged.
+    // Row 0 ends with 0xAAAA and row 3 with 0xFFFF, and only column 0 is
+    // compared, so a stuck bit there is wrong in one read and a fault in
+    // any other column counts nothing. Row 2 is read but not judged.
     bench_case #(.TOP("window"), .NAME("perfect"), .READS(3)) perfect (clk, rst_n);
     bench_case #(.TOP("window"), .NAME("column 0 stuck at one"), .STUCK_ONE(16'h0001), .ERRORS(1), .READS(3)) stuck_one (clk, rst_n);
-    bench_case #(.TOP("window"), .NAME("column 1 stuck at zero"), .STUCK_ZERO(16'h0002), .ERRORS(2), .READS(3)) stuck_zero (clk, rst_n);
-    bench_case #(.TOP("window"), .NAME("column 4 unknown"), .UNKNOWN(16'h0010), .ERRORS(2), .READS(3)) unknown (clk, rst_n);
-    bench_case #(.TOP("window"), .NAME("column 9 floating"), .FLOAT(16'h0200), .ERRORS(2), .READS(3)) floating (clk, rst_n);
+    bench_case #(.TOP("window"), .NAME("column 0 stuck at zero"), .STUCK_ZERO(16'h0001), .ERRORS(1), .READS(3)) stuck_zero (clk, rst_n);
+    bench_case #(.TOP("window"), .NAME("column 0 unknown"), .UNKNOWN(16'h0001), .ERRORS(2), .READS(3)) unknown (clk, rst_n);
+    bench_case #(.TOP("window"), .NAME("columns 1-15 floating"), .FLOAT(16'hFFFE), .READS(3)) floating (clk, rst_n);
     bench_case #(.TOP("window"), .NAME("row 2 lost"), .LOST_ROW(2), .READS(3)) lost_cut (clk, rst_n);
-    bench_case #(.TOP("window"), .NAME("row 3 lost"), .LOST_ROW(3), .ERRORS(16), .READS(3)) lost_kept (clk, rst_n);
-    bench_case #(.TOP("window"), .NAME("no array"), .FLOAT(16'hFFFF), .ERRORS(32), .READS(3)) no_array (clk, rst_n);
+    bench_case #(.TOP("window"), .NAME("row 3 lost"), .LOST_ROW(3), .ERRORS(1), .READS(3)) lost_kept (clk, rst_n);
+    bench_case #(.TOP("window"), .NAME("no array"), .FLOAT(16'hFFFF), .ERRORS(2), .READS(3)) no_array (clk, rst_n);
 
     int failed [8];
     int failures = 0;
