@@ -30,8 +30,8 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
    * - R4
      - Kickback of 16 latches on a VREF node of a few fF moves it by 0.15 to 0.28 V during the decision.
      - high
-     - A 430 fF MIM decoupler on VREF inside the array. The latch's kickback (3 to 5 fC) is larger than the 10 mV budget allows with that decoupler, and the shift is recorded as a miss of the budget.
-     - ``vref_shift_mv`` printed by the column and access benches, which fire all 16 latches on the array's VREF network.
+     - A 430 fF MIM decoupler on VREF inside the array, and each latch samples VREF onto a local capacitor through a switch that opens as SAE rises, so no kick reaches the bus during a decision. The bus moves 0.46 to 0.74 mV.
+     - ``trip`` bench, all 16 latches on the bus at the five corners; ``vref_shift_mv`` printed by the column and access benches.
    * - R5
      - A clock stopped in the middle of a read leaves RWL high and RBL released, and in a write leaves WBL off HB.
      - medium
@@ -55,8 +55,8 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
    * - R9
      - At slow and cold a minimum-length transmission gate passes nothing between about 0.43 and 0.66 V.
      - medium
-     - Taps between 0.6 and 0.95 VDD and long-channel devices (0.5 um) in the tree and in the park switch. At slow the lowest tap is 0.65 V, and a run of a minimum-length gate showed that it would also pass there (430 kOhm at its worst, at 0.54 V), so the long channel is margin.
-     - ``holdbias`` bench for every code at the five corners and at ss and ff with the other supply end (``make holdbias``); HB within 1 mV of every tap.
+     - Taps between 0.6 and 0.95 VDD and long-channel devices (0.5 um) in the tree and in the park switch. The dead band was overstated: at slow the lowest tap is 0.65 V, and a minimum-length gate passes every level there (430 kOhm at its worst, at 0.54 V), so the long channel is margin.
+     - ``holdbias`` bench for every code at the five corners and at the five crossings (``make holdbias``, ``make crossings``); HB within 1 mV of every tap.
    * - R10
      - A checkerboard burst pulls HB down to about 0.74 V, and a standby window taken right after it reads 0.45 uW too much.
      - medium
@@ -71,4 +71,36 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
      - Retention is shown for nominal cells, while the worst of 256 cells at fast leaks about 3 times the nominal current through MW's threshold spread.
      - medium
      - The nominal retention at fast is far above 5 us (the stored one decays through MR's gate leakage and the zero through MW), so a factor of 3 keeps the worst cell above the limit. A mismatch run of the retention bench at fast is the covering case.
-     - Row ``retention_mismatch`` of the project's configuration: 16 fixed-seed samples of one column (256 cells) at fast, 458 us at the least in the last sign-off run (schematic).
+     - Rows ``retention_mismatch`` and ``retention_mismatch_errors`` of the project's configuration: 16 fixed-seed samples of one column (256 cells) at fast, each cell read at four holds, the figure the earliest crossing of any cell.
+
+The first cut was reviewed by reading its netlists and runs. None of these findings broke a binding row on the schematic, but each made a printed figure or claim untrue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Writes to other rows hold WBL at the data rail, and at fast a stored zero under a WBL at VDD reads as a one after about 30 us of back-to-back writes of ones. No bench measured it.
+     - high
+     - The disturb bench measures the write count to the first wrong read. WBL is driven from half a cycle before the word line falls to half a cycle after it returns (R3), and between back-to-back writes HOLD stays open, because its late-close chain is longer than the 2.5 ns gap. A stored zero at fast reads wrong after 850 opposite writes. Parking WBL between writes is open.
+     - ``disturb`` bench at fast and sf (``make disturb``), outside CI.
+   * - F2
+     - In the array the first latch's trip point lay 62 mV below VREF at fast with the other 15 latches reading ones, and the one-latch offset bench showed the opposite sign.
+     - high
+     - The latch samples VREF onto a local capacitor that matches RBL, through a switch that opens as SAE rises, so its kick is common mode. Every read margin is taken from VREF plus the trip point at that corner (``benches/trip_table.inc``), and the offset bench has the array's input network.
+     - Project row ``trip`` at the five corners (within 5 mV); row ``sense_offset`` with the floating RBL and the sampled reference.
+   * - F3
+     - The retention bench read each cell once and interpolated between different cells, so a sample's figure came from 2 to 4 of its 16 cells.
+     - medium
+     - Every cell is read at 4, 100, 1000 and 3000 us of hold, every read is checked, and the figure is the earliest crossing of any cell in log time.
+     - Rows ``retention``, ``retention_errors``, ``retention_mismatch`` and ``retention_mismatch_errors``.
+   * - F4
+     - The sense latch had no cross-coupled pMOS pair and its losing branch conducted while SAE was high.
+     - high
+     - A two-stage StrongARM: a pMOS input pair integrates into two nodes, which drive an nMOS-input regenerating stage with both cross-coupled pairs and reset switches. No current flows after the decision. The input pair and the regenerating stage's input devices are sized so that sigma stays under 5 mV, and the decision takes 1.45 ns at slow.
+     - Row ``sense_offset`` at the five corners (40 samples each); row ``read_access`` at slow.

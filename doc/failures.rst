@@ -62,3 +62,60 @@ Hold bias sampled at the switch edge
 
 Bench names that the control section could not see
    The access and column decks read ``vref_level``, a netlist parameter, inside ``.control``, and the retention deck probed ``xcolumn.wwl15``, a port that has no node of its own. Each run lost its figure. The decks now pass the reference through ``.csparam`` and probe the top-level ``wwl15``.
+
+Output stage of the two-stage latch deciding early
+   With pMOS devices holding the second stage's outputs high, the output stage decided before the input stage had integrated, and the SR latch's uneven load made it read wrong with RBL 21 mV below VREF. The second stage now has nMOS inputs that turn on only when d1 and d2 pass Vtn, and buffers keep the SR latch off its outputs.
+
+Series switches between the input pair and its loads
+   pMOS switches between the input pair and d1 and d2 left the pair's drains at VDD in reset. At SAE that charge was dumped onto d1 and d2, so the first stage gave no gain and kicked the inputs by 160 mV. The switches were removed.
+
+Input stage without gain
+   A fully-on tail left the input pair in strong inversion with a gain near one, so the mismatch of the second stage reached the input almost undivided. The tail now limits the current (1.5/0.5 um), N1 and N2 are 1.5 um2 each, and the pair is 0.3 um long, because the kit's fixed length spread is large at 0.2 um.
+
+Offset bench reading an unsettled latch
+   At slow the offset bench read Q 1.4 ns after SAE, while a latch near its trip point had not settled, and gave a sigma of 41 mV. Q is now read 2.5 ns after SAE, and a trial whose Q lies between 10 % and 90 % of VDD stops the run.
+
+Comparison read as redirection
+   In ngspice ``let x = a > b`` redirects the output to a file, so the bisection read every trial as one side. Every comparison in the control sections uses ``gt`` and ``lt``.
+
+Isolation resistor on the latch reference
+   An 89 kOhm rhigh between the VREF bus and each latch's local capacitor let each latch's 0.3 V kick reach the bus while SAE was high. The bus and the 16 local nodes settle with about 9 ns, so the bus was still 16 mV low at the next read. A switch that samples VREF onto the local capacitor and opens as SAE rises replaced the resistor.
+
+Reference switch closing too early
+   With a floating tail the reference switch closed before the pair's channel charge had returned, which is slow in subthreshold. The bus jumped 32 mV at each SAE fall and was 2.6 mV high at the next read. An nMOS that empties the tail in reset fixed it, and a slower tail decision at slow (1.59 ns) was recovered by a wider tail and a skewed delay chain (1.43 to 1.45 ns).
+
+Coarse step in the trip bench
+   A time step of 200 ps gave a different decision from 100 ps near the trip point, so the trip bench runs with 100 ps.
+
+Read bitline wire of the first drawing
+   The first complete drawing of the column had 30 fF of wire on RBL against the 7.2 fF estimate, and the extracted column read 7 to 8 bits wrong at slow while the schematic read none. The latch's clock logic was moved under its halves and empty tracks were kept beside RBL and the local reference node, which brought RBL to 22 fF.
+
+Neighbouring storage nodes coupled through the MIM plates
+   At the 3 um pitch, adjacent bottom plates 0.4 um apart coupled 0.35 fF each way, and writing a one beside a fresh zero raised it by 46 mV at slow. A Metal5 shield does not fit beside the plate (M5.e). The plate was stretched along the row at the same area and Metal4 at VSS was drawn underneath, which cut the coupling to 0.27 fF.
+
+Unbalanced latch wiring
+   The first latch drawing put each net on its own track, which gave 22.4 and 28.3 fF on o1 and o2. One half is now drawn and mirrored, with partner nets strapped across, so the loads are equal by construction. Straps placed beside each net's own rows, rather than at the top of the half, brought o1 and o2 from 49 fF to about 17 fF.
+
+Folded rhigh extracted eight times too long
+   The rhigh PCell's ``l`` is the length of one segment, so a 30 um resistor with seven bends extracted as 248 um. The segment is now derived from the total length, with 1.18 um for each bend at a width of 0.5 um.
+
+Estimated wire in the drawn column
+   ``cparasitic`` is an ideal element, so LVS refused the column while its schematic carried the two estimated wire capacitors. They were removed once the column was drawn. The array benches of ``signoff/asaki.toml`` still simulate the schematic column, now without wire, which is optimistic, and that stays an open item until the extracted column runs there.
+
+One latch on the column with the first-cut latch
+   With the first-cut latch, removing the 15 other latches from the column bench made it read 16 of 32 bits wrong, because the latch's kick moved its floating RBL but not the 430 fF VREF bus. The other latches were removed only once the latch sampled its own reference.
+
+Device multiplier on kit capacitors
+   An instance with ``m=8`` scaled the MOS devices but not ``cap_cmim`` or ``cparasitic``, and a charge test gave a third of the expected capacitance. The window bench's neighbour cells are separate instances, and ``m`` is used only on MOS-only blocks.
+
+WBL never parked during write bursts
+   HOLD is high for only 2.5 ns between back-to-back writes, shorter than its late-close chain, so WBL stays at the data rail for the whole burst and not the 75 % the review assumed. A stored zero at fast reads wrong after 850 opposite writes. This is open.
+
+Disturb runs cut by the bench time limit
+   Three disturb runs reached the bench's 60 minute limit and printed nothing. The limit is 120 minutes and the bench stops after 60 right reads.
+
+Reads that the bridge cannot count
+   The bench top's 6-bit read count and the 64-entry log of the test harness cannot hold 64 reads. The retention bench top counts finished rounds, and its test keeps its own log.
+
+Extracted columns in the whole macro at slow
+   The drawn column reads every bit right at slow on its own (``signoff/column.toml``), but the whole macro with 16 extracted columns reads 8 of 512 bits wrong at slow (``benches/pex.toml``, pattern bench). RBL carries 22 fF of wire against the 7.2 fF estimate, and in the drawn column's own bench at slow a zero written over a one reaches only 0.13 V at SAE against 0.151 V on the latch's sampled reference, reading right only because RBL keeps rising while the latch integrates. Which bits fail in the whole macro has not been traced, and the fix (more read time, a lower reference at 1.08 V or a wider read device) is open.
