@@ -2,6 +2,7 @@ pattern bench: bit errors of a checkerboard and its inverse written and read on 
 .include ../circuits/asaki_hold.sp
 .include ../circuits/array.sp
 .include ../circuits/column.sp
+.include ../circuits/column_wire.sp
 .include vref_table.inc
 .include ctrl_bridges.inc
 .include macro_env.inc

@@ -1,5 +1,6 @@
 retention bench
 .include ../circuits/column.sp
+.include ../circuits/column_wire.sp
 .include column_slice.inc
 .include ctrl_bridges.inc
 .include macro_env.inc

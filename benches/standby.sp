@@ -2,6 +2,7 @@ standby bench: supply power of the whole array with the clock stopped after a ch
 .include ../circuits/asaki_hold.sp
 .include ../circuits/array.sp
 .include ../circuits/column.sp
+.include ../circuits/column_wire.sp
 .include ctrl_bridges.inc
 .include macro_env.inc
 .include vref_table.inc

@@ -1,5 +1,6 @@
 window bench
 .include ../circuits/column.sp
+.include ../circuits/column_wire.sp
 .include ctrl_bridges.inc
 .include macro_env.inc
 .include vref_table.inc

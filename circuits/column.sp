@@ -22,5 +22,6 @@ XC15 WWL15 RWL15 WBL RBL VDD VSS gc_cell
 XWD WDATA WEN HOLD HB WBL VDD VSS write_driver
 XPD PDIS RBL VDD VSS rbl_predischarge
 XSA SAE RBL VREF Q VDD VSS sense_latch
+XWIRE WBL RBL VSS column_wire
 
 .ends column

@@ -1,0 +1,3 @@
+* bitline wire of the drawn column, which comes from extraction and has no device
+.subckt column_wire WBL RBL VSS
+.ends column_wire

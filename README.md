@@ -44,23 +44,27 @@ The area is not measured yet, because nothing is drawn. The CI log holds the ful
 
 ## Set-up
 
-The macro needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog 13, Python 3, the IHP SG13G2 PDK under `PDK_ROOT`, and the `signoff` command. `signoff` is the sign-off of this project: only a run whose last line is `SIGNOFF PASS` is signed off.
+The macro needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation library (`ivlng`), Icarus Verilog 13, KLayout 0.30 with its Python module (named by `PYTHON_EXE`), Magic and netgen for the sign-off of the drawn column, Python 3, the IHP SG13G2 PDK under `PDK_ROOT`, and the `signoff` command. `signoff` is the sign-off of this project: only a run whose last line is `SIGNOFF PASS` is signed off. `signoff lock` compares the copy of the locked limits in `signoff/` with `../shared/lock`, so it expects the shared folder beside the project.
 
 Write and read a checkerboard and its inverse on all 256 bits at typical:
 
     make typ PATTERN=checker
 
-Run the tests of the logic, the bench top modules and the bench measurements:
+Run the tests of the logic, the bench top modules, the make variables and the bench measurements:
 
     make test
 
-`make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column, and `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold sweep of one column. `make ioff`, `make vneg` and `make holdbias` run the three design benches described below. `make column`, `make pex`, `make model`, `make bist` and `make flow` stop with the name of the open item, since those parts are not built yet.
+`make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column, and `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold reads of one column. `make column` draws the column into `build/gds/column.gds` and renders `doc/column_layout.png`, and `make pex` reruns the pattern and retention benches with the extracted column in the array. `make trip`, `make disturb`, `make ioff`, `make vneg`, `make holdbias` and `make crossings` run the design benches described below. Every target stops on a variable outside its range, and `JOBS` (default 2) sets the cores that a target uses. `make model`, `make bist` and `make flow` stop with the name of the open item, since those parts are not built yet.
+
+One bench at one corner, without the mismatch samples of the rows that read it, is run as
+
+    signoff sim signoff/asaki.toml retention --corner fast --samples 0 -j 1
 
 ## Operation
 
 A write stores one row in four cycles of the 5 ns clock. HOLD opens at the first rising edge and WEN drives the 16 bitlines half a cycle later. The selected WWL falls to ground in cycle 1 and to VNEG in cycle 2, when `wwl_boost` kicks its rail below ground, so that the pMOS write device passes a strong zero. The word line returns to VDD at the start of cycle 3, and half a cycle later WEN falls and HOLD reconnects the bitlines to HB.
 
-A read predischarges every read bitline (RBL) to ground, releases it, and raises the selected RWL one cycle later. A cell that holds zero turns its read device on and charges RBL, and a cell that holds one leaves it near ground. One cycle after RWL rises, SAE fires the 16 latches, which compare each RBL with VREF. DOUT is registered from the latch outputs at the start of cycle 3.
+A read predischarges every read bitline (RBL) to ground, releases it, and raises the selected RWL one cycle later. A cell that holds zero turns its read device on and charges RBL, and a cell that holds one leaves it near ground. While SAE is low each latch samples VREF onto a local capacitor that matches the read bitline, and the sampling switch opens as SAE rises. One cycle after RWL rises, SAE fires the 16 latches, each of which compares its RBL with its sampled reference, so the kick of its input pair lands equally on both inputs and none reaches the VREF bus. DOUT is registered from the latch outputs at the start of cycle 3. A read margin is measured from the latch's trip point in the array at that corner (`benches/trip_table.inc`), not from VREF.
 
 In hold every WWL is at VDD, every RWL and RBL at ground, and every WBL at HB. The clock may stop only while BUSY is low, and RST_N returns the array to hold without a clock edge.
 
@@ -71,7 +75,7 @@ In hold every WWL is at VDD, every RWL and RBL at ground, and every WBL at HB. T
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | CLK | in | 5 ns clock |
 | RST_N | in | asynchronous reset to hold |
-| WE, RE | in | write and read request, sampled on the rising edge (WE wins when both are high) |
+| WE, RE | in | write and read request, sampled on the rising edge (WE wins when both are high); a request made while BUSY is high is ignored |
 | ADDR[3:0] | in | row |
 | DIN[15:0], DOUT[15:0] | in, out | row data; DOUT is registered on the third rising edge after the one that samples RE |
 | BUSY | out | an access is in progress; the clock may stop only while it is low |
@@ -91,9 +95,9 @@ In hold every WWL is at VDD, every RWL and RBL at ground, and every WBL at HB. T
 | write_driver | `circuits/write_driver.sp` | tristate inverter and a long-channel transmission gate to HB |
 | hold_ladder | `circuits/hold_ladder.sp` | 20 rhigh units, eight taps, three-level long-channel tree on HB[2:0], 50 fF decoupler |
 | rbl_predischarge | `circuits/rbl_predischarge.sp` | nMOS 0.3/0.13 um |
-| sense_latch | `circuits/sense_latch.sp` | pMOS-input latch with nMOS regeneration and a NAND SR output latch |
+| sense_latch | `circuits/sense_latch.sp` | two-stage StrongARM: VREF sampled onto a 13.5 fF local MIM, pMOS input pair 6/0.3 um integrating into two nodes, nMOS-input regenerating stage with both cross-coupled pairs and reset switches, NOR SR output latch |
 | line_buffers | `circuits/line_buffers.sp` | buffers of WEN, HOLD, PDIS and SAE; WEN falls and HOLD closes late |
-| column | `circuits/column.sp` | 16 cells, write driver, predischarge, latch, wire loads |
+| column | `circuits/column.sp` | 16 cells, write driver, predischarge and latch; drawn by `scripts/draw_column.py` |
 | array | `circuits/array.sp` | 16 columns, 32 row drivers, wwl_boost, hold_ladder, 430 fF MIM on VREF |
 | asaki_hold | `circuits/asaki_hold.sp` | the array with its line buffers |
 | controller | `rtl/asaki_ctrl.sv` | decode and access timing, 49 flip-flops |
@@ -145,9 +149,40 @@ The kick is 0.21 VDD with the kick and fixed capacitors both MIM, so the ratio d
 
 The word line falls to 10 % within 0.34 ns in every case. The price is V0 at slow, 0.38 V against the 0.35 V budget (window bench), which still leaves a window of 0.74 V.
 
-### Latch reference and kickback
+### Sense latch
 
-The latch has no cross-coupled pMOS pair, because at slow and cold the stack put the input pair in triode. Its offset sigma is 3.0 to 4.8 mV. Each latch puts 3 to 5 fC of kickback into its inputs, so the 430 fF decoupler on VREF moves by up to 125 mV (column bench at typ) when all 16 fire, against a 10 mV budget. The kick is close to common mode, because RBL takes a similar charge, and the read margins at the specified hold times are 150 mV or more, so the reads are right; the budget miss stays recorded. The kick still leaves a systematic offset: in one mismatch sample at fast (retention bench, sample 1) the ones read at 1 ms and 3 ms came out wrong with 75 mV of margin at SAE, while the retention figure, which the specification defines by the margin, is over 3 ms there.
+The latch is a two-stage StrongARM. A pMOS input pair (6/0.3 um, 1.8 um2 of gate) under a current-limiting tail integrates into two nodes, which drive the input devices (3/0.5 um) of an nMOS-input regenerating stage with both cross-coupled pairs (1/0.3 um) and its reset switches. The input pair never stacks with a cross-coupled pair, so it stays saturated at ss, 1.08 V and -40 C, and the mismatch of the second stage reaches the input divided by the gain of the first. Buffers keep the NOR SR latch that holds Q off the regenerating nodes. No current flows after the decision or in reset.
+
+The input pair kicks both inputs up by about 0.45 V while it integrates, and RBL floats during a read. VREF is therefore sampled onto a local MIM (13.5 fF) that matches the read bitline, through a 0.3/0.13 um switch that opens as SAE rises and closes only after the tail has been emptied, with a half-size dummy on RBL. The kick stays common mode, the other latches' kicks never reach this latch's decision, and the 430 fF VREF bus moves 0.46 to 0.74 mV. The trip point moves about 9 mV for each fF of difference between RBL and the local capacitor, so the local capacitor must be tuned again for the extracted bitline (open item `extracted_in_array`). Schematic figures with the estimated bitline:
+
+| corner | trip point, worst background (mV) | shift by the other 15 latches (mV) | offset sigma, 40 samples (mV) | decision (ns) |
+|---|---|---|---|---|
+| typ | 0.22 | 0.71 | 3.83 | 1.01 |
+| slow | -2.38 | 0.47 | 3.33 | 1.45 |
+| fast | 4.63 | 2.34 | 4.57 | 0.78 |
+| sf | -1.18 | 0.71 | 4.25 | 0.88 |
+| fs | 1.38 | 0.71 | 3.47 | 1.24 |
+
+The trip point is RBL minus VREF at the victim's decision boundary with the other 15 latches reading ones, zeros and alternating (`make trip`, one run a corner); the values are kept in `benches/trip_table.inc`. The data of the other columns moves it by under 0.5 mV. The other latches move it by 2.34 mV at fast, a little over the 2 mV that lets the column, access and retention benches keep only the latch that they read. The offset bench bisects RBL against the sampled reference on a floating RBL of the column's capacitance, preset through a kit switch and released before SAE.
+
+### Write disturb and refresh
+
+During back-to-back writes to other rows WBL sits at the data rail. WEN is on for 16.7 ns of each 20 ns write, and HOLD is high for only 2.5 ns between writes, which is shorter than its late-close chain, so HB never reaches the bitline during a burst. The disturb bench (`make disturb`, schematic, one column) writes a row once, writes the opposite word to another row back to back, and reads the first row after every 25 writes:
+
+| corner | stored zero | stored one |
+|---|---|---|
+| fast | 850 writes to the first wrong read (right after 825) | no figure yet |
+| sf | right after at least 850 | right after at least 850 |
+
+Every row must therefore be rewritten within 400 writes to the macro, half of the 825 writes measured at fast, and within the hold retention. At 20 ns a write, 825 writes are 16.5 us of continuous writing. Parking WBL at HB between writes needs a slot for HOLD in the controller and is an open item.
+
+### Drawn column
+
+`scripts/draw_column.py` draws the column from the kit's PCells into `build/gds/column.gds` (`make column`). The sixteen cells sit at a 3.0 um pitch, with WWL and RWL across on Metal3, WBL and RBL along the column on Metal2, a body tap in every cell and the MIM top plates joined on TopMetal1 at VSS. Metal4 at VSS under each plate cuts the coupling between neighbouring storage nodes to 0.27 fF. The write driver sits above the cells, the predischarge and the latch below them. The latch is its own cell, drawn as one half and its mirror image with partner nets strapped across, and its input pair and both cross-coupled pairs are cross-quads with dummies at both ends.
+
+![column layout](doc/column_layout.png)
+
+`signoff/column.toml` checks DRC and LVS of the column and of the latch and runs the column bench on the extracted column at typ, slow and fast. The extracted RBL carries 22 fF of wire (11 fF inside the latch) and WBL 17 fF, against the 7.2 fF estimated before the drawing. The column's area is 4242.1 um2 (22.6 by 187.6 um), of which the latch takes 2188.6 um2 (signoff's `column.area_um2` and `sense_latch.area_um2`, drawn layout). The write driver and the latch are wider than the cell pitch, so sixteen columns side by side would take about 68,000 um2 plus the row drivers, the boost and the ladder, an estimate and not a drawn figure. The planted layout fault leaves out the Metal2 bridge of RBL between the cells and the predischarge, and LVS of the column catches it.
 
 ## Bench times
 
