@@ -100,7 +100,7 @@ Folded rhigh extracted eight times too long
    The rhigh PCell's ``l`` is the length of one segment, so a 30 um resistor with seven bends extracted as 248 um. The segment is now derived from the total length, with 1.18 um for each bend at a width of 0.5 um.
 
 Estimated wire in the drawn column
-   ``cparasitic`` is an ideal element, so LVS refused the column while its schematic carried the two estimated wire capacitors. They were removed once the column was drawn. The array benches of ``signoff/asaki.toml`` still simulate the schematic column, now without wire, which is optimistic, and that stays an open item until the extracted column runs there.
+   ``cparasitic`` is an ideal element, so LVS refused the column while its schematic carried the two estimated wire capacitors. They were first simply removed, which left the schematic column's RBL 7.2 fF lighter than the latch's local reference capacitor, tuned against the estimated bitline, and moved the trip point by several tens of millivolts. A retention run at ff with wcs passives then read eight ones wrong at 1 ms with about 65 mV of nominal margin. The estimate now sits in a cell of its own (``column_wire``), which the schematic benches include and whose drawn counterpart is empty, because the layout carries its own wire.
 
 One latch on the column with the first-cut latch
    With the first-cut latch, removing the 15 other latches from the column bench made it read 16 of 32 bits wrong, because the latch's kick moved its floating RBL but not the 430 fF VREF bus. The other latches were removed only once the latch sampled its own reference.

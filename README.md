@@ -24,23 +24,26 @@ asaki-hold is a 256-bit gain-cell eDRAM macro for the IHP SG13G2 process, built 
 
 ## Results
 
-All figures are from transistor-level ngspice runs of the schematic netlists with estimated wire loads (3 um of wire a cell at 0.15 fF/um). The figures at every corner come from one `signoff run signoff/asaki.toml` in CI (58 minutes on 8 cores, 394 CPU-minutes, against the 30 minute aim), the others from the `signoff sim` command named in the row. The column is not drawn yet, so no figure is extracted, and the rows that the specification states on the extracted column are judged on the schematic until it is. The corners are those of `signoff/asaki.limits.toml`.
+All figures are from transistor-level ngspice runs. The array benches of `signoff/asaki.toml` simulate the schematic netlists, with the bitline wire estimated in `circuits/column_wire.sp` (3 um of wire a cell at 0.15 fF/um) and the word-line wire estimated in the array. The drawn column is simulated extracted only in its own configuration, `signoff/column.toml`, so the rows that the specification states on the extracted column are judged on the schematic in `signoff/asaki.toml` (open item `extracted_in_array`). Unless a command is named, a figure comes from the CI run of `.ci/run` on a clean clone (`signoff run signoff/asaki.toml` and `signoff run signoff/column.toml`), and the corners are those of the locked limits.
 
-| row | limit | figure | corner | source | run |
-|---|---|---|---|---|---|
-| pattern at typical | 0 bit errors | 0 | typ | schematic | `signoff sim signoff/asaki.toml pattern --corner typ` |
-| pattern at every corner | 0 bit errors | 0 at typ, slow, fast, sf and fs | all five | schematic | `signoff run signoff/asaki.toml` |
-| pattern on one column with mismatch | 0 bit errors | 0 in each of 20 samples | typ | schematic | `signoff run signoff/asaki.toml` |
-| storage-node window | at least 0.3 V | 0.736 V at slow, 0.769 V at fs, 0.955 V at typ, 1.137 V at sf, 1.157 V at fast | all five | schematic | `signoff run signoff/asaki.toml` |
-| retention | at least 5 us | 963 us | fast | schematic | `signoff sim signoff/asaki.toml retention --corner fast` |
-| retention, worst of 16 mismatch samples (256 cells) | at least 5 us | 458 us (samples from 458 to over 3000 us) | fast | schematic | `signoff run signoff/asaki.toml` |
-| retention at typical (stretch) | at least 200 us | over 3000 us (every read held; the longest hold is a lower bound) | typ | schematic | `signoff sim signoff/asaki.toml retention --corner typ` |
-| read access | at most 8 ns | 5.56 ns | slow | schematic | `signoff sim signoff/asaki.toml access --corner slow` |
-| sense offset sigma | at most 10 mV | 3.0 mV at slow to 4.8 mV at fast (40 samples a corner) | all five | schematic | `signoff run signoff/asaki.toml` |
-| standby power | at most 1.5 uW | 0.72 uW without the controller | typ | schematic, array only | `signoff sim signoff/asaki.toml standby --corner typ` |
-| largest VDD-VNEG (oxide) | at most 1.6 V | 1.58 V at sf, 1.57 V at fast, 1.44 V at typ, 1.30 V at slow and fs; 1.59 V at slow process, 1.32 V, -40 C | all five, and the crossings | schematic | pattern bench in `signoff run signoff/asaki.toml`; crossings by `make vneg` |
+| row | limit | figure | corner | source |
+|---|---|---|---|---|
+| pattern at typical | 0 bit errors | 0 | typ | schematic |
+| pattern at every corner | 0 bit errors | 0 at typ, slow, fast, sf and fs | all five | schematic |
+| pattern on one column with mismatch | 0 bit errors | 0 in each of 20 samples | typ | schematic |
+| pattern on the drawn column (column_pattern) | 0 bit errors | COLUMN_PATTERN | typ, slow, fast | extracted |
+| storage-node window | at least 0.3 V | 0.736 V at slow, 0.769 V at fs, 0.955 V at typ, 1.137 V at sf, 1.157 V at fast | all five | schematic |
+| retention | at least 5 us | 2380 us, no wrong read | fast | schematic |
+| retention, 16 mismatch samples (256 cells) | at least 5 us | 169 us at the least (169 to 856 us), no wrong read | fast | schematic |
+| retention at typical (stretch) | at least 200 us | over 3000 us (every cell held to the last read, so a lower bound) | typ | schematic |
+| read access | at most 8 ns | 6.11 ns, margins 159 mV (one) and 310 mV (zero) | slow | schematic |
+| sense offset sigma | at most 10 mV | 3.3 mV at slow to 4.5 mV at fast (40 samples a corner) | all five | schematic |
+| trip point in the array (project row) | within 10 mV | TRIP_FIGURES | all five | schematic |
+| standby power | at most 1.5 uW | 0.76 uW without the controller | typ | schematic, array only |
+| largest VDD-VNEG (oxide) | at most 1.6 V | 1.58 V at sf, 1.57 V at fast, 1.44 V at typ, 1.30 V at slow and fs; 1.593 V at slow process, 1.32 V, -40 C | all five, and the crossings | schematic |
+| write disturb (datasheet) | none | a stored zero reads wrong after 850 opposite writes | fast | schematic, `make disturb` |
 
-The area is not measured yet, because nothing is drawn. The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Rows still open are listed in `signoff/pending` with their reasons, and CI prints that list.
+The area of the drawn column is 4242.1 um2 (`column.area_um2`, drawn layout), and the macro is estimated below. The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Rows still open are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Set-up
 
@@ -119,11 +122,11 @@ The halo implants show at short lengths, where 0.2 um leaks more than 0.13 um wi
 
 ### Hold bias
 
-Single-cell hold runs at fast (schematic, scratch decks that are not kept in the project) showed that the stored one decays through the gate leakage of MR into RWL and RBL at ground, and that only a bias close to VDD lets MW feed it back. With HB at 0.9 VDD the one is at 1.14 V after 100 us and the zero at 0.29 V; at 0.95 VDD the one holds at HB but the zero reaches 0.69 V by 100 us. Code 6 (0.90 VDD) is the chosen code. In the retention bench at fast with that code the read margin of the one is 156 mV after 1 us, 136 mV after 300 us and 58 mV after 1 ms, while the zero keeps more than 600 mV until 1 ms, so the 60 mV crossing lies at 963 us. At typical every read holds to 3 ms with 131 mV left.
+Single-cell hold runs at fast (schematic, scratch decks that are not kept in the project) showed that the stored one decays through the gate leakage of MR into RWL and RBL at ground, and that only a bias close to VDD lets MW feed it back. With HB at 0.9 VDD the one is at 1.14 V after 100 us and the zero at 0.29 V; at 0.95 VDD the one holds at HB but the zero reaches 0.69 V by 100 us. Code 6 (0.90 VDD) is the chosen code. The retention bench writes zeros to rows 0 to 7 and ones to rows 8 to 15 of one column and reads all sixteen cells after 4, 100, 1000 and 3000 us of hold. Each cell's retention ends where its margin from the latch's trip point crosses 60 mV, interpolated in log time, or at a wrong read before that, and the figure is the earliest cell. The stored one sets it at fast, where it decays through MR's gate leakage, while the zero keeps several hundred millivolts of margin.
 
 ### Hold-bias ladder
 
-During hold every WBL is parked at HB through a long-channel transmission gate in its write driver. HB comes from a string of twenty equal rhigh units whose eight taps, 0.60 to 0.95 VDD in steps of 0.05 VDD, are selected by a three-level transmission-gate tree on HB[2:0]. The string draws 0.59 uA at 1.2 V and 27 C (0.99 uA at fast). The tap resistance is 119 to 528 kOhm at typical and up to 801 kOhm at slow. A 50 fF MIM decoupler is enough, because in hold the sixteen parked bitlines add 180 to 320 fF to HB, and a larger one only slows the recovery. The design bench `holdbias` (`make holdbias`, schematic, every code at the five corners and at ss and ff with the other supply end) gives these results:
+During hold every WBL is parked at HB through a long-channel transmission gate in its write driver. HB comes from a string of twenty equal rhigh units whose eight taps, 0.60 to 0.95 VDD in steps of 0.05 VDD, are selected by a three-level transmission-gate tree on HB[2:0]. The string draws 0.59 uA at 1.2 V and 27 C (0.99 uA at fast). The tap resistance is 119 to 528 kOhm at typical and up to 801 kOhm at slow. A 50 fF MIM decoupler is enough, because in hold the sixteen parked bitlines add 180 to 320 fF to HB, and a larger one only slows the recovery. The design bench `holdbias` (`make holdbias`, schematic, every code at the five corners and at ss and ff with the other supply end) gives these results, and the crossings below add five more cases:
 
 | figure | budget | worst over codes and runs |
 |---|---|---|
@@ -184,6 +187,20 @@ Every row must therefore be rewritten within 400 writes to the macro, half of th
 
 `signoff/column.toml` checks DRC and LVS of the column and of the latch and runs the column bench on the extracted column at typ, slow and fast. The extracted RBL carries 22 fF of wire (11 fF inside the latch) and WBL 17 fF, against the 7.2 fF estimated before the drawing. The column's area is 4242.1 um2 (22.6 by 187.6 um), of which the latch takes 2188.6 um2 (signoff's `column.area_um2` and `sense_latch.area_um2`, drawn layout). The write driver and the latch are wider than the cell pitch, so sixteen columns side by side would take about 68,000 um2 plus the row drivers, the boost and the ladder, an estimate and not a drawn figure. The planted layout fault leaves out the Metal2 bridge of RBL between the cells and the predischarge, and LVS of the column catches it.
 
+### Crossings
+
+The design benches were run once at the crossings that the specification's ranges allow, outside CI (`make crossings`, schematic, corners in `benches/crossings.toml`):
+
+| crossing | process, supply, temperature, passives | HB error after a burst (mV) | VDD-VNEG, worst data (V) | trip point, worst background (mV) | shift by the other latches (mV) |
+|---|---|---|---|---|---|
+| ss_hv_cold | ss, 1.32 V, -40 C, wcs | 4.0 | 1.593 | -4.83 | 0.71 |
+| ff_lv_hot | ff, 1.08 V, 85 C, bcs | 0.1 | 1.290 | 4.78 | 0.47 |
+| ff_cold | ff, 1.32 V, -40 C, bcs | 0.2 | 1.578 | 4.00 | 6.37 |
+| ss_bcs | ss, 1.08 V, -40 C, bcs | 0.2 | 1.296 | 7.33 | 0.24 |
+| ff_wcs | ff, 1.32 V, 85 C, wcs | 1.6 | 1.582 | -5.97 | 2.55 |
+
+The hold-bias figure is the worst of the eight codes, and every tap was passed within 0.2 mV. Every trip point lies within the project's 10 mV row, but the other 15 latches move it by 6.4 mV at ff and -40 C, so the column-level benches, which keep one latch, carry that much error there. The window, retention and access runs at the crossings were made on a schematic column that had lost its bitline wire estimate and are to be run again, and the offset has not been run there (open item `crossings`).
+
 ## Bench times
 
 CPU time of one run on this machine, from the first run of each bench (schematic, one thread):
@@ -205,8 +222,8 @@ CPU time of one run on this machine, from the first run of each bench (schematic
 |---|---|
 | `circuits/` | one SPICE subcircuit a block |
 | `rtl/` | the controller |
-| `benches/` | ngspice decks, their includes, and the SystemVerilog bench tops run through d_cosim |
-| `scripts/` | build of the bench tops, RTL test runner, post-processing of the window and retention figures |
-| `tests/` | Icarus tests of the controller and bench tops, tests of the offset bisection and of the post-processing |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the list of open items |
-| `doc/` | the design review table and the notes on design failures |
+| `benches/` | ngspice decks, their includes, the SystemVerilog bench tops run through d_cosim, and the configurations of the crossings and of `make pex` |
+| `scripts/` | drawing of the column and its figure, build of the bench tops, RTL test runner, post-processing of the window and retention figures, checks of the make variables |
+| `tests/` | Icarus tests of the controller and bench tops, tests of the offset and trip bisections, of the post-processing, of the decoded error counts and of the make variables; `tests/cases/` holds the planted layout fault |
+| `signoff/` | the sign-off configurations of the macro and of the drawn column, the copies of the locked limits and the list of open items |
+| `doc/` | the design review table, the notes on design failures and the layout figure (generated by `make column`) |
