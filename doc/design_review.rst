@@ -65,7 +65,7 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
    * - R11
      - The pattern bench at five corners and the other benches may not fit the CI budget.
      - medium
-     - Every bench is timed and the times are kept in the README. The whole sign-off run takes 58 minutes on 8 cores (394 CPU-minutes), over the 30 minute aim, mostly the 20 column samples and the 16 retention samples.
+     - Every bench is timed and the times are kept in the README. The first cut took 394 CPU-minutes. Saving only measured nodes, a 10 us step in the retention holds and one latch in the column-level benches cut the column samples, but the two-stage latch made the pattern bench about 17 CPU-minutes a corner, and the whole run now takes about 340 CPU-minutes against the 200 planned (open item).
      - CI log; bench times in the README.
    * - C1
      - Retention is shown for nominal cells, while the worst of 256 cells at fast leaks about 3 times the nominal current through MW's threshold spread.

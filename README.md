@@ -31,14 +31,14 @@ All figures are from transistor-level ngspice runs. The array benches of `signof
 | pattern at typical | 0 bit errors | 0 | typ | schematic |
 | pattern at every corner | 0 bit errors | 0 at typ, slow, fast, sf and fs | all five | schematic |
 | pattern on one column with mismatch | 0 bit errors | 0 in each of 20 samples | typ | schematic |
-| pattern on the drawn column (column_pattern) | 0 bit errors | COLUMN_PATTERN | typ, slow, fast | extracted |
+| pattern on the drawn column (column_pattern) | 0 bit errors | 0 at typ, slow and fast, with zero DRC errors and an LVS match | typ, slow, fast | extracted, `signoff run signoff/column.toml` |
 | storage-node window | at least 0.3 V | 0.736 V at slow, 0.769 V at fs, 0.955 V at typ, 1.137 V at sf, 1.157 V at fast | all five | schematic |
 | retention | at least 5 us | 2380 us, no wrong read | fast | schematic |
-| retention, 16 mismatch samples (256 cells) | at least 5 us | 169 us at the least (169 to 856 us), no wrong read | fast | schematic |
+| retention, 16 mismatch samples (256 cells) | at least 5 us | 169 us at the least (169 to 856 us) with no wrong read in 15 samples; sample 14 stops with a time step too small at 3.00009 ms and gives no figure (open) | fast | schematic |
 | retention at typical (stretch) | at least 200 us | over 3000 us (every cell held to the last read, so a lower bound) | typ | schematic |
 | read access | at most 8 ns | 6.11 ns, margins 159 mV (one) and 310 mV (zero) | slow | schematic |
 | sense offset sigma | at most 10 mV | 3.3 mV at slow to 4.5 mV at fast (40 samples a corner) | all five | schematic |
-| trip point in the array (project row) | within 10 mV | TRIP_FIGURES | all five | schematic |
+| trip point in the array (project row) | within 10 mV | 0.22 mV at typ, -2.38 at slow, 4.63 at fast, -1.18 at sf, 1.38 at fs | all five | schematic |
 | standby power | at most 1.5 uW | 0.76 uW without the controller | typ | schematic, array only |
 | largest VDD-VNEG (oxide) | at most 1.6 V | 1.58 V at sf, 1.57 V at fast, 1.44 V at typ, 1.30 V at slow and fs; 1.593 V at slow process, 1.32 V, -40 C | all five, and the crossings | schematic |
 | write disturb (datasheet) | none | a stored zero reads wrong after 850 opposite writes | fast | schematic, `make disturb` |
@@ -203,18 +203,21 @@ The hold-bias figure is the worst of the eight codes, and every tap was passed w
 
 ## Bench times
 
-CPU time of one run on this machine, from the first run of each bench (schematic, one thread):
+The whole `signoff run signoff/asaki.toml` took 48 minutes of wall time on 8 cores in the CI run on this machine, while other simulations shared the machine, and `signoff run signoff/column.toml` about 8 minutes. CPU time of one run, read from the process table during that CI run (schematic, one thread each, rounded):
 
-| bench | what it runs | CPU time |
-|---|---|---|
-| pattern | whole macro, 64 accesses, 1.34 us | 14.6 min at typ, 14.2 min at slow |
-| column | one column, 32 row drivers, 16 latches, 64 accesses | 7.2 min a sample at typ |
-| window | whole macro, 24 accesses and a reset, 0.6 us | 6.6 min at typ, 6.8 min at slow |
-| retention | one column, 16 writes and 8 read pairs over 3 ms | 6.1 min at fast, 5.9 min at typ |
-| access | one column, 21 accesses | 3.0 min at slow |
-| offset | one latch, bisection of 12 steps | 6.5 s a sample |
-| standby | whole macro, 16 writes, 8 us | 4.8 min at typ |
-| reset | Icarus | 1 s |
+| bench | what it runs | runs in CI | CPU time of one run | CPU time in CI |
+|---|---|---|---|---|
+| pattern | whole macro, 64 accesses | 5 | about 17 min | about 85 min |
+| column | one column, 32 row drivers, one latch, 64 accesses | 20 | 1.5 to 4 min | about 50 min |
+| retention | one column, 16 writes and 64 reads over 3 ms | 18 | about 6 min | about 105 min |
+| trip | 16 latches, four bisections | 5 | about 7.5 min | about 38 min |
+| offset | one latch, bisection of 12 steps | 200 | about 8 s | about 27 min |
+| window | one column with neighbour cells on the written rows | 5 | about 2 min | about 10 min |
+| standby | whole macro, 16 writes, 8 us | 1 | about 6 min | 6 min |
+| access | one column, one latch, 21 accesses | 1 | about 2 min | 2 min |
+| column (drawn) | extracted column at typ, slow and fast | 3 | 5 to 7 min | about 18 min |
+
+The total is about 340 CPU-minutes against the 200 that a 2-core machine allows within CI's 120 minutes (open item `ci_budget`). The pattern bench with the two-stage latch costs about as much as the whole first cut's pattern and column samples together, and it is the first place to look.
 
 ## Directory
 
