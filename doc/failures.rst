@@ -118,7 +118,10 @@ Reads that the bridge cannot count
    The bench top's 6-bit read count and the 64-entry log of the test harness cannot hold 64 reads. The retention bench top counts finished rounds, and its test keeps its own log.
 
 Extracted columns in the whole macro at slow
-   The drawn column reads every bit right at slow on its own (``signoff/column.toml``), but the whole macro with 16 extracted columns reads 8 of 512 bits wrong at slow (``benches/pex.toml``, pattern bench). RBL carries 22 fF of wire against the 7.2 fF estimate, and in the drawn column's own bench at slow a zero written over a one reaches only 0.13 V at SAE against 0.151 V on the latch's sampled reference, reading right only because RBL keeps rising while the latch integrates. Which bits fail in the whole macro has not been traced, and the fix (more read time, a lower reference at 1.08 V or a wider read device) is open.
+   The drawn column reads every bit right at slow on its own (``signoff/column.toml``), but the whole macro with 16 extracted columns reads 8 of 512 bits wrong at slow (pattern bench at slow, scratch configuration with the column and the latch extracted, as ``benches/pex.toml`` does for the column). RBL carries 22 fF of wire against the 7.2 fF estimate, and in the drawn column's own bench at slow a zero written over a one reaches only 0.13 V at SAE against 0.151 V on the latch's sampled reference, reading right only because RBL keeps rising while the latch integrates. Which bits fail in the whole macro has not been traced, and the fix (more read time, a lower reference at 1.08 V or a wider read device) is open.
 
 Retention sample that stops at the last read round
    Mismatch sample 14 of the retention bench at fast stops with a time step too small at 3.00009 ms, 90 ns into the last read round, after the 3 ms hold. Raising ``itl4`` to 100 and cutting the step limit to 1 us stop at the same time. The other 15 samples run to the end. The cause is open.
+
+Operating point of an intermediate latch at slow
+   An intermediate version of the two-stage latch made the window and pattern decks fail the transient operating point at slow (time step too small), while the first-cut latch and ``reltol=1e-4`` converged. The cause was not traced. The final latch converges in the window bench at slow and fs and in the pattern bench at all five corners of the CI run.

@@ -40,8 +40,8 @@ All figures are from transistor-level ngspice runs. The array benches of `signof
 | sense offset sigma | at most 10 mV | 3.3 mV at slow to 4.5 mV at fast (40 samples a corner) | all five | schematic |
 | trip point in the array (project row) | within 10 mV | 0.22 mV at typ, -2.38 at slow, 4.63 at fast, -1.18 at sf, 1.38 at fs | all five | schematic |
 | standby power | at most 1.5 uW | 0.76 uW without the controller | typ | schematic, array only |
-| largest VDD-VNEG (oxide) | at most 1.6 V | 1.58 V at sf, 1.57 V at fast, 1.44 V at typ, 1.30 V at slow and fs; 1.593 V at slow process, 1.32 V, -40 C | all five, and the crossings | schematic |
-| write disturb (datasheet) | none | a stored zero reads wrong after 850 opposite writes | fast | schematic, `make disturb` |
+| largest VDD-VNEG (oxide) | at most 1.6 V | 1.58 V at sf, 1.57 V at fast, 1.44 V at typ, 1.30 V at slow and fs; 1.593 V at slow process, 1.32 V, -40 C | all five, and the crossings | schematic; pattern bench in CI, crossings by `make crossings` (vneg) |
+| write disturb (datasheet) | none | a stored zero reads wrong after 850 opposite writes | fast | schematic, `signoff sim signoff/asaki.toml disturb --corner fast --samples 0 --at data=0` (outside CI) |
 
 The area of the drawn column is 4242.1 um2 (`column.area_um2`, drawn layout), and the macro is estimated below. The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Rows still open are listed in `signoff/pending` with their reasons, and CI prints that list.
 
@@ -156,15 +156,15 @@ The word line falls to 10 % within 0.34 ns in every case. The price is V0 at slo
 
 The latch is a two-stage StrongARM. A pMOS input pair (6/0.3 um, 1.8 um2 of gate) under a current-limiting tail integrates into two nodes, which drive the input devices (3/0.5 um) of an nMOS-input regenerating stage with both cross-coupled pairs (1/0.3 um) and its reset switches. The input pair never stacks with a cross-coupled pair, so it stays saturated at ss, 1.08 V and -40 C, and the mismatch of the second stage reaches the input divided by the gain of the first. Buffers keep the NOR SR latch that holds Q off the regenerating nodes. No current flows after the decision or in reset.
 
-The input pair kicks both inputs up by about 0.45 V while it integrates, and RBL floats during a read. VREF is therefore sampled onto a local MIM (13.5 fF) that matches the read bitline, through a 0.3/0.13 um switch that opens as SAE rises and closes only after the tail has been emptied, with a half-size dummy on RBL. The kick stays common mode, the other latches' kicks never reach this latch's decision, and the 430 fF VREF bus moves 0.46 to 0.74 mV. The trip point moves about 9 mV for each fF of difference between RBL and the local capacitor, so the local capacitor must be tuned again for the extracted bitline (open item `extracted_in_array`). Schematic figures with the estimated bitline:
+The input pair kicks both inputs up by about 0.45 V while it integrates, and RBL floats during a read. VREF is therefore sampled onto a local MIM (13.5 fF) that matches the read bitline, through a 0.3/0.13 um switch that opens as SAE rises and closes only after the tail has been emptied, with a half-size dummy on RBL. The kick stays common mode, the other latches' kicks never reach this latch's decision, and the 430 fF VREF bus moves 0.46 to 0.74 mV. The trip point moves about 9 mV for each fF of difference between RBL and the local capacitor, so the local capacitor must be tuned again for the extracted bitline (open item `extracted_in_array`). Schematic figures with the estimated bitline, from the trip and offset benches of the CI run (sigma taken over the 40 samples as a population, decision the slowest sample):
 
 | corner | trip point, worst background (mV) | shift by the other 15 latches (mV) | offset sigma, 40 samples (mV) | decision (ns) |
 |---|---|---|---|---|
-| typ | 0.22 | 0.71 | 3.83 | 1.01 |
-| slow | -2.38 | 0.47 | 3.33 | 1.45 |
-| fast | 4.63 | 2.34 | 4.57 | 0.78 |
-| sf | -1.18 | 0.71 | 4.25 | 0.88 |
-| fs | 1.38 | 0.71 | 3.47 | 1.24 |
+| typ | 0.22 | 0.71 | 3.78 | 1.02 |
+| slow | -2.38 | 0.47 | 3.29 | 1.45 |
+| fast | 4.63 | 2.34 | 4.51 | 0.78 |
+| sf | -1.18 | 0.71 | 4.20 | 0.89 |
+| fs | 1.38 | 0.71 | 3.42 | 1.24 |
 
 The trip point is RBL minus VREF at the victim's decision boundary with the other 15 latches reading ones, zeros and alternating (`make trip`, one run a corner); the values are kept in `benches/trip_table.inc`. The data of the other columns moves it by under 0.5 mV. The other latches move it by 2.34 mV at fast, a little over the 2 mV that lets the column, access and retention benches keep only the latch that they read. The offset bench bisects RBL against the sampled reference on a floating RBL of the column's capacitance, preset through a kit switch and released before SAE.
 
