@@ -11,9 +11,7 @@ access bench
 .csparam trip_cs={trip_mv}
 
 * clock and reset
-vclk clk_s 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
-rclk clk_s clk 1k
-cclk clk 0 5f
+.model bench_clock d_source input_file="$ROOT/build/rtl/free.clock"
 vrst rst_s 0 pwl(0 0 10n 0 10.1n {vdd})
 rrst rst_s rst_n 1k
 crst rst_n 0 5f

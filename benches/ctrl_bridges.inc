@@ -1,6 +1,13 @@
 * controller co-simulation: bridges between the bench top in icarus and the analog nodes
 * d_cosim takes the inputs as its first vector and the outputs as its second, buses msb first
-acin [clk rst_n] [clk_d rst_n_d] ctrl_adc
+* The clock comes from the deck's bench_clock table (scripts/rtl_build.sh) and stays digital.
+* Its guard puts an analog breakpoint 30 ps ahead of every clock edge, so that the step ending on
+* the edge is short. d_cosim cannot step back, and a longer step that ngspice rejects after the
+* edge stops the run with a time reversal in the Icarus shim.
+aclock [clk_d guard_d] bench_clock
+aguard [guard_d] [guard] ctrl_guard
+rguard guard 0 1meg
+acin [rst_n] [rst_n_d] ctrl_adc
 aqin [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] [q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] ctrl_adc_q
 actrl [clk_d rst_n_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]
 + [wwl_sel15_d wwl_sel14_d wwl_sel13_d wwl_sel12_d wwl_sel11_d wwl_sel10_d wwl_sel9_d wwl_sel8_d wwl_sel7_d wwl_sel6_d wwl_sel5_d wwl_sel4_d wwl_sel3_d wwl_sel2_d wwl_sel1_d wwl_sel0_d rwl_sel15_d rwl_sel14_d rwl_sel13_d rwl_sel12_d rwl_sel11_d rwl_sel10_d rwl_sel9_d rwl_sel8_d rwl_sel7_d rwl_sel6_d rwl_sel5_d rwl_sel4_d rwl_sel3_d rwl_sel2_d rwl_sel1_d rwl_sel0_d boost_d wdata15_d wdata14_d wdata13_d wdata12_d wdata11_d wdata10_d wdata9_d wdata8_d wdata7_d wdata6_d wdata5_d wdata4_d wdata3_d wdata2_d wdata1_d wdata0_d wen_d hold_d pdis_d sae_d busy_d errors9_d errors8_d errors7_d errors6_d errors5_d errors4_d errors3_d errors2_d errors1_d errors0_d reads5_d reads4_d reads3_d reads2_d reads1_d reads0_d done_d] ctrl_cosim
@@ -9,6 +16,7 @@ acout [wwl_sel15_d wwl_sel14_d wwl_sel13_d wwl_sel12_d wwl_sel11_d wwl_sel10_d w
 
 .model ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model ctrl_adc_q adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p
+.model ctrl_guard dac_bridge out_low=0 out_high=1u t_rise=1p t_fall=1p
 .model ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * a standard cell's drive on every controller output

@@ -9,16 +9,10 @@ retention bench
 .csparam vdd_level={vdd}
 .csparam trip_cs={trip_mv}
 
-* clock in bursts: 71 edges for reset and the writes, then 73 for each round of 16 reads
-* Each row is read 20 ns after the one before, as it was written, so every cell of a round
-* has the same hold, the burst delay plus 2.5 ns.
-vclk0 clk_s clk_n0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n 71)
-vclk1 clk_n0 clk_n1 pulse(0 {vdd} 4000n 100p 100p 2.4n 5n 73)
-vclk2 clk_n1 clk_n2 pulse(0 {vdd} 100000n 100p 100p 2.4n 5n 73)
-vclk3 clk_n2 clk_n3 pulse(0 {vdd} 1000000n 100p 100p 2.4n 5n 73)
-vclk4 clk_n3 0 pulse(0 {vdd} 3000000n 100p 100p 2.4n 5n 73)
-rclk clk_s clk 1k
-cclk clk 0 5f
+* clock in bursts (scripts/rtl_build.sh): 71 edges for reset and the writes, then 73 for each round
+* of 16 reads at 4, 100, 1000 and 3000 us. Each row is read 20 ns after the one before, as it was
+* written, so every cell of a round has the same hold.
+.model bench_clock d_source input_file="$ROOT/build/rtl/retention.clock"
 vrst rst_s 0 pwl(0 0 10n 0 10.1n {vdd})
 rrst rst_s rst_n 1k
 crst rst_n 0 5f

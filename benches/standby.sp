@@ -9,9 +9,7 @@ standby bench: supply power of the whole array with the clock stopped after a ch
 .csparam vdd_level={vdd}
 
 * clock runs for reset and the 16 writes and stops with busy low
-vclk clk_s 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n 71)
-rclk clk_s clk 1k
-cclk clk 0 5f
+.model bench_clock d_source input_file="$ROOT/build/rtl/standby.clock"
 vrst rst_s 0 pwl(0 0 10n 0 10.1n {vdd})
 rrst rst_s rst_n 1k
 crst rst_n 0 5f

@@ -7,9 +7,7 @@ window bench
 .csparam vdd_level={vdd}
 
 * clock and reset
-vclk clk_s 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
-rclk clk_s clk 1k
-cclk clk 0 5f
+.model bench_clock d_source input_file="$ROOT/build/rtl/free.clock"
 
 * reset in cycle 2 of the write of 0x0000 to row 2 (cycle 78 counted from the first access at 32.5 ns)
 vrst rst_s 0 pwl(0 0 10n 0 10.1n {vdd} 425n {vdd} 425.1n 0 426.5n 0 426.6n {vdd})

@@ -121,7 +121,10 @@ Extracted columns in the whole macro at slow
    The drawn column reads every bit right at slow on its own (``signoff/column.toml``), but the whole macro with 16 extracted columns reads 8 of 512 bits wrong at slow (pattern bench at slow, scratch configuration with the column and the latch extracted, as ``benches/pex.toml`` does for the column). RBL carries 22 fF of wire against the 7.2 fF estimate, and in the drawn column's own bench at slow a zero written over a one reaches only 0.13 V at SAE against 0.151 V on the latch's sampled reference, reading right only because RBL keeps rising while the latch integrates. Which bits fail in the whole macro has not been traced, and the fix (more read time, a lower reference at 1.08 V or a wider read device) is open.
 
 Retention sample that stops at the last read round
-   Mismatch sample 14 of the retention bench at fast stops with a time step too small at 3.00009 ms, 90 ns into the last read round, after the 3 ms hold. Raising ``itl4`` to 100 and cutting the step limit to 1 us stop at the same time. The other 15 samples run to the end. The cause is open.
+   Mismatch sample 14 of the retention bench at fast stopped with a time step too small at 3.00009 ms, 90 ns into the last read round, after the 3 ms hold. Raising ``itl4`` to 100, cutting the step limit to 1 us and a ``minbreak`` of 10 fs stopped at the same time, while ``reltol=1e-4`` and ``gmin=1e-13`` ran through. With the clock taken off the analog solver (next entry) the sample runs to the end at the kit's default tolerances and gives 335 us with no wrong read.
+
+Time reversal in the Icarus shim
+   The clock was moved from an analog pulse source, through an adc bridge, to a d_source table, which cut the column bench's time steps by 44 %. The retention bench then printed seven ``time reversal`` errors in the 1 ms read round, one per read, each about 0.2 ns before a clock edge. A longer bridge delay on Q, a 1 us step limit and a digital marker ahead of each edge did not help, and ``reltol=1e-4`` did at twice the time. The clock table now carries a guard column that leads every edge by 30 ps and drives a 1 uV dac bridge, so the solver takes a breakpoint just ahead of the edge. The step that ends on the edge is then too short to be rejected after d_cosim has seen it, and the runs are clean at 30 % fewer steps than with the pulse source.
 
 Operating point of an intermediate latch at slow
    An intermediate version of the two-stage latch made the window and pattern decks fail the transient operating point at slow (time step too small), while the first-cut latch and ``reltol=1e-4`` converged. The cause was not traced. The final latch converges in the window bench at slow and fs and in the pattern bench at all five corners of the CI run.

@@ -15,6 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 VVP = ROOT / "build/rtl/pattern_top.vvp"
+CLOCK = ROOT / "build/rtl/free.clock"
 
 
 def q_levels(odd, wrong=0):
@@ -47,9 +48,7 @@ def deck(folder, stuck=None, wrong=None, stop="1340n"):
 .param vdd=1.2
 .csparam vdd_level={{vdd}}
 .include {BENCHES}/ctrl_bridges.inc
-vclk clk_s 0 pulse(0 {{vdd}} 2.5n 100p 100p 2.4n 5n)
-rclk clk_s clk 1k
-cclk clk 0 5f
+.model bench_clock d_source input_file="{CLOCK}"
 vrst rst_s 0 pwl(0 0 10n 0 10.1n {{vdd}})
 rrst rst_s rst_n 1k
 crst rst_n 0 5f
@@ -81,8 +80,8 @@ def run(name, expected, **settings):
 
 
 if __name__ == "__main__":
-    if not VVP.is_file():
-        print(f"FAIL the bench top is not built ({VVP}); run make rtl")
+    if not VVP.is_file() or not CLOCK.is_file():
+        print(f"FAIL the bench top or its clock table is not built ({VVP}, {CLOCK}); run make rtl")
         print("0 passed, 1 failed")
         sys.exit(1)
     results = [
