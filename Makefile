@@ -89,11 +89,12 @@ column:
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r scripts/draw_column.py -rd out=build/gds/column.gds
 	$(PYTHON_EXE) scripts/column_figure.py build/gds/column.gds doc/column_layout.png
 
-# the pattern and retention benches with the drawn column extracted and placed in the array
+# the pattern and retention benches with the drawn column extracted and placed in the array, as the
+# configuration lists it with its layout
 pex: column rtl
 	@$(call whole,JOBS,$(JOBS),1,64)
-	signoff sim benches/pex.toml pattern --corner typ,slow,fast,sf,fs --samples 0 -j $(JOBS) --out build/pex/pattern
-	signoff sim benches/pex.toml retention --corner fast,typ --samples 0 -j $(JOBS) --out build/pex/retention
+	$(SIM) pattern --corner typ,slow,fast,sf,fs --samples 0 --out build/pex/pattern
+	$(SIM) retention --corner fast,typ --samples 0 --out build/pex/retention
 
 model:
 	@echo "not built yet: the real-number model (pending row asaki:spec:model_agreement)"; exit 1

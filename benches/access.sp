@@ -11,7 +11,7 @@ access bench
 .csparam trip_cs={trip_mv}
 
 * clock and reset
-.model bench_clock d_source input_file="$ROOT/build/rtl/free.clock"
+vclock_on clock_on 0 {vdd}
 vrst rst_s 0 pwl(0 0 10n 0 10.1n {vdd})
 rrst rst_s rst_n 1k
 crst rst_n 0 5f

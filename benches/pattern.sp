@@ -10,7 +10,7 @@ pattern bench: bit errors of a checkerboard and its inverse written and read on 
 .csparam vdd_level={vdd}
 
 * clock and reset
-.model bench_clock d_source input_file="$ROOT/build/rtl/free.clock"
+vclock_on clock_on 0 {vdd}
 vrst rst_s 0 pwl(0 0 10n 0 10.1n {vdd})
 rrst rst_s rst_n 1k
 crst rst_n 0 5f

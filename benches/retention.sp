@@ -9,10 +9,14 @@ retention bench
 .csparam vdd_level={vdd}
 .csparam trip_cs={trip_mv}
 
-* clock in bursts (scripts/rtl_build.sh): 71 edges for reset and the writes, then 73 for each round
-* of 16 reads at 4, 100, 1000 and 3000 us. Each row is read 20 ns after the one before, as it was
-* written, so every cell of a round has the same hold.
-.model bench_clock d_source input_file="$ROOT/build/rtl/retention.clock"
+* clock in bursts: 71 edges for reset and the writes, then 73 for each round of 16 reads at
+* about 4, 100, 1000 and 3000 us. Each row is read 20 ns after the one before, as it was written,
+* so every cell of a round has the same hold.
+vclock_on clock_on 0 pwl(0 {vdd} 356n {vdd} 356.001n 0
++ 4001n 0 4001.001n {vdd} 4366n {vdd} 4366.001n 0
++ 100001n 0 100001.001n {vdd} 100366n {vdd} 100366.001n 0
++ 1000001n 0 1000001.001n {vdd} 1000366n {vdd} 1000366.001n 0
++ 3000001n 0 3000001.001n {vdd} 3000366n {vdd} 3000366.001n 0)
 vrst rst_s 0 pwl(0 0 10n 0 10.1n {vdd})
 rrst rst_s rst_n 1k
 crst rst_n 0 5f

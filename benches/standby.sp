@@ -9,7 +9,7 @@ standby bench: supply power of the whole array with the clock stopped after a ch
 .csparam vdd_level={vdd}
 
 * clock runs for reset and the 16 writes and stops with busy low
-.model bench_clock d_source input_file="$ROOT/build/rtl/standby.clock"
+vclock_on clock_on 0 pwl(0 {vdd} 356n {vdd} 356.001n 0)
 vrst rst_s 0 pwl(0 0 10n 0 10.1n {vdd})
 rrst rst_s rst_n 1k
 crst rst_n 0 5f

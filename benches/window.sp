@@ -7,7 +7,7 @@ window bench
 .csparam vdd_level={vdd}
 
 * clock and reset
-.model bench_clock d_source input_file="$ROOT/build/rtl/free.clock"
+vclock_on clock_on 0 {vdd}
 
 * reset in cycle 2 of the write of 0x0000 to row 2 (cycle 78 counted from the first access at 32.5 ns)
 vrst rst_s 0 pwl(0 0 10n 0 10.1n {vdd} 425n {vdd} 425.1n 0 426.5n 0 426.6n {vdd})

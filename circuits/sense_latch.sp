@@ -22,7 +22,7 @@ XH2N sample sae_late VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; nor pull-down
 * reference is held on a floating twin of the same capacitance, and the kick stays common mode. The held
 * reference also keeps the other 15 latches off this input and returns no charge to the vref bus.
 XSW VREF sample vlocal VSS sg13_lv_nmos w=0.3u l=0.13u ; small for little charge, still settles vlocal well within the 15 ns idle
-XCLOCAL vlocal VSS cap_cmim w=2.95u l=2.95u ; with the switch, matches 16 cells, wire and predischarge on rbl
+XCLOCAL vlocal VSS cap_cmim w=3.35u l=3.35u ; with the switch and the drawn wire on vlocal, balances 16 cells, predischarge and the drawn rbl wire (trip bench, extracted latch, typ)
 XDUMMY RBL sample RBL VSS sg13_lv_nmos w=0.15u l=0.13u ; half the switch, gives rbl the charge the switch leaves on vlocal
 
 * input stage
@@ -44,6 +44,7 @@ XP3 o1 o2 VDD VDD sg13_lv_pmos w=1u l=0.3u ; restores the high side, no current 
 XP4 o2 o1 VDD VDD sg13_lv_pmos w=1u l=0.3u ; matches xp3
 XP5 o1 SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; reset high while sae is low
 XP6 o2 SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; matches xp5
+XEQ n1 SAE n2 VDD sg13_lv_pmos w=0.3u l=0.13u ; equalises n1 and n2 while sae is low, which float otherwise and carry the last decision into the next
 
 * buffers keep the sr state off o1 and o2
 XI1N set o1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; smallest load on o1

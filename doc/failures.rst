@@ -124,7 +124,19 @@ Retention sample that stops at the last read round
    Mismatch sample 14 of the retention bench at fast stopped with a time step too small at 3.00009 ms, 90 ns into the last read round, after the 3 ms hold. Raising ``itl4`` to 100, cutting the step limit to 1 us and a ``minbreak`` of 10 fs stopped at the same time, while ``reltol=1e-4`` and ``gmin=1e-13`` ran through. With the clock taken off the analog solver (next entry) the sample runs to the end at the kit's default tolerances and gives 335 us with no wrong read.
 
 Time reversal in the Icarus shim
-   The clock was moved from an analog pulse source, through an adc bridge, to a d_source table, which cut the column bench's time steps by 44 %. The retention bench then printed seven ``time reversal`` errors in the 1 ms read round, one per read, each about 0.2 ns before a clock edge. A longer bridge delay on Q, a 1 us step limit and a digital marker ahead of each edge did not help, and ``reltol=1e-4`` did at twice the time. The clock table now carries a guard column that leads every edge by 30 ps and drives a 1 uV dac bridge, so the solver takes a breakpoint just ahead of the edge. The step that ends on the edge is then too short to be rejected after d_cosim has seen it, and the runs are clean at 30 % fewer steps than with the pulse source.
+   The clock was moved from an analog pulse source, through an adc bridge, to a d_source table, which cut the column bench's time steps by 44 %. The retention bench then printed seven ``time reversal`` errors in the 1 ms read round, one per read, each about 0.2 ns before a clock edge. A longer bridge delay on Q, a 1 us step limit and a digital marker ahead of each edge did not help, and ``reltol=1e-4`` did at twice the time. A guard now leads every clock edge by 30 ps and drives a 1 uV dac bridge, so the solver takes a breakpoint just ahead of the edge. The step that ends on the edge is then too short to be rejected after d_cosim has seen it, and the runs are clean at 30 % fewer steps than with the pulse source.
+
+Clock table stopped by the transient operating point
+   With 16 extracted columns at slow the operating point fails gmin and source stepping, and ngspice falls back to its transient operating point. A d_source clock then never leaves x, and the pattern bench counted 1024 errors with no access made. The clock and its guard are now d_osc oscillators, gated by the deck's ``clock_on`` level through an adc bridge, which keep running after that fallback. Why the operating point fails with the drawn columns, and not with one drawn column or with the schematic, is not traced.
 
 Operating point of an intermediate latch at slow
    An intermediate version of the two-stage latch made the window and pattern decks fail the transient operating point at slow (time step too small), while the first-cut latch and ``reltol=1e-4`` converged. The cause was not traced. The final latch converges in the window bench at slow and fs and in the pattern bench at all five corners of the CI run.
+
+Drawn latch carrying its last decision into the next
+   With the extracted latch, the trip bench found no decision between VREF -30 and +30 mV (local MIM 2.95 um, typ), and with larger MIMs it stopped on an unsettled Q. N1 and N2 float while SAE is low, and in the drawing they carry about 14 fF of wire each with 2.9 fF between them, so after a read they were still 60 to 70 mV apart 14 ns later. That moved the next read's trip point by about 11 mV against the previous decision, and a bench that reads the same level twice saw a boundary that is not monotonic (Q high, low, high, low from -10 to +30 mV). The schematic's latch shows no such shift. An nMOS between N1 and N2 on RUN_B, which was tried first, barely conducts with both near 0.9 V and left a 6 mV shift. A pMOS (XEQ, 0.3/0.13 um, split between the halves) on SAE now equalises them in reset, and the trip point after a one, after a zero and from the operating point agree within 1 mV. Its row put the top pMOS of the lower well 21.4 um from its tap (LU.a), so that well has a tap at its top as well.
+
+Local reference capacitor sized against the estimated bitline
+   The local MIM (2.95 um) matched RBL with its 7.2 fF estimate. The drawn RBL carries 22 fF of wire, 11 fF of it inside the latch, against 10 fF on the local node. With N1 and N2 equalised, the extracted latch's trip point was +11.6 mV at 2.95 um in a one-latch run, about -30 mV for each um of side. The MIM is 3.35 um, and the trip bench gives -0.05 mV at typ and -3.5 to +3.5 mV over the corners. ``column_wire`` now carries the drawn wire outside the latch (RBL 11.0 fF, WBL 17.0 fF), and the trip and offset benches take their RBL wire from it.
+
+Drawn latch slower than the trip and offset benches allow
+   Near its trip point the extracted latch takes 2.5 ns at typ to bring Q to 90 % with 0.3 mV in (the schematic 1.24 ns), and at slow 2.8 ns with 10 mV and 3.9 ns with 4 mV. The trip bench reads Q 2.6 ns after SAE and stops on a Q between 10 and 90 % of VDD, which stopped every typ run; at slow it read still undecided trials as zeros and put the trip point at -4.46 mV, where a read 4.6 ns after SAE gives -3.52 mV. The offset bench reads Q 2.5 ns after SAE with SAE high for only 2.6 ns. The wire on the regenerating nodes (O1 and O2 about 18.7 fF each, 9.5 fF of it between them; D1 and D2 12 fF; RUN_B 33 fF, 17.5 fF of it to SAMPLE) makes each stage about twice as slow as in the schematic. Quiet trunk places for O1, O2, RUN_B and SAMPLE cut O1 to O2 to 3.9 fF but gained less than 0.1 ns in a one-latch run, and were not kept. This is open: the benches need a later read, and the latch a drawing with less wire on its inner nodes.

@@ -338,7 +338,7 @@ def draw_sense_latch():
         "XH1N": ("nmos", 0.5, 0.13, "sample", "SAE", "VSS"),
         "XH2N": ("nmos", 0.5, 0.13, "sample", "sae_late", "VSS"),
         "XSW": ("nmos", 0.3, 0.13, "VREF", "sample", "vlocal"),
-        "XCLOCAL": ("cmim", 2.95, 2.95, "vlocal", "VSS"),
+        "XCLOCAL": ("cmim", 3.35, 3.35, "vlocal", "VSS"),
         "XDUMMY": ("nmos", 0.15, 0.13, "RBL", "sample", "RBL"),
         "XMT": ("pmos", 1.5, 0.5, "tail", "run_b", "VDD"),
         "XTR": ("nmos", 1.0, 0.13, "tail", "run_b", "VSS"),
@@ -354,6 +354,7 @@ def draw_sense_latch():
         "XP4": ("pmos", 1.0, 0.3, "o2", "o1", "VDD"),
         "XP5": ("pmos", 0.5, 0.13, "o1", "SAE", "VDD"),
         "XP6": ("pmos", 0.5, 0.13, "o2", "SAE", "VDD"),
+        "XEQ": ("pmos", 0.3, 0.13, "n1", "SAE", "n2"),
         "XI1N": ("nmos", 0.3, 0.13, "set", "o1", "VSS"),
         "XI1P": ("pmos", 0.6, 0.13, "set", "o1", "VDD"),
         "XI2N": ("nmos", 0.3, 0.13, "reset", "o2", "VSS"),
@@ -378,8 +379,8 @@ def draw_sense_latch():
     half = ["strap VDD", "strap VSS", "ntap", ("XMT",), ("XM1", "XM2"),
             "strap entry", "strap gap", "strap RBL", "strap gap", "strap d1", "strap tail", "strap d2", "strap gap",
             "strap vlocal", "strap gap", "strap run_b",
-            ("XTR",), "XR1", "XN1", ("XN3", "XN4"), "strap n1", "strap n2", "XI1N", "ptap",
-            ("XP3", "XP4"), "strap o1", "strap o2", "XP5", "strap SAE", "XI1P", "strap set", "strap reset",
+            ("XTR",), "XR1", "XN1", ("XN3", "XN4"), "strap n1", "strap n2", "XI1N", "ptap", "ntap",
+            ("XEQ",), ("XP3", "XP4"), "strap o1", "strap o2", "XP5", "strap SAE", "XI1P", "strap set", "strap reset",
             "XA1P", "XA2P", "ntap", "XA1N", "XA2N", "strap Q", "strap qb", "ptap"]
     above = ["XCLOCAL", "XSW", "XDUMMY", "ptap"]
     below = ["ptap", "XG1N", "XG2N", "XH2N", "XH1N", "XD2N", "XD1N", "ntap", "XD1P", "XD2P", "XH1P", "XH2P", "XG2P",

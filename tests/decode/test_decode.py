@@ -15,7 +15,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 VVP = ROOT / "build/rtl/pattern_top.vvp"
-CLOCK = ROOT / "build/rtl/free.clock"
 
 
 def q_levels(odd, wrong=0):
@@ -48,7 +47,7 @@ def deck(folder, stuck=None, wrong=None, stop="1340n"):
 .param vdd=1.2
 .csparam vdd_level={{vdd}}
 .include {BENCHES}/ctrl_bridges.inc
-.model bench_clock d_source input_file="{CLOCK}"
+vclock_on clock_on 0 {{vdd}}
 vrst rst_s 0 pwl(0 0 10n 0 10.1n {{vdd}})
 rrst rst_s rst_n 1k
 crst rst_n 0 5f
@@ -80,8 +79,8 @@ def run(name, expected, **settings):
 
 
 if __name__ == "__main__":
-    if not VVP.is_file() or not CLOCK.is_file():
-        print(f"FAIL the bench top or its clock table is not built ({VVP}, {CLOCK}); run make rtl")
+    if not VVP.is_file():
+        print(f"FAIL the bench top is not built ({VVP}); run make rtl")
         print("0 passed, 1 failed")
         sys.exit(1)
     results = [
