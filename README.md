@@ -83,7 +83,7 @@ In hold every WWL is at VDD, every RWL and RBL at ground, and every WBL at HB. T
 | DIN[15:0], DOUT[15:0] | in, out | row data; DOUT is registered on the third rising edge after the one that samples RE |
 | BUSY | out | an access is in progress; the clock may stop only while it is low |
 | HB[2:0] | in, static | hold-bias tap, code 0 at 0.60 VDD to code 7 at 0.95 VDD in steps of 0.05 VDD; code 6 is the chosen one |
-| VREF | analog in | latch reference, 0.15 V at every supply level (`benches/vref_table.inc`) |
+| VREF | analog in | latch reference, 0.07 V below a supply of 1.14 V and 0.15 V above it (`benches/vref_table.inc`) |
 | TM_EN, TM_STRESS, WAIT[7:0] | in | retention test mode, not built yet (tie low) |
 | TM_DONE, TM_FAILS[8:0], TM_FIRST[7:0] | out | test results, held at 0 until the test mode is built |
 
@@ -105,7 +105,7 @@ In hold every WWL is at VDD, every RWL and RBL at ground, and every WBL at HB. T
 | asaki_hold | `circuits/asaki_hold.sp` | the array with its line buffers |
 | controller | `rtl/asaki_ctrl.sv` | decode and access timing, 49 flip-flops |
 
-The controller joins the analog macro in every bench through ngspice's d_cosim with Icarus, with 100 ps bridge edges and 1 kOhm on every output. Its routed netlist will replace it once the flow exists.
+The controller joins the analog macro in every bench through ngspice's d_cosim with Icarus, with 100 ps bridge edges and 1 kOhm on every output. Its clock comes from a gated digital oscillator (`benches/ctrl_bridges.inc`), so that no clock edge costs the analog solver a time step, with a guard breakpoint 30 ps ahead of each edge. The routed netlist of the controller will replace it once the flow exists.
 
 ## Design notes
 
