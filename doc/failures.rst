@@ -142,4 +142,4 @@ Drawn latch slower than the trip and offset benches allow
    Near its trip point the extracted latch takes 2.5 ns at typ to bring Q to 90 % with 0.3 mV in (the schematic 1.24 ns), and at slow 2.8 ns with 10 mV and 3.9 ns with 4 mV. The trip bench reads Q 2.6 ns after SAE and stops on a Q between 10 and 90 % of VDD, which stopped every typ run; at slow it read still undecided trials as zeros and put the trip point at -4.46 mV, where a read 4.6 ns after SAE gives -3.52 mV. The offset bench reads Q 2.5 ns after SAE with SAE high for only 2.6 ns. The wire on the regenerating nodes (O1 and O2 about 18.7 fF each, 9.5 fF of it between them; D1 and D2 12 fF; RUN_B 33 fF, 17.5 fF of it to SAMPLE) makes each stage about twice as slow as in the schematic. Quiet trunk places for O1, O2, RUN_B and SAMPLE cut O1 to O2 to 3.9 fF but gained less than 0.1 ns in a one-latch run, and were not kept. This is open: the benches need a later read, and the latch a drawing with less wire on its inner nodes.
 
 Zero written over a one at slow
-   With the drawn column the whole macro read 112 of 512 bits wrong at slow, every one a zero written over a one. Such a zero ends at 0.43 V (0.23 V for a zero written over a zero), because MW's current falls away near its threshold and the extracted word line couples more charge back as it returns to VDD. The read device then brings RBL only to 0.13 V by the time SAE rises, below the 0.15 V reference, and the latch read it right only where RBL kept rising while it integrated. VREF is now 0.07 V below a supply of 1.14 V, which gives the read margins 74 mV for a one and 62 mV for such a zero at slow, and the macro reads every bit right there (pattern bench at slow, extracted).
+   With the drawn column the whole macro read 112 of 512 bits wrong at slow, every one a zero written over a one. Such a zero ends at 0.43 V (0.23 V for a zero written over a zero), because MW's current falls away near its threshold and the extracted word line couples more charge back as it returns to VDD. The read device then brings RBL only to 0.13 V by the time SAE rises, below the 0.15 V reference, and the latch read it right only where RBL kept rising while it integrated. VREF is now 0.07 V below a supply of 1.14 V. A one then has 74 mV of margin at slow (access bench), such a zero about 60 mV (estimated from its RBL of 0.13 V in the column bench at slow with the old reference), and the macro reads every bit right there (pattern bench at slow, extracted).
