@@ -51,7 +51,7 @@ retention:
 
 trip:
 	@$(call whole,JOBS,$(JOBS),1,64)
-	$(SIM) trip --corner typ,slow,fast,sf,fs --samples 0
+	$(SIM) trip --corner typ,slow,fast,sf,fs --samples 0 --at idle_case=1
 
 disturb: rtl
 	@$(call whole,JOBS,$(JOBS),1,64)
@@ -74,7 +74,7 @@ crossings: rtl
 	$(CROSS) window --samples 0 --out build/crossings/window
 	$(CROSS) retention --samples 0 --out build/crossings/retention
 	$(CROSS) access --samples 0 --out build/crossings/access
-	$(CROSS) trip --samples 0 --out build/crossings/trip
+	$(CROSS) trip --samples 0 --at idle_case=1 --out build/crossings/trip
 	$(CROSS) offset --samples 10 --out build/crossings/offset
 	$(CROSS) holdbias --samples 0 --at code=0,1,2,3,4,5,6,7 --out build/crossings/holdbias
 	$(CROSS) vneg --samples 0 --at data=0,1 --out build/crossings/vneg

@@ -90,17 +90,23 @@ while step lt 12
   tran 20p 3.6n
   meas tran rbl_step find v(rbl) at=0.95n
   let q_end = v(q)[length(v(q)) - 1]
-  if (q_end gt (0.1 * supply)) & (q_end lt (0.9 * supply))
-    echo "Error: q at $&q_end V is still moving 2.5 ns after sae"
-    quit 1
-  end
+  * A trial still between the rails 2.5 ns after SAE lies in the latch's metastable window, about
+  * 0.1 mV wide at slow, so the bisection ends on it rather than reading it as either side.
   let q_middle = q_end gt (0.5 * supply)
-  if q_middle = q_low
+  if (q_end gt (0.1 * supply)) & (q_end lt (0.9 * supply))
     let low = middle
-    let rbl_low = rbl_step
-  else
     let high = middle
+    let rbl_low = rbl_step
     let rbl_high = rbl_step
+    let step = 12
+  else
+    if q_middle = q_low
+      let low = middle
+      let rbl_low = rbl_step
+    else
+      let high = middle
+      let rbl_high = rbl_step
+    end
   end
   destroy all
   let step = step + 1

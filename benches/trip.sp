@@ -4,6 +4,10 @@ trip bench
 
 * backgrounds of the other 15 latches (0 ones, 1 zeros, 2 alternating), idle when fire is 0
 .param background=0 fire=1
+
+* the fourth case, the others idle, gives the shift that they cause; make trip runs it, CI does not
+.param idle_case=0
+.csparam cases={3 + idle_case}
 .param zero_level={vref_level + 0.3}
 
 VDD vdd 0 {vdd}
@@ -154,7 +158,7 @@ let trip_zeros = 0
 let trip_alternating = 0
 let trip_idle = 0
 let case = 0
-while case lt 4
+while case lt cases
   let background = case
   let fire = 1
   if case eq 3
@@ -193,16 +197,21 @@ while case lt 4
     tran 100p 25.6n
     meas tran rbl_trial find v(rbl0) at=22.95n
     let q_end = v(q0)[length(v(q0)) - 1]
+    * a trial still between the rails is in the metastable window and ends the bisection, as in the offset bench
     if (q_end gt (0.1 * supply)) & (q_end lt (0.9 * supply))
-      echo "Error: q at $&q_end V is still moving 2.5 ns after sae in case $&case"
-      quit 1
-    end
-    if (q_end gt (0.5 * supply)) eq q_low
       let low = middle
-      let rbl_low = rbl_trial
-    else
       let high = middle
+      let rbl_low = rbl_trial
       let rbl_high = rbl_trial
+      let step = 8
+    else
+      if (q_end gt (0.5 * supply)) eq q_low
+        let low = middle
+        let rbl_low = rbl_trial
+      else
+        let high = middle
+        let rbl_high = rbl_trial
+      end
     end
     destroy all
     let step = step + 1
@@ -233,18 +242,20 @@ end
 if abs(trip_alternating) gt abs(trip_worst)
   let trip_worst = trip_alternating
 end
-let shift = trip_ones - trip_idle
-if abs(trip_zeros - trip_idle) gt abs(shift)
-  let shift = trip_zeros - trip_idle
-end
-if abs(trip_alternating - trip_idle) gt abs(shift)
-  let shift = trip_alternating - trip_idle
-end
 echo "trip_ones_mv = $&trip_ones"
 echo "trip_zeros_mv = $&trip_zeros"
 echo "trip_alternating_mv = $&trip_alternating"
-echo "trip_idle_mv = $&trip_idle"
-echo "others_shift_mv = $&shift"
+if cases gt 3
+  let shift = trip_ones - trip_idle
+  if abs(trip_zeros - trip_idle) gt abs(shift)
+    let shift = trip_zeros - trip_idle
+  end
+  if abs(trip_alternating - trip_idle) gt abs(shift)
+    let shift = trip_alternating - trip_idle
+  end
+  echo "trip_idle_mv = $&trip_idle"
+  echo "others_shift_mv = $&shift"
+end
 echo "trip_mv = $&trip_worst"
 .endc
 

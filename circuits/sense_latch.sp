@@ -8,8 +8,8 @@ XD1N sae_b SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; fast on the rising sae
 XD1P sae_b SAE VDD VDD sg13_lv_pmos w=0.3u l=0.5u ; slow on the falling sae, holds the switch open while the tail empties
 XD2N sae_late sae_b VSS VSS sg13_lv_nmos w=0.3u l=0.5u ; slow on the falling sae
 XD2P sae_late sae_b VDD VDD sg13_lv_pmos w=1.5u l=0.13u ; fast on the rising sae, drives the nand and the nor
-XG1N run_b SAE g1 VSS sg13_lv_nmos w=1u l=0.13u ; nand pull-down, fast fall starts the pair
-XG2N g1 sae_late VSS VSS sg13_lv_nmos w=1u l=0.13u ; nand pull-down
+XG1N run_b SAE g1 VSS sg13_lv_nmos w=2u l=0.13u ; nand pull-down, fast fall into the drawn run_b wire starts the pair
+XG2N g1 sae_late VSS VSS sg13_lv_nmos w=2u l=0.13u ; nand pull-down, matches xg1n
 XG1P run_b SAE VDD VDD sg13_lv_pmos w=1u l=0.13u ; stops the pair as soon as sae falls
 XG2P run_b sae_late VDD VDD sg13_lv_pmos w=1u l=0.13u ; nand pull-up
 XH1P h1 SAE VDD VDD sg13_lv_pmos w=1u l=0.13u ; nor pull-up
@@ -28,7 +28,7 @@ XDUMMY RBL sample RBL VSS sg13_lv_nmos w=0.15u l=0.13u ; half the switch, gives 
 * input stage
 * The pmos pair integrates into d1 and d2 and hands over to the nmos stage once they pass vtn, so the pair never
 * stacks with a cross-coupled pair and stays saturated at ss, 1.08 V and -40 C.
-XMT tail run_b VDD VDD sg13_lv_pmos w=1.5u l=0.5u ; limits the pair current for gain, strong enough for 1.5 ns at slow
+XMT tail run_b VDD VDD sg13_lv_pmos w=3u l=0.5u ; limits the pair current for gain, fills the drawn tail wire quickly at slow
 XTR tail run_b VSS VSS sg13_lv_nmos w=1u l=0.13u ; empties the tail, so the pair's channel charge is back before the switch closes
 XM1 d1 RBL tail VDD sg13_lv_pmos w=6u l=0.3u ; 1.8 um2 for a 2.3 mV pair, 0.3 um keeps the length spread small
 XM2 d2 vlocal tail VDD sg13_lv_pmos w=6u l=0.3u ; matches xm1
@@ -38,19 +38,19 @@ XR2 d2 run_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; matches xr1
 * regenerating stage
 XN1 n1 d1 VSS VSS sg13_lv_nmos w=3u l=0.5u ; 1.5 um2, its mismatch reaches the input divided by the first stage's gain
 XN2 n2 d2 VSS VSS sg13_lv_nmos w=3u l=0.5u ; matches xn1
-XN3 o1 o2 n1 VSS sg13_lv_nmos w=1u l=0.3u ; regenerating pair
-XN4 o2 o1 n2 VSS sg13_lv_nmos w=1u l=0.3u ; matches xn3
-XP3 o1 o2 VDD VDD sg13_lv_pmos w=1u l=0.3u ; restores the high side, no current after the decision
-XP4 o2 o1 VDD VDD sg13_lv_pmos w=1u l=0.3u ; matches xp3
+XN3 o1 o2 n1 VSS sg13_lv_nmos w=4u l=0.3u ; regenerating pair, wide for gm against the drawn o1 and o2 wire at slow
+XN4 o2 o1 n2 VSS sg13_lv_nmos w=4u l=0.3u ; matches xn3
+XP3 o1 o2 VDD VDD sg13_lv_pmos w=2u l=0.3u ; restores the high side, no current after the decision
+XP4 o2 o1 VDD VDD sg13_lv_pmos w=2u l=0.3u ; matches xp3
 XP5 o1 SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; reset high while sae is low
 XP6 o2 SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; matches xp5
 XEQ n1 SAE n2 VDD sg13_lv_pmos w=0.3u l=0.13u ; equalises n1 and n2 while sae is low, which float otherwise and carry the last decision into the next
 
 * buffers keep the sr state off o1 and o2
-XI1N set o1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; smallest load on o1
-XI1P set o1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; rises as o1 falls
-XI2N reset o2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; matches xi1n
-XI2P reset o2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; matches xi1p
+XI1N set o1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; drives the drawn set wire
+XI1P set o1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; rises as o1 falls
+XI2N reset o2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; matches xi1n
+XI2P reset o2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; matches xi1p
 
 * nor sr latch, q high when rbl is below vref
 XA1N Q reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; q fall

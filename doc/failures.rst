@@ -136,10 +136,25 @@ Drawn latch carrying its last decision into the next
    With the extracted latch, the trip bench found no decision between VREF -30 and +30 mV (local MIM 2.95 um, typ), and with larger MIMs it stopped on an unsettled Q. N1 and N2 float while SAE is low, and in the drawing they carry about 14 fF of wire each with 2.9 fF between them, so after a read they were still 60 to 70 mV apart 14 ns later. That moved the next read's trip point by about 11 mV against the previous decision, and a bench that reads the same level twice saw a boundary that is not monotonic (Q high, low, high, low from -10 to +30 mV). The schematic's latch shows no such shift. An nMOS between N1 and N2 on RUN_B, which was tried first, barely conducts with both near 0.9 V and left a 6 mV shift. A pMOS (XEQ, 0.3/0.13 um, split between the halves) on SAE now equalises them in reset, and the trip point after a one, after a zero and from the operating point agree within 1 mV. Its row put the top pMOS of the lower well 21.4 um from its tap (LU.a), so that well has a tap at its top as well.
 
 Local reference capacitor sized against the estimated bitline
-   The local MIM (2.95 um) matched RBL with its 7.2 fF estimate. The drawn RBL carries 22 fF of wire, 11 fF of it inside the latch, against 10 fF on the local node. With N1 and N2 equalised, the extracted latch's trip point was +11.6 mV at 2.95 um in a one-latch run, about -30 mV for each um of side. The MIM is 3.35 um, and the trip bench gives -0.05 mV at typ and -3.5 to +3.5 mV over the corners. ``column_wire`` now carries the drawn wire outside the latch (RBL 11.0 fF, WBL 17.0 fF), and the trip and offset benches take their RBL wire from it.
+   The local MIM (2.95 um) matched RBL with its 7.2 fF estimate. The drawn RBL carries 22 fF of wire, 11 fF of it inside the latch, against 10 fF on the local node. With N1 and N2 equalised, the extracted latch's trip point was +11.6 mV at 2.95 um in a one-latch run, about -30 mV for each um of side. The MIM is 3.35 um. With the faster latch of the next entry the trip bench gives -0.44 mV at typ and -3.8 to +4.5 mV over the corners (extracted latch). ``column_wire`` now carries the drawn wire outside the latch (RBL 11.0 fF, WBL 17.0 fF), and the trip and offset benches take their RBL wire from it.
 
 Drawn latch slower than the trip and offset benches allow
-   Near its trip point the extracted latch takes 2.5 ns at typ to bring Q to 90 % with 0.3 mV in (the schematic 1.24 ns), and at slow 2.8 ns with 10 mV and 3.9 ns with 4 mV. The trip bench reads Q 2.6 ns after SAE and stops on a Q between 10 and 90 % of VDD, which stopped every typ run; at slow it read still undecided trials as zeros and put the trip point at -4.46 mV, where a read 4.6 ns after SAE gives -3.52 mV. The offset bench reads Q 2.5 ns after SAE with SAE high for only 2.6 ns. The wire on the regenerating nodes (O1 and O2 about 18.7 fF each, 9.5 fF of it between them; D1 and D2 12 fF; RUN_B 33 fF, 17.5 fF of it to SAMPLE) makes each stage about twice as slow as in the schematic. Quiet trunk places for O1, O2, RUN_B and SAMPLE cut O1 to O2 to 3.9 fF but gained less than 0.1 ns in a one-latch run, and were not kept. This is open: the benches need a later read, and the latch a drawing with less wire on its inner nodes.
+   The first drawn latch took 2.5 ns at typ to bring Q to 90 % with 0.3 mV in, where the schematic takes 1.24 ns, and 4.0 ns at slow. The trip bench stopped at typ on a Q still moving 2.6 ns after SAE, and the offset bench stopped on every sample at typ and slow. The extracted O1 and O2 carried 18.7 fF each with 9.5 fF between them, and moving that coupling to ground alone saved 0.8 ns at slow in a one-latch run. N3 and N4 are now four times as wide, and P3 and P4, XMT, the NAND's pull-downs and the output buffers twice as wide as before. The drawing keeps the trunk places beside O1, O2, N1, N2, RUN_B, Q and QB empty and puts an empty strap row between partner straps. With the new sizes these quiet places saved about 0.5 ns at slow, where they had gained less than 0.1 ns with the first ones. O1 and O2 now carry 14.0 fF with 4.5 fF between them, N1 and N2 11.5 fF with 3.9 fF between them, and RUN_B 25.6 fF with 3.9 fF to SAMPLE. In a one-latch run on the extracted latch Q reaches 90 % 1.62 ns after SAE at typ with 0.3 mV in, and 2.29 ns at slow, where 20 mV take 1.70 ns. The trip bench as committed runs through at all five corners, and the offset bench through 10 samples at typ, fast and sf (extracted). The wider XMT costs about 1 mV of offset sigma, 4.7 mV against 3.7 mV over 20 samples of the offset bench at typ. At slow, 7 of 10 offset samples still stopped on a Q that was between the rails 2.5 ns after SAE, because a trial within about 0.1 mV of the trip point is still regenerating there. Such a trial is inside the latch's metastable window, so the trip and offset benches now end their bisection on it and take its level as the trip point, where they used to stop the run. The offset bench then runs all 10 samples at slow with a sigma of 5.3 mV. The decision with 20 mV in stays 1.72 ns at slow against the 1.5 ns aim, and halving the wire on the inner nodes would be needed for that (open item ``latch_decision``).
 
 Zero written over a one at slow
    With the drawn column the whole macro read 112 of 512 bits wrong at slow, every one a zero written over a one. Such a zero ends at 0.43 V (0.23 V for a zero written over a zero), because MW's current falls away near its threshold and the extracted word line couples more charge back as it returns to VDD. The read device then brings RBL only to 0.13 V by the time SAE rises, below the 0.15 V reference, and the latch read it right only where RBL kept rising while it integrated. VREF is now 0.07 V below a supply of 1.14 V. A one then has 74 mV of margin at slow (access bench), such a zero about 60 mV (estimated from its RBL of 0.13 V in the column bench at slow with the old reference), and the macro reads every bit right there (pattern bench at slow, extracted).
+
+Direct pull-up on Q from the latch nodes
+   A pMOS from VDD to Q on O1, with its partner from VDD to QB on O2, took a stage out of the rising Q and saved 0.1 to 0.3 ns at slow in a one-latch run. Its gate capacitance follows the state of Q, because with Q low one of the pair sits in saturation and the other in the linear region. The offset bench's mean moved by about 7 mV at typ and its sigma rose, so it was not kept.
+
+Latch fingers of 1 um
+   Fingers of at most 1 um made the latch's rows shorter but its lanes to the trunks longer. O1 and O2 then carried 14.9 fF against 14.0 fF with 2 um fingers, and a decision near the trip point took 0.1 ns longer at slow. The drawing keeps 2 um fingers.
+
+Short and long cross-coupled pairs
+   At the same area the cross-coupled pairs regenerated more slowly at slow at 0.13 um, with a time constant of 0.23 ns, and at 0.4 to 0.5 um, with 0.2 to 0.3 ns, than at 0.3 um with 0.14 to 0.16 ns. N3 and N4 wider than four times the first size were slower as well. Near 0.5 V at 1.08 V and -40 C both devices of each inverter are close to their threshold, and the pairs stay at 0.3 um.
+
+Tap rows between the cross-coupled pairs
+   Leaving out the substrate and well tap rows between the nMOS and pMOS cross-coupled pairs would have taken about 2 um off O1 and O2, but it broke LU.a and LU.b. The wider N3 and N4 also moved XTR more than 20 um from a substrate tie, so a ptap row now sits above XTR.
+
+Output buffers with a low threshold
+   At slow SET and RESET both rise to about 0.25 V while O1 and O2 wait near 0.47 V. Buffers with a weak pMOS kept them lower, but SET then rose late and a decision took 0.15 to 0.3 ns longer. The buffers keep their stronger pMOS.

@@ -329,8 +329,8 @@ def draw_sense_latch():
         "XD1P": ("pmos", 0.3, 0.5, "sae_b", "SAE", "VDD"),
         "XD2N": ("nmos", 0.3, 0.5, "sae_late", "sae_b", "VSS"),
         "XD2P": ("pmos", 1.5, 0.13, "sae_late", "sae_b", "VDD"),
-        "XG1N": ("nmos", 1.0, 0.13, "run_b", "SAE", "g1"),
-        "XG2N": ("nmos", 1.0, 0.13, "g1", "sae_late", "VSS"),
+        "XG1N": ("nmos", 2.0, 0.13, "run_b", "SAE", "g1"),
+        "XG2N": ("nmos", 2.0, 0.13, "g1", "sae_late", "VSS"),
         "XG1P": ("pmos", 1.0, 0.13, "run_b", "SAE", "VDD"),
         "XG2P": ("pmos", 1.0, 0.13, "run_b", "sae_late", "VDD"),
         "XH1P": ("pmos", 1.0, 0.13, "h1", "SAE", "VDD"),
@@ -340,7 +340,7 @@ def draw_sense_latch():
         "XSW": ("nmos", 0.3, 0.13, "VREF", "sample", "vlocal"),
         "XCLOCAL": ("cmim", 3.35, 3.35, "vlocal", "VSS"),
         "XDUMMY": ("nmos", 0.15, 0.13, "RBL", "sample", "RBL"),
-        "XMT": ("pmos", 1.5, 0.5, "tail", "run_b", "VDD"),
+        "XMT": ("pmos", 3.0, 0.5, "tail", "run_b", "VDD"),
         "XTR": ("nmos", 1.0, 0.13, "tail", "run_b", "VSS"),
         "XM1": ("pmos", 6.0, 0.3, "d1", "RBL", "tail"),
         "XM2": ("pmos", 6.0, 0.3, "d2", "vlocal", "tail"),
@@ -348,17 +348,17 @@ def draw_sense_latch():
         "XR2": ("nmos", 0.3, 0.13, "d2", "run_b", "VSS"),
         "XN1": ("nmos", 3.0, 0.5, "n1", "d1", "VSS"),
         "XN2": ("nmos", 3.0, 0.5, "n2", "d2", "VSS"),
-        "XN3": ("nmos", 1.0, 0.3, "o1", "o2", "n1"),
-        "XN4": ("nmos", 1.0, 0.3, "o2", "o1", "n2"),
-        "XP3": ("pmos", 1.0, 0.3, "o1", "o2", "VDD"),
-        "XP4": ("pmos", 1.0, 0.3, "o2", "o1", "VDD"),
+        "XN3": ("nmos", 4.0, 0.3, "o1", "o2", "n1"),
+        "XN4": ("nmos", 4.0, 0.3, "o2", "o1", "n2"),
+        "XP3": ("pmos", 2.0, 0.3, "o1", "o2", "VDD"),
+        "XP4": ("pmos", 2.0, 0.3, "o2", "o1", "VDD"),
         "XP5": ("pmos", 0.5, 0.13, "o1", "SAE", "VDD"),
         "XP6": ("pmos", 0.5, 0.13, "o2", "SAE", "VDD"),
         "XEQ": ("pmos", 0.3, 0.13, "n1", "SAE", "n2"),
-        "XI1N": ("nmos", 0.3, 0.13, "set", "o1", "VSS"),
-        "XI1P": ("pmos", 0.6, 0.13, "set", "o1", "VDD"),
-        "XI2N": ("nmos", 0.3, 0.13, "reset", "o2", "VSS"),
-        "XI2P": ("pmos", 0.6, 0.13, "reset", "o2", "VDD"),
+        "XI1N": ("nmos", 0.6, 0.13, "set", "o1", "VSS"),
+        "XI1P": ("pmos", 1.2, 0.13, "set", "o1", "VDD"),
+        "XI2N": ("nmos", 0.6, 0.13, "reset", "o2", "VSS"),
+        "XI2P": ("pmos", 1.2, 0.13, "reset", "o2", "VDD"),
         "XA1N": ("nmos", 0.5, 0.13, "Q", "reset", "VSS"),
         "XA2N": ("nmos", 0.5, 0.13, "Q", "qb", "VSS"),
         "XA1P": ("pmos", 2.0, 0.13, "a1", "reset", "VDD"),
@@ -375,13 +375,14 @@ def draw_sense_latch():
     # left half from the top; the right half is its mirror image, which draws each partner device.
     # a pair is a cross-quad between dummies, and a lone name in parentheses is split between the halves.
     # a strap joins a net to its partner's trunk in the mirror. rbl and vlocal get empty strap rows and
-    # trunk places beside them, because every femtofarad on rbl costs read margin at slow.
+    # trunk places beside them, because every femtofarad on rbl costs read margin at slow. the regenerating
+    # nets and the sr outputs get them too, since the capacitance between partners counts twice in a decision.
     half = ["strap VDD", "strap VSS", "ntap", ("XMT",), ("XM1", "XM2"),
             "strap entry", "strap gap", "strap RBL", "strap gap", "strap d1", "strap tail", "strap d2", "strap gap",
             "strap vlocal", "strap gap", "strap run_b",
-            ("XTR",), "XR1", "XN1", ("XN3", "XN4"), "strap n1", "strap n2", "XI1N", "ptap", "ntap",
-            ("XEQ",), ("XP3", "XP4"), "strap o1", "strap o2", "XP5", "strap SAE", "XI1P", "strap set", "strap reset",
-            "XA1P", "XA2P", "ntap", "XA1N", "XA2N", "strap Q", "strap qb", "ptap"]
+            "ptap", ("XTR",), "XR1", "XN1", ("XN3", "XN4"), "strap n1", "strap gap", "strap n2", "XI1N", "ptap",
+            "ntap", ("XEQ",), ("XP3", "XP4"), "strap o1", "strap gap", "strap o2", "XP5", "strap SAE", "XI1P",
+            "strap set", "strap reset", "XA1P", "XA2P", "ntap", "XA1N", "XA2N", "strap Q", "strap qb", "ptap"]
     above = ["XCLOCAL", "XSW", "XDUMMY", "ptap"]
     below = ["ptap", "XG1N", "XG2N", "XH2N", "XH1N", "XD2N", "XD1N", "ntap", "XD1P", "XD2P", "XH1P", "XH2P", "XG2P",
              "XG1P", "ntap"]
@@ -428,7 +429,7 @@ def draw_sense_latch():
     bottom = draw_half(first, rows, partner, x, top)[0]
     draw_rows(scratch, first, below, x, bottom - 0.6)
     layout.delete_cell(scratch.cell_index())
-    table = outer | pack(first.reach, inner, ("RBL", "vlocal"))
+    table = outer | pack(first.reach, inner, ("RBL", "vlocal", "o1", "o2", "n1", "n2", "run_b", "Q", "qb"))
     axis = spacing + TRUNK_PITCH * (-min(table.values()) - 1) + 0.35
 
     # input switch above the halves, clock logic below, and one half drawn once and placed twice

@@ -16,8 +16,11 @@ BENCH = (ROOT / "benches/trip.sp").read_text()
 START = "* worst background, and the shift that the other latches cause"
 
 
-def pick(ones, zeros, alternating, idle):
-    """trip_mv and others_shift_mv that the bench prints for these four boundaries."""
+def pick(ones, zeros, alternating, idle, cases=4):
+    """trip_mv and others_shift_mv that the bench prints for these four boundaries.
+
+    With three cases, the run that make trip adds is left out and others_shift_mv comes back as None.
+    """
     found = re.search(re.escape(START) + r"\n(.*?)\n\.endc", BENCH, re.S)
     assert found, "the trip bench has no block that picks the worst background"
     control = "\n".join([
@@ -26,6 +29,7 @@ def pick(ones, zeros, alternating, idle):
         f"let trip_zeros = {zeros}",
         f"let trip_alternating = {alternating}",
         f"let trip_idle = {idle}",
+        f"let cases = {cases}",
         found.group(1),
         ".endc",
     ])
@@ -34,9 +38,12 @@ def pick(ones, zeros, alternating, idle):
         Path(folder, "deck.sp").write_text(deck)
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
     log = done.stdout + done.stderr
-    values = {}
+    values = {"others_shift_mv": None}
     for name in ("trip_mv", "others_shift_mv"):
         printed = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+        if name == "others_shift_mv" and cases <= 3:
+            assert not printed, "others_shift_mv printed without the idle case"
+            continue
         assert len(printed) == 1, f"{name} printed {len(printed)} times"
         try:
             values[name] = float(printed[0])
@@ -60,6 +67,10 @@ def check_shift_against_idle():
     assert (trip, shift) == (5, 1), f"the shift from the idle boundary reads {shift} with a trip of {trip}"
 
 
+def check_without_idle_case():
+    assert pick(1, -3, 2, 0.5, cases=3) == (-3, None), "without the idle case the pick changed"
+
+
 def check_garbled_block_fails():
     try:
         pick("x", -3, 2, 0.5)
@@ -68,7 +79,8 @@ def check_garbled_block_fails():
     raise AssertionError("a garbled boundary still gave a trip point")
 
 
-CHECKS = [check_worst_is_signed, check_both_orders, check_shift_against_idle, check_garbled_block_fails]
+CHECKS = [check_worst_is_signed, check_both_orders, check_shift_against_idle, check_without_idle_case,
+          check_garbled_block_fails]
 
 if __name__ == "__main__":
     passed = failed = 0
