@@ -60,14 +60,19 @@ cdata q1 0 5f
 
 .model ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/disturb_top.vvp"] delay=1n
 
+* The run stops on a copy of done delayed by about 1 ns, so that the result bits, which change on
+* the same edge, have finished their ramps at the last time point. The stop takes a plain number.
+rdone_late done done_late 10k
+cdone_late done_late 0 100f
+
 .control
 set num_threads=1
-save v(wwl0) v(wwl1) v(sae_a) v(wen_a) v(hold_a) v(xcolumn.wbl) v(xcolumn.xc0.sn) v(done)
+save v(wwl0) v(wwl1) v(sae_a) v(wen_a) v(hold_a) v(xcolumn.wbl) v(done) v(done_late)
 + v(errors0) v(errors1) v(errors2) v(errors3) v(errors4) v(errors5) v(errors6) v(errors7) v(errors8) v(errors9)
 + v(reads0) v(reads1)
 
 * the run ends at the first wrong read, or after 60 right ones (1500 opposite writes)
-stop when v(done) > 0.5*vdd_level
+stop when v(done_late) > 0.5
 tran 1n 32u
 
 let vtrip = vdd_level/2
