@@ -7,7 +7,7 @@ trip bench
 
 * the fourth case, the others idle, gives the shift that they cause; make trip runs it, CI does not
 .param idle_case=0
-.csparam cases={3 + idle_case}
+.csparam idle_cs={idle_case}
 .param zero_level={vref_level + 0.3}
 
 VDD vdd 0 {vdd}
@@ -157,6 +157,7 @@ let trip_ones = 0
 let trip_zeros = 0
 let trip_alternating = 0
 let trip_idle = 0
+let cases = 3 + idle_cs
 let case = 0
 while case lt cases
   let background = case

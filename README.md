@@ -98,7 +98,7 @@ In hold every WWL is at VDD, every RWL and RBL at ground, and every WBL at HB. T
 | write_driver | `circuits/write_driver.sp` | tristate inverter and a long-channel transmission gate to HB |
 | hold_ladder | `circuits/hold_ladder.sp` | 20 rhigh units, eight taps, three-level long-channel tree on HB[2:0], 50 fF decoupler |
 | rbl_predischarge | `circuits/rbl_predischarge.sp` | nMOS 0.3/0.13 um |
-| sense_latch | `circuits/sense_latch.sp` | two-stage StrongARM: VREF sampled onto a 13.5 fF local MIM, pMOS input pair 6/0.3 um integrating into two nodes, nMOS-input regenerating stage with both cross-coupled pairs and reset switches, NOR SR output latch |
+| sense_latch | `circuits/sense_latch.sp` | two-stage StrongARM: VREF sampled onto a 3.35 x 3.35 um local MIM, pMOS input pair 6/0.3 um integrating into two nodes, nMOS-input regenerating stage (cross-coupled 4/0.3 and 2/0.3 um) with reset switches and an equaliser, NOR SR output latch |
 | line_buffers | `circuits/line_buffers.sp` | buffers of WEN, HOLD, PDIS and SAE; WEN falls and HOLD closes late |
 | column | `circuits/column.sp` | 16 cells, write driver, predischarge and latch; drawn by `scripts/draw_column.py` |
 | array | `circuits/array.sp` | 16 columns, 32 row drivers, wwl_boost, hold_ladder, 430 fF MIM on VREF |
@@ -154,19 +154,19 @@ The word line falls to 10 % within 0.34 ns in every case. The price is V0 at slo
 
 ### Sense latch
 
-The latch is a two-stage StrongARM. A pMOS input pair (6/0.3 um, 1.8 um2 of gate) under a current-limiting tail integrates into two nodes, which drive the input devices (3/0.5 um) of an nMOS-input regenerating stage with both cross-coupled pairs (1/0.3 um) and its reset switches. The input pair never stacks with a cross-coupled pair, so it stays saturated at ss, 1.08 V and -40 C, and the mismatch of the second stage reaches the input divided by the gain of the first. Buffers keep the NOR SR latch that holds Q off the regenerating nodes. No current flows after the decision or in reset.
+The latch is a two-stage StrongARM. A pMOS input pair (6/0.3 um, 1.8 um2 of gate) under a current-limiting tail integrates into two nodes, which drive the input devices (3/0.5 um) of an nMOS-input regenerating stage with both cross-coupled pairs (4/0.3 um nMOS, 2/0.3 um pMOS) and its reset switches. The input pair never stacks with a cross-coupled pair, so it stays saturated at ss, 1.08 V and -40 C, and the mismatch of the second stage reaches the input divided by the gain of the first. A pMOS on SAE equalises the two sources of the regenerating pair in reset, because in the drawing they carry 11 fF of wire each and otherwise kept the last decision into the next read. Buffers keep the NOR SR latch that holds Q off the regenerating nodes. No current flows after the decision or in reset.
 
-The input pair kicks both inputs up by about 0.45 V while it integrates, and RBL floats during a read. VREF is therefore sampled onto a local MIM (13.5 fF) that matches the read bitline, through a 0.3/0.13 um switch that opens as SAE rises and closes only after the tail has been emptied, with a half-size dummy on RBL. The kick stays common mode, the other latches' kicks never reach this latch's decision, and the 430 fF VREF bus moves 0.46 to 0.74 mV. The trip point moves about 9 mV for each fF of difference between RBL and the local capacitor, so the local capacitor must be tuned again for the extracted bitline (open item `extracted_in_array`). Schematic figures with the estimated bitline, from the trip and offset benches of the CI run (sigma taken over the 40 samples as a population, decision the slowest sample):
+The input pair kicks both inputs up by about 0.45 V while it integrates, and RBL floats during a read. VREF is therefore sampled onto a local MIM that matches the read bitline, through a 0.3/0.13 um switch that opens as SAE rises and closes only after the tail has been emptied, with a half-size dummy on RBL. The kick stays common mode, the other latches' kicks never reach this latch's decision, and the 430 fF VREF bus moves under 1 mV. The trip point moves about 30 mV for each um of the MIM's side, and the MIM (3.35 by 3.35 um) is sized on the extracted latch against the drawn bitline, whose RBL carries 22 fF of wire (11 fF of it inside the latch) against 10 fF on the local node.
 
-| corner | trip point, worst background (mV) | shift by the other 15 latches (mV) | offset sigma, 40 samples (mV) | decision (ns) |
+The trip point is RBL minus VREF at the victim's decision boundary with the other 15 latches reading ones, zeros and alternating. Its values are kept in `benches/trip_table.inc`, and CI checks them in the project row `trip`. `make trip` adds a run with the other latches idle and prints the shift that they cause. The offset bench bisects RBL against the sampled reference on a floating RBL of the column's capacitance, preset through a kit switch and released before SAE. A trial still between the rails 2.5 ns after SAE lies inside the latch's metastable window (about 0.1 mV at slow), and both bisections end on it. The drawn latch decides more slowly than its schematic, because of the wire on its inner nodes (open item `latch_decision`). Figures on the extracted latch, from design runs of the trip bench (one run a corner) and of the offset bench (10 samples a corner, decision the slowest sample); the CI figures over 40 samples are in the results table:
+
+| corner | trip point, worst background (mV) | shift by the other 15 latches (mV) | offset sigma, 10 samples (mV) | decision (ns) |
 |---|---|---|---|---|
-| typ | 0.22 | 0.71 | 3.78 | 1.02 |
-| slow | -2.38 | 0.47 | 3.29 | 1.45 |
-| fast | 4.63 | 2.34 | 4.51 | 0.78 |
-| sf | -1.18 | 0.71 | 4.20 | 0.89 |
-| fs | 1.38 | 0.71 | 3.42 | 1.24 |
-
-The trip point is RBL minus VREF at the victim's decision boundary with the other 15 latches reading ones, zeros and alternating (`make trip`, one run a corner); the values are kept in `benches/trip_table.inc`. The data of the other columns moves it by under 0.5 mV. The other latches move it by 2.34 mV at fast, a little over the 2 mV that lets the column, access and retention benches keep only the latch that they read. The offset bench bisects RBL against the sampled reference on a floating RBL of the column's capacitance, preset through a kit switch and released before SAE.
+| typ | -0.44 | 0.71 | 6.12 | 1.22 |
+| slow | -3.79 | 0.47 | 5.30 | 1.72 |
+| fast | 4.51 | 0.23 | 7.45 | 0.94 |
+| sf | 1.77 | -0.24 | 6.92 | 1.07 |
+| fs | -1.09 | 0.71 | 5.76 (9 samples) | 1.42 |
 
 ### Write disturb and refresh
 
