@@ -43,7 +43,7 @@ All figures are from transistor-level ngspice runs. The array benches of `signof
 | largest VDD-VNEG (oxide) | at most 1.6 V | 1.58 V at sf, 1.57 V at fast, 1.44 V at typ, 1.30 V at slow and fs; 1.593 V at slow process, 1.32 V, -40 C | all five, and the crossings | schematic; pattern bench in CI, crossings by `make crossings` (vneg) |
 | write disturb (datasheet) | none | a stored zero reads wrong after 850 opposite writes | fast | schematic, `signoff sim signoff/asaki.toml disturb --corner fast --samples 0 --at data=0` (outside CI) |
 
-The area of the drawn column is 4242.1 um2 (`column.area_um2`, drawn layout), and the macro is estimated below. The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Rows still open are listed in `signoff/pending` with their reasons, and CI prints that list.
+The area of the drawn column is 4947.2 um2 (`column.area_um2`, drawn layout), and the macro is estimated below. The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Rows still open are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Set-up
 
@@ -185,7 +185,7 @@ Every row must therefore be rewritten within 400 writes to the macro, half of th
 
 ![column layout](doc/column_layout.png)
 
-`signoff/column.toml` checks DRC and LVS of the column and of the latch and runs the column bench on the extracted column at typ, slow and fast. The extracted RBL carries 22 fF of wire (11 fF inside the latch) and WBL 17 fF, against the 7.2 fF estimated before the drawing. The column's area is 4242.1 um2 (22.6 by 187.6 um), of which the latch takes 2188.6 um2 (signoff's `column.area_um2` and `sense_latch.area_um2`, drawn layout). The write driver and the latch are wider than the cell pitch, so sixteen columns side by side would take about 68,000 um2 plus the row drivers, the boost and the ladder, an estimate and not a drawn figure. The planted layout fault leaves out the Metal2 bridge of RBL between the cells and the predischarge, and LVS of the column catches it.
+`signoff/column.toml` checks DRC and LVS of the column and of the latch and runs the column bench on the extracted column at typ, slow and fast, and `signoff/asaki.toml` simulates the extracted column and latch in every macro bench and in the trip and offset benches. The extracted RBL carries 22.1 fF of wire (11.0 fF of it inside the latch) and WBL 17.0 fF, where the first schematic estimate was 7.2 fF. `circuits/column_wire.sp` keeps the drawn wire outside the latch for the benches that load a latch with a modelled bitline. The column's area is 4947.2 um2 (24.5 by 201.6 um), of which the latch takes 2710.5 um2 (22.8 by 118.8 um), from signoff's `column.area_um2` and `sense_latch.area_um2` (drawn layout). The write driver and the latch are wider than the cell pitch, so sixteen columns side by side would take about 79,000 um2 plus the row drivers, the boost and the ladder, an estimate and not a drawn figure. The planted layout fault leaves out the Metal2 bridge of RBL between the cells and the predischarge, and LVS of the column catches it.
 
 ### Crossings
 
