@@ -24,7 +24,7 @@ asaki-hold is a 256-bit gain-cell eDRAM macro for the IHP SG13G2 process, built 
 
 ## Results
 
-All figures are from transistor-level ngspice runs. The array benches of `signoff/asaki.toml` simulate the schematic netlists, with the bitline wire estimated in `circuits/column_wire.sp` (3 um of wire a cell at 0.15 fF/um) and the word-line wire estimated in the array. The drawn column is simulated extracted only in its own configuration, `signoff/column.toml`, so the rows that the specification states on the extracted column are judged on the schematic in `signoff/asaki.toml` (open item `extracted_in_array`). Unless a command is named, a figure comes from the CI run of `.ci/run` on a clean clone (`signoff run signoff/asaki.toml` and `signoff run signoff/column.toml`), and the corners are those of the locked limits.
+All figures are from transistor-level ngspice runs. Every bench of `signoff/asaki.toml` simulates the drawn column and its latch as extracted by signoff (wire capacitance, layout of `make column`), and the other blocks as schematics, with the word-line wire estimated in the array. Unless a command is named, a figure comes from the CI run of `.ci/run` on a clean clone (`signoff run signoff/asaki.toml` and `signoff run signoff/column.toml`), and the corners are those of the locked limits.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ Run the tests of the logic, the bench top modules, the make variables and the be
 
     make test
 
-`make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column, and `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold reads of one column. `make column` draws the column into `build/gds/column.gds` and renders `doc/column_layout.png`, and `make pex` reruns the pattern and retention benches with the extracted column in the array. `make trip`, `make disturb`, `make ioff`, `make vneg`, `make holdbias` and `make crossings` run the design benches described below. Every target stops on a variable outside its range, and `JOBS` (default 2) sets the cores that a target uses. `make model`, `make bist` and `make flow` stop with the name of the open item, since those parts are not built yet.
+`make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column, and `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold reads of one column. `make column` draws the column into `build/gds/column.gds` and renders `doc/column_layout.png`, and `make pex` redraws it and runs the pattern at every corner and the retention benches, which simulate the extracted column in the array. `make trip`, `make disturb`, `make ioff`, `make vneg`, `make holdbias` and `make crossings` run the design benches described below. Every target stops on a variable outside its range, and `JOBS` (default 2) sets the cores that a target uses. `make model`, `make bist` and `make flow` stop with the name of the open item, since those parts are not built yet.
 
 One bench at one corner, without the mismatch samples of the rows that read it, is run as
 
@@ -150,7 +150,7 @@ The kick is 0.21 VDD with the kick and fixed capacitors both MIM, so the ratio d
 | ff, 1.32 V, 85 C | -0.251 | 1.571 | 2.8 mV (1.1 %) |
 | ss, 1.08 V, -40 C | -0.224 | 1.304 | 3.6 mV (1.6 %) |
 
-The word line falls to 10 % within 0.34 ns in every case. The price is V0 at slow, 0.38 V against the 0.35 V budget (window bench), which still leaves a window of 0.74 V.
+The word line falls to 10 % within 0.34 ns in every case. The price is V0 at slow, 0.42 V for a zero written over a zero and 0.46 V in a write cut by reset against the 0.35 V budget (window bench, extracted column), which still leaves a window of 0.69 V. A zero written over a one ends at 0.43 V at slow, and VREF is lowered to 0.07 V at the low supply so that it still reads right.
 
 ### Sense latch
 
