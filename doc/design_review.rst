@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
      - A 3 um2 MIM breaks the 3 um pitch, and a 1.3 um2 MIM gives too little storage capacitance at bcs.
      - medium
      - CS is 1.4 um by 1.4 um (1.96 um2); retention is judged at the fast corner with bcs capacitors.
-     - Window and retention benches at fast; the drawn column is pending.
+     - Window and retention benches at fast; the drawn column, with its cells at a 3.0 um pitch, extracted in every macro bench.
    * - R9
      - At slow and cold a minimum-length transmission gate passes nothing between about 0.43 and 0.66 V.
      - medium
@@ -102,5 +102,5 @@ The first cut was reviewed by reading its netlists and runs. None of these findi
    * - F4
      - The sense latch had no cross-coupled pMOS pair and its losing branch conducted while SAE was high.
      - high
-     - A two-stage StrongARM: a pMOS input pair integrates into two nodes, which drive an nMOS-input regenerating stage with both cross-coupled pairs and reset switches. No current flows after the decision. The input pair and the regenerating stage's input devices are sized so that sigma stays under 5 mV, and the decision takes 1.45 ns at slow.
+     - A two-stage StrongARM: a pMOS input pair integrates into two nodes, which drive an nMOS-input regenerating stage with both cross-coupled pairs and reset switches. No current flows after the decision. The input pair and the regenerating stage's input devices are sized so that sigma stayed under 5 mV on the schematic. Drawn and extracted, the latch carries 11 to 14 fF of wire on its inner nodes, and its decision takes 1.72 ns at slow against the 1.5 ns aim (open item ``latch_decision``).
      - Row ``sense_offset`` at the five corners (40 samples each); row ``read_access`` at slow.
