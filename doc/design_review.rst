@@ -102,5 +102,5 @@ The first cut was reviewed by reading its netlists and runs. None of these findi
    * - F4
      - The sense latch had no cross-coupled pMOS pair and its losing branch conducted while SAE was high.
      - high
-     - A two-stage StrongARM: a pMOS input pair integrates into two nodes, which drive an nMOS-input regenerating stage with both cross-coupled pairs and reset switches. No current flows after the decision. The input pair and the regenerating stage's input devices are sized so that sigma stayed under 5 mV on the schematic. Drawn and extracted, the latch carries 11 to 14 fF of wire on its inner nodes, and its decision takes 1.72 ns at slow against the 1.5 ns aim (open item ``latch_decision``).
+     - A two-stage StrongARM: a pMOS input pair integrates into two nodes, which drive an nMOS-input regenerating stage with both cross-coupled pairs and reset switches. No current flows after the decision. The input pair and the regenerating stage's input devices are sized so that sigma stayed under 5 mV on the schematic. Drawn and extracted, the latch carries 11 to 14 fF of wire on its inner nodes, and its decision takes 1.74 ns at slow (CI, slowest of 40 offset samples) against the 1.5 ns aim (open item ``latch_decision``).
      - Row ``sense_offset`` at the five corners (40 samples each); row ``read_access`` at slow.

@@ -139,7 +139,7 @@ Local reference capacitor sized against the estimated bitline
    The local MIM (2.95 um) matched RBL with its 7.2 fF estimate. The drawn RBL carries 22 fF of wire, 11 fF of it inside the latch, against 10 fF on the local node. With N1 and N2 equalised, the extracted latch's trip point was +11.6 mV at 2.95 um in a one-latch run, about -30 mV for each um of side. The MIM is 3.35 um. With the faster latch of the next entry the trip bench gives -0.44 mV at typ and -3.8 to +4.5 mV over the corners (extracted latch). ``column_wire`` now carries the drawn wire outside the latch (RBL 11.0 fF, WBL 17.0 fF), and the trip and offset benches take their RBL wire from it.
 
 Drawn latch slower than the trip and offset benches allow
-   The first drawn latch took 2.5 ns at typ to bring Q to 90 % with 0.3 mV in, where the schematic takes 1.24 ns, and 4.0 ns at slow. The trip bench stopped at typ on a Q still moving 2.6 ns after SAE, and the offset bench stopped on every sample at typ and slow. The extracted O1 and O2 carried 18.7 fF each with 9.5 fF between them, and moving that coupling to ground alone saved 0.8 ns at slow in a one-latch run. N3 and N4 are now four times as wide, and P3 and P4, XMT, the NAND's pull-downs and the output buffers twice as wide as before. The drawing keeps the trunk places beside O1, O2, N1, N2, RUN_B, Q and QB empty and puts an empty strap row between partner straps. With the new sizes these quiet places saved about 0.5 ns at slow, where they had gained less than 0.1 ns with the first ones. O1 and O2 now carry 14.0 fF with 4.5 fF between them, N1 and N2 11.5 fF with 3.9 fF between them, and RUN_B 25.6 fF with 3.9 fF to SAMPLE. In a one-latch run on the extracted latch Q reaches 90 % 1.62 ns after SAE at typ with 0.3 mV in, and 2.29 ns at slow, where 20 mV take 1.70 ns. The trip bench as committed runs through at all five corners, and the offset bench through 10 samples at typ, fast and sf (extracted). The wider XMT costs about 1 mV of offset sigma, 4.7 mV against 3.7 mV over 20 samples of the offset bench at typ. At slow, 7 of 10 offset samples still stopped on a Q that was between the rails 2.5 ns after SAE, because a trial within about 0.1 mV of the trip point is still regenerating there. Such a trial is inside the latch's metastable window, so the trip and offset benches now end their bisection on it and take its level as the trip point, where they used to stop the run. The offset bench then runs all 10 samples at slow with a sigma of 5.3 mV. The decision with 20 mV in stays 1.72 ns at slow against the 1.5 ns aim, and halving the wire on the inner nodes would be needed for that (open item ``latch_decision``).
+   The first drawn latch took 2.5 ns at typ to bring Q to 90 % with 0.3 mV in, where the schematic takes 1.24 ns, and 4.0 ns at slow. The trip bench stopped at typ on a Q still moving 2.6 ns after SAE, and the offset bench stopped on every sample at typ and slow. The extracted O1 and O2 carried 18.7 fF each with 9.5 fF between them, and moving that coupling to ground alone saved 0.8 ns at slow in a one-latch run. N3 and N4 are now four times as wide, and P3 and P4, XMT, the NAND's pull-downs and the output buffers twice as wide as before. The drawing keeps the trunk places beside O1, O2, N1, N2, RUN_B, Q and QB empty and puts an empty strap row between partner straps. With the new sizes these quiet places saved about 0.5 ns at slow, where they had gained less than 0.1 ns with the first ones. O1 and O2 now carry 14.0 fF with 4.5 fF between them, N1 and N2 11.5 fF with 3.9 fF between them, and RUN_B 25.6 fF with 3.9 fF to SAMPLE. In a one-latch run on the extracted latch Q reaches 90 % 1.62 ns after SAE at typ with 0.3 mV in, and 2.29 ns at slow, where 20 mV take 1.70 ns. The trip bench as committed runs through at all five corners, and the offset bench through 10 samples at typ, fast and sf (extracted). The wider XMT costs about 1 mV of offset sigma, 4.7 mV against 3.7 mV over 20 samples of the offset bench at typ. At slow, 7 of 10 offset samples still stopped on a Q that was between the rails 2.5 ns after SAE, because a trial within about 0.1 mV of the trip point is still regenerating there. Such a trial is inside the latch's metastable window, so the trip and offset benches now end their bisection on it and take its level as the trip point, where they used to stop the run. The offset bench then runs all 10 samples at slow with a sigma of 5.3 mV. The decision with 20 mV in stays 1.72 ns at slow (1.74 ns over the 40 samples of the CI run) against the 1.5 ns aim, and halving the wire on the inner nodes would be needed for that (open item ``latch_decision``).
 
 Zero written over a one at slow
    With the drawn column the whole macro read 112 of 512 bits wrong at slow, every one a zero written over a one. Such a zero ends at 0.43 V (0.23 V for a zero written over a zero), because MW's current falls away near its threshold and the extracted word line couples more charge back as it returns to VDD. The read device then brings RBL only to 0.13 V by the time SAE rises, below the 0.15 V reference, and the latch read it right only where RBL kept rising while it integrated. VREF is now 0.07 V below a supply of 1.14 V. A one then has 74 mV of margin at slow (access bench), such a zero about 60 mV (estimated from its RBL of 0.13 V in the column bench at slow with the old reference), and the macro reads every bit right there (pattern bench at slow, extracted).

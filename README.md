@@ -28,20 +28,20 @@ All figures are from transistor-level ngspice runs. Every bench of `signoff/asak
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
-| pattern at typical | 0 bit errors | 0 | typ | schematic |
-| pattern at every corner | 0 bit errors | 0 at typ, slow, fast, sf and fs | all five | schematic |
-| pattern on one column with mismatch | 0 bit errors | 0 in each of 20 samples | typ | schematic |
+| pattern at typical | 0 bit errors | 0 | typ | extracted column |
+| pattern at every corner | 0 bit errors | 0 at typ, fast, sf and fs; the run at slow stops with a time step too small in its 63rd of 64 accesses and gives no figure (open) | all five | extracted column |
+| pattern on one column with mismatch | 0 bit errors | 0 in each of 20 samples | typ | extracted column |
 | pattern on the drawn column (column_pattern) | 0 bit errors | 0 at typ, slow and fast, with zero DRC errors and an LVS match | typ, slow, fast | extracted, `signoff run signoff/column.toml` |
-| storage-node window | at least 0.3 V | 0.736 V at slow, 0.769 V at fs, 0.955 V at typ, 1.137 V at sf, 1.157 V at fast | all five | schematic |
-| retention | at least 5 us | 2380 us, no wrong read | fast | schematic |
-| retention, 16 mismatch samples (256 cells) | at least 5 us | 169 us at the least (169 to 856 us) with no wrong read in 15 samples; sample 14 stops with a time step too small at 3.00009 ms and gives no figure (open) | fast | schematic |
-| retention at typical (stretch) | at least 200 us | over 3000 us (every cell held to the last read, so a lower bound) | typ | schematic |
-| read access | at most 8 ns | 6.11 ns, margins 159 mV (one) and 310 mV (zero) | slow | schematic |
-| sense offset sigma | at most 10 mV | 3.3 mV at slow to 4.5 mV at fast (40 samples a corner) | all five | schematic |
-| trip point in the array (project row) | within 10 mV | 0.22 mV at typ, -2.38 at slow, 4.63 at fast, -1.18 at sf, 1.38 at fs | all five | schematic |
-| standby power | at most 1.5 uW | 0.76 uW without the controller | typ | schematic, array only |
-| largest VDD-VNEG (oxide) | at most 1.6 V | 1.58 V at sf, 1.57 V at fast, 1.44 V at typ, 1.30 V at slow and fs; 1.593 V at slow process, 1.32 V, -40 C | all five, and the crossings | schematic; pattern bench in CI, crossings by `make crossings` (vneg) |
-| write disturb (datasheet) | none | a stored zero reads wrong after 850 opposite writes | fast | schematic, `signoff sim signoff/asaki.toml disturb --corner fast --samples 0 --at data=0` (outside CI) |
+| storage-node window | at least 0.3 V | 0.690 V at slow, 0.720 V at fs, 0.894 V at typ, 1.070 V at sf, 1.091 V at fast | all five | extracted column |
+| retention | at least 5 us | 2315 us, no wrong read | fast | extracted column |
+| retention, 16 mismatch samples (256 cells) | at least 5 us | 874 us at the least (874 to 2248 us), no wrong read in any sample | fast | extracted column |
+| retention at typical (stretch) | at least 200 us | over 3000 us (every cell held to the last read, so a lower bound) | typ | extracted column |
+| read access | at most 8 ns | 6.52 ns, margins 74 mV (one) and 180 mV (zero) | slow | extracted column |
+| sense offset sigma | at most 10 mV | 3.28 mV at slow, 3.50 at fs, 3.93 at typ, 4.61 at sf, 5.10 at fast (40 samples a corner); slowest decision 1.74 ns at slow | all five | extracted latch |
+| trip point in the array (project row) | within 10 mV | -0.44 mV at typ, -3.79 at slow, 4.51 at fast, 1.77 at sf, -1.09 at fs | all five | extracted latch |
+| standby power | at most 1.5 uW | 0.76 uW without the controller | typ | extracted column, array only |
+| largest VDD-VNEG (oxide) | at most 1.6 V | 1.58 V at sf, 1.57 V at fast, 1.44 V at typ, 1.30 V at slow and fs; 1.594 V at slow process, 1.32 V, -40 C | all five, and the crossings | extracted column; window bench in CI, crossings by `make crossings` (window) |
+| write disturb (datasheet) | none | DISTURB_ROW | fast | extracted column, `make disturb` (outside CI) |
 
 The area of the drawn column is 4947.2 um2 (`column.area_um2`, drawn layout), and the macro is estimated below. The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Rows still open are listed in `signoff/pending` with their reasons, and CI prints that list.
 
@@ -158,15 +158,15 @@ The latch is a two-stage StrongARM. A pMOS input pair (6/0.3 um, 1.8 um2 of gate
 
 The input pair kicks both inputs up by about 0.45 V while it integrates, and RBL floats during a read. VREF is therefore sampled onto a local MIM that matches the read bitline, through a 0.3/0.13 um switch that opens as SAE rises and closes only after the tail has been emptied, with a half-size dummy on RBL. The kick stays common mode, the other latches' kicks never reach this latch's decision, and the 430 fF VREF bus moves under 1 mV. The trip point moves about 30 mV for each um of the MIM's side, and the MIM (3.35 by 3.35 um) is sized on the extracted latch against the drawn bitline, whose RBL carries 22 fF of wire (11 fF of it inside the latch) against 10 fF on the local node.
 
-The trip point is RBL minus VREF at the victim's decision boundary with the other 15 latches reading ones, zeros and alternating. Its values are kept in `benches/trip_table.inc`, and CI checks them in the project row `trip`. `make trip` adds a run with the other latches idle and prints the shift that they cause. The offset bench bisects RBL against the sampled reference on a floating RBL of the column's capacitance, preset through a kit switch and released before SAE. A trial still between the rails 2.5 ns after SAE lies inside the latch's metastable window (about 0.1 mV at slow), and both bisections end on it. The drawn latch decides more slowly than its schematic, because of the wire on its inner nodes (open item `latch_decision`). Figures on the extracted latch, from design runs of the trip bench (one run a corner) and of the offset bench (10 samples a corner, decision the slowest sample); the CI figures over 40 samples are in the results table:
+The trip point is RBL minus VREF at the victim's decision boundary with the other 15 latches reading ones, zeros and alternating. Its values are kept in `benches/trip_table.inc`, and CI checks them in the project row `trip`. `make trip` adds a run with the other latches idle and prints the shift that they cause. The offset bench bisects RBL against the sampled reference on a floating RBL of the column's capacitance, preset through a kit switch and released before SAE. A trial still between the rails 2.5 ns after SAE lies inside the latch's metastable window (about 0.1 mV at slow), and both bisections end on it. The drawn latch decides more slowly than its schematic, because of the wire on its inner nodes (open item `latch_decision`). Figures on the extracted latch from the CI run (trip bench one run a corner, offset bench 40 samples a corner with sigma taken as a population and the decision of the slowest sample), with the shift from `make trip`:
 
-| corner | trip point, worst background (mV) | shift by the other 15 latches (mV) | offset sigma, 10 samples (mV) | decision (ns) |
+| corner | trip point, worst background (mV) | shift by the other 15 latches (mV) | offset sigma, 40 samples (mV) | decision (ns) |
 |---|---|---|---|---|
-| typ | -0.44 | 0.71 | 6.12 | 1.22 |
-| slow | -3.79 | 0.47 | 5.30 | 1.72 |
-| fast | 4.51 | 0.23 | 7.45 | 0.94 |
-| sf | 1.77 | -0.24 | 6.92 | 1.07 |
-| fs | -1.09 | 0.71 | 5.76 (9 samples) | 1.42 |
+| typ | -0.44 | 0.71 | 3.93 | 1.22 |
+| slow | -3.79 | 0.47 | 3.28 | 1.74 |
+| fast | 4.51 | 0.23 | 5.10 | 0.94 |
+| sf | 1.77 | -0.24 | 4.61 | 1.08 |
+| fs | -1.09 | 0.71 | 3.50 | 1.43 |
 
 ### Write disturb and refresh
 
@@ -189,35 +189,35 @@ Every row must therefore be rewritten within 400 writes to the macro, half of th
 
 ### Crossings
 
-The design benches were run once at the crossings that the specification's ranges allow, outside CI (`make crossings`, schematic, corners in `benches/crossings.toml`):
+The design benches were run once at the crossings that the specification's ranges allow, outside CI (`make crossings`, drawn column and latch extracted, corners in `benches/crossings.toml`). The window, access, trip and offset figures are from this version of the design; the hold-bias and VNEG figures come from the schematic blocks, which have not changed since they were run:
 
-| crossing | process, supply, temperature, passives | HB error after a burst (mV) | VDD-VNEG, worst data (V) | trip point, worst background (mV) | shift by the other latches (mV) |
-|---|---|---|---|---|---|
-| ss_hv_cold | ss, 1.32 V, -40 C, wcs | 4.0 | 1.593 | -4.83 | 0.71 |
-| ff_lv_hot | ff, 1.08 V, 85 C, bcs | 0.1 | 1.290 | 4.78 | 0.47 |
-| ff_cold | ff, 1.32 V, -40 C, bcs | 0.2 | 1.578 | 4.00 | 6.37 |
-| ss_bcs | ss, 1.08 V, -40 C, bcs | 0.2 | 1.296 | 7.33 | 0.24 |
-| ff_wcs | ff, 1.32 V, 85 C, wcs | 1.6 | 1.582 | -5.97 | 2.55 |
+| crossing | process, supply, temperature, passives | window (V) | read access (ns), margins one and zero (mV) | trip point, worst background (mV) | shift by the other latches (mV) | offset sigma, 10 samples (mV) | HB error after a burst (mV) | VDD-VNEG, worst data (V) |
+|---|---|---|---|---|---|---|---|---|
+| ss_hv_cold | ss, 1.32 V, -40 C, wcs | 0.954 | 5.94, 157 and 848 | -3.28 | 0.94 | 5.77 | 4.0 | 1.594 |
+| ff_lv_hot | ff, 1.08 V, 85 C, bcs | 0.849 | 6.14, 83 and 635 | 4.63 | 0.93 | 6.99 | 0.1 | 1.291 |
+| ff_cold | ff, 1.32 V, -40 C, bcs | 1.083 | 5.69, 165 and 722 | 2.01 | 0.70 | 6.46 | 0.2 | 1.580 |
+| ss_bcs | ss, 1.08 V, -40 C, bcs | 0.691 | 6.52, 74 and 144 | 0.04 | 0.59 | 5.34 | 0.2 | 1.294 |
+| ff_wcs | ff, 1.32 V, 85 C, wcs | 1.094 | 5.80, 166 and 644 | 0.60 | 0.23 | 7.38 | 1.6 | 1.582 |
 
-The hold-bias figure is the worst of the eight codes, and every tap was passed within 0.2 mV. Every trip point lies within the project's 10 mV row, but the other 15 latches move it by 6.4 mV at ff and -40 C, so the column-level benches, which keep one latch, carry that much error there. The window, retention and access runs at the crossings were made on a schematic column that had lost its bitline wire estimate and are to be run again, and the offset has not been run there (open item `crossings`).
+Every window and trip figure lies within its row, every access read right, and the other latches move the trip point by under 1 mV, so the column-level benches may keep only the latch that they read. The offset sigma reaches 7.4 mV over 10 samples at ff with wcs passives, under the 10 mV limit and over the 6 mV aim. The retention bench at the crossings did not finish: its five runs shared the machine at low priority with the CI run and reached the 20 minute limit of a bench (open item `crossings`).
 
 ## Bench times
 
-The whole `signoff run signoff/asaki.toml` took 48 minutes of wall time on 8 cores in the CI run on this machine, while other simulations shared the machine, and `signoff run signoff/column.toml` about 8 minutes. CPU time of one run, read from the process table during that CI run (schematic, one thread each, rounded):
+The whole `signoff run signoff/asaki.toml` took 49 minutes of wall time on 8 cores in the CI run on this machine, and `signoff run signoff/column.toml` about 4 minutes, while two design runs shared the machine at low priority. The times below are the wall times of each ngspice run, one thread each, taken from the CI run's folders, which bound their CPU time:
 
-| bench | what it runs | runs in CI | CPU time of one run | CPU time in CI |
+| bench | what it runs | runs in CI | time of one run | time in CI |
 |---|---|---|---|---|
-| pattern | whole macro, 64 accesses | 5 | about 17 min | about 85 min |
-| column | one column, 32 row drivers, one latch, 64 accesses | 20 | 1.5 to 4 min | about 50 min |
-| retention | one column, 16 writes and 64 reads over 3 ms | 18 | about 6 min | about 105 min |
-| trip | 16 latches, four bisections | 5 | about 7.5 min | about 38 min |
-| offset | one latch, bisection of 12 steps | 200 | about 8 s | about 27 min |
-| window | one column with neighbour cells on the written rows | 5 | about 2 min | about 10 min |
-| standby | whole macro, 16 writes, 8 us | 1 | about 6 min | 6 min |
-| access | one column, one latch, 21 accesses | 1 | about 2 min | 2 min |
-| column (drawn) | extracted column at typ, slow and fast | 3 | 5 to 7 min | about 18 min |
+| pattern | whole macro with 16 extracted columns, 64 accesses | 5 | 22 min | 111 min |
+| retention | one extracted column, 16 writes and 64 reads over 3 ms | 18 | 4.0 to 4.9 min | 80 min |
+| column | one extracted column, 32 row drivers, 64 accesses | 20 | 3.3 to 4.7 min | 79 min |
+| trip | 16 extracted latches, three bisections | 5 | 8 min | 41 min |
+| offset | one extracted latch, bisection of up to 12 steps | 200 | 12 s | 39 min |
+| window | one extracted column with neighbour cells on the written rows | 5 | 2.2 min | 11 min |
+| standby | whole macro, 16 writes, 8 us | 1 | 7 min | 7 min |
+| access | one extracted column, 21 accesses | 1 | 1.5 min | 1.5 min |
+| column (drawn) | extracted column at typ, slow and fast | 3 | 3.2 min | 10 min |
 
-The total is about 340 CPU-minutes against the 200 that a 2-core machine allows within CI's 120 minutes (open item `ci_budget`). The pattern bench with the two-stage latch costs about as much as the whole first cut's pattern and column samples together, and it is the first place to look.
+The total is about 380 CPU-minutes against the 200 that a 2-core machine allows within CI's 120 minutes (open item `ci_budget`). The bench clock no longer reaches the analog solver, which took 30 to 44 % of the time steps out of every co-simulated bench, but the drawn column has half as many devices again as its schematic (split fingers and dummies), and the macro benches now simulate it.
 
 ## Directory
 
