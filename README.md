@@ -189,17 +189,17 @@ Every row must therefore be rewritten within 400 writes to the macro, half of th
 
 ### Crossings
 
-The design benches were run once at the crossings that the specification's ranges allow, outside CI (`make crossings`, drawn column and latch extracted, corners in `benches/crossings.toml`). The window, access, trip and offset figures are from this version of the design; the hold-bias and VNEG figures come from the schematic blocks, which have not changed since they were run:
+The design benches were run once at the crossings that the specification's ranges allow, outside CI (`make crossings`, drawn column and latch extracted, corners in `benches/crossings.toml`). The window, retention, access, trip and offset figures are from this version of the design; the hold-bias and VNEG figures come from the schematic blocks, which have not changed since they were run:
 
-| crossing | process, supply, temperature, passives | window (V) | read access (ns), margins one and zero (mV) | trip point, worst background (mV) | shift by the other latches (mV) | offset sigma, 10 samples (mV) | HB error after a burst (mV) | VDD-VNEG, worst data (V) |
-|---|---|---|---|---|---|---|---|---|
-| ss_hv_cold | ss, 1.32 V, -40 C, wcs | 0.954 | 5.94, 157 and 848 | -3.28 | 0.94 | 5.77 | 4.0 | 1.594 |
-| ff_lv_hot | ff, 1.08 V, 85 C, bcs | 0.849 | 6.14, 83 and 635 | 4.63 | 0.93 | 6.99 | 0.1 | 1.291 |
-| ff_cold | ff, 1.32 V, -40 C, bcs | 1.083 | 5.69, 165 and 722 | 2.01 | 0.70 | 6.46 | 0.2 | 1.580 |
-| ss_bcs | ss, 1.08 V, -40 C, bcs | 0.691 | 6.52, 74 and 144 | 0.04 | 0.59 | 5.34 | 0.2 | 1.294 |
-| ff_wcs | ff, 1.32 V, 85 C, wcs | 1.094 | 5.80, 166 and 644 | 0.60 | 0.23 | 7.38 | 1.6 | 1.582 |
+| crossing | process, supply, temperature, passives | window (V) | retention (us) | read access (ns), margins one and zero (mV) | trip point, worst background (mV) | shift by the other latches (mV) | offset sigma, 10 samples (mV) | HB error after a burst (mV) | VDD-VNEG, worst data (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hv_cold | ss, 1.32 V, -40 C, wcs | 0.954 | over 3000 | 5.94, 157 and 848 | -3.28 | 0.94 | 5.77 | 4.0 | 1.594 |
+| ff_lv_hot | ff, 1.08 V, 85 C, bcs | 0.849 | 670 | 6.14, 83 and 635 | 4.63 | 0.93 | 6.99 | 0.1 | 1.291 |
+| ff_cold | ff, 1.32 V, -40 C, bcs | 1.083 | 2804 | 5.69, 165 and 722 | 2.01 | 0.70 | 6.46 | 0.2 | 1.580 |
+| ss_bcs | ss, 1.08 V, -40 C, bcs | 0.691 | over 3000 | 6.52, 74 and 144 | 0.04 | 0.59 | 5.34 | 0.2 | 1.294 |
+| ff_wcs | ff, 1.32 V, 85 C, wcs | 1.094 | 2443 | 5.80, 166 and 644 | 0.60 | 0.23 | 7.38 | 1.6 | 1.582 |
 
-Every window and trip figure lies within its row, every access read right, and the other latches move the trip point by under 1 mV, so the column-level benches may keep only the latch that they read. The offset sigma reaches 7.4 mV over 10 samples at ff with wcs passives, under the 10 mV limit and over the 6 mV aim. The retention bench at the crossings did not finish: its five runs shared the machine at low priority with the CI run and reached the 20 minute limit of a bench (open item `crossings`).
+Every window and trip figure lies within its row, every access read right, and the other latches move the trip point by under 1 mV, so the column-level benches may keep only the latch that they read. The offset sigma reaches 7.4 mV over 10 samples at ff with wcs passives, under the 10 mV limit and over the 6 mV aim. Retention at the crossings read every cell right before its crossing. It is shortest at ff, 1.08 V and 85 C (670 us), where the lower VREF of the low supply leaves a stored one less margin, and the ss crossings hold every cell to the last read at 3000 us (a lower bound).
 
 ## Bench times
 
