@@ -170,14 +170,15 @@ The trip point is RBL minus VREF at the victim's decision boundary with the othe
 
 ### Write disturb and refresh
 
-During back-to-back writes to other rows WBL sits at the data rail. WEN is on for 16.7 ns of each 20 ns write, and HOLD is high for only 2.5 ns between writes, which is shorter than its late-close chain, so HB never reaches the bitline during a burst. The disturb bench (`make disturb`, schematic, one column) writes a row once, writes the opposite word to another row back to back, and reads the first row after every 25 writes:
+During back-to-back writes to other rows WBL sits at the data rail. WEN is on for 16.7 ns of each 20 ns write, and HOLD is high for only 2.5 ns between writes, which is shorter than its late-close chain, so HB never reaches the bitline during a burst. The disturb bench (`make disturb`, one column) writes a row once, writes the opposite word to another row back to back, and reads the first row after every 25 writes, up to 60 reads:
 
 | corner | stored zero | stored one |
 |---|---|---|
-| fast | 850 writes to the first wrong read (right after 825) | no figure yet |
-| sf | right after at least 850 | right after at least 850 |
+| fast, schematic with the estimated bitline | 850 writes to the first wrong read (right after 825) | no figure |
+| fast, drawn column with the earlier latch sizes | right for at least 59 reads (about 1475 writes) | right for at least 59 reads (about 1475 writes) |
+| sf, schematic with the estimated bitline | right after at least 850 | right after at least 850 |
 
-Every row must therefore be rewritten within 400 writes to the macro, half of the 825 writes measured at fast, and within the hold retention. At 20 ns a write, 825 writes are 16.5 us of continuous writing. Parking WBL at HB between writes needs a slot for HOLD in the controller and is an open item.
+The runs on the drawn column reached the bench's end with no stop on a wrong read, but their last time point fell on the ramps of the result bits, so they printed no count. The bench now stops on a delayed copy of done, and its runs on the present latch had not finished when this table was written (open item `disturb_park`). Every row must be rewritten within 400 writes to the macro, half of the 825 writes measured at fast on the schematic, and within the hold retention. At 20 ns a write, 825 writes are 16.5 us of continuous writing. Parking WBL at HB between writes needs a slot for HOLD in the controller and is an open item.
 
 ### Drawn column
 
