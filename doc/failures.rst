@@ -158,3 +158,10 @@ Tap rows between the cross-coupled pairs
 
 Output buffers with a low threshold
    At slow SET and RESET both rise to about 0.25 V while O1 and O2 wait near 0.47 V. Buffers with a weak pMOS kept them lower, but SET then rose late and a decision took 0.15 to 0.3 ns longer. The buffers keep their stronger pMOS.
+
+Disturb runs that stopped on a ramp
+   On the drawn column both disturb runs at fast reached the bench top's done and printed no count. ``stop when`` takes a plain number, so the run stopped as done passed 0.5 V, while the result bits that change on the same edge were still ramping, and the deck read done as low. The run now stops on a copy of done delayed by about 1 ns, which has not yet been run to the end.
+
+Pattern run at slow stopping near its end
+   With the resized latch, the whole-macro pattern bench at slow stops with a time step too small at 1.291 us, 1.1 ns after a falling clock edge in its 63rd of 64 accesses, where the controller's outputs ramp. The same bench ran through at slow with the earlier latch sizes and runs through at typ, fast, sf and fs. The cause is not traced, and ``minbreak`` variants were stopped before they finished. This is open (``asaki:spec:pattern`` in ``signoff/pending``).
+
