@@ -41,7 +41,7 @@ All figures are from transistor-level ngspice runs. Every bench of `signoff/asak
 | trip point in the array (project row) | within 10 mV | -0.44 mV at typ, -3.79 at slow, 4.51 at fast, 1.77 at sf, -1.09 at fs | all five | extracted latch |
 | standby power | at most 1.5 uW | 0.76 uW without the controller | typ | extracted column, array only |
 | largest VDD-VNEG (oxide) | at most 1.6 V | 1.58 V at sf, 1.57 V at fast, 1.44 V at typ, 1.30 V at slow and fs; 1.594 V at slow process, 1.32 V, -40 C | all five, and the crossings | extracted column; window bench in CI, crossings by `make crossings` (window) |
-| write disturb (datasheet) | none | DISTURB_ROW | fast | extracted column, `make disturb` (outside CI) |
+| write disturb (datasheet) | none | a stored zero read wrong after 850 opposite writes on the schematic; on the drawn column with the earlier latch sizes both data stayed right for at least 59 reads (about 1475 writes) in runs that printed no count; no figure yet on the present latch | fast | schematic and extracted column, `make disturb` (outside CI) |
 
 The area of the drawn column is 4947.2 um2 (`column.area_um2`, drawn layout), and the macro is estimated below. The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Rows still open are listed in `signoff/pending` with their reasons, and CI prints that list.
 
