@@ -88,6 +88,10 @@ column:
 	@test -d "$(KLAYOUT_TECH)" || { echo "make column: no KLayout technology at $(KLAYOUT_TECH); set PDK_ROOT"; exit 1; }
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r scripts/draw_column.py -rd out=build/gds/column.gds
 	$(PYTHON_EXE) scripts/column_figure.py build/gds/column.gds doc/column_layout.png
+	signoff extract signoff/column.toml column sense_latch
+	mkdir -p build/netlist
+	python3 scripts/merge_fingers.py build/extracted/column.spice build/netlist/column.spice
+	python3 scripts/merge_fingers.py build/extracted/sense_latch.spice build/netlist/sense_latch.spice
 
 # the pattern and retention benches with the drawn column extracted and placed in the array, as the
 # configuration lists it with its layout
@@ -108,6 +112,7 @@ flow:
 test: rtl
 	bash scripts/rtl_test.sh
 	python3 -m unittest discover -s tests/measure
+	python3 -m unittest discover -s tests/pex
 	python3 tests/decode/test_decode.py
 	python3 tests/offset/test_offset_bench.py
 	python3 tests/offset/test_trip_pick.py

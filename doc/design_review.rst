@@ -87,7 +87,7 @@ The first cut was reviewed by reading its netlists and runs. None of these findi
    * - F1
      - Writes to other rows hold WBL at the data rail, and at fast a stored zero under a WBL at VDD reads as a one after about 30 us of back-to-back writes of ones. No bench measured it.
      - high
-     - The disturb bench measures the write count to the first wrong read. WBL is driven from half a cycle before the word line falls to half a cycle after it returns (R3), and between back-to-back writes HOLD stays open, because its late-close chain is longer than the 2.5 ns gap. A stored zero at fast read wrong after 850 opposite writes on the schematic, and on the drawn column both data stayed right for at least 59 reads (about 1475 writes). Parking WBL between writes is open.
+     - The disturb bench measures the write count to the first wrong read. WBL is driven from half a cycle before the word line falls to half a cycle after it returns (R3), and between back-to-back writes HOLD stays open, because its late-close chain is longer than the 2.5 ns gap. A stored zero at fast read wrong after 850 opposite writes on the schematic of the first read path. On the drawn column, extracted, both data read right after 1500 opposite writes (all 60 reads) at fast and at sf. The README gives the refresh rule: every row rewritten within 400 writes to other rows, half of the lowest figure measured.
      - ``disturb`` bench at fast and sf (``make disturb``), outside CI.
    * - F2
      - In the array the first latch's trip point lay 62 mV below VREF at fast with the other 15 latches reading ones, and the one-latch offset bench showed the opposite sign.

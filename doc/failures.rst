@@ -163,5 +163,5 @@ Disturb runs that stopped on a ramp
    On the drawn column both disturb runs at fast reached the bench top's done and printed no count. ``stop when`` takes a plain number, so the run stopped as done passed 0.5 V, while the result bits that change on the same edge were still ramping, and the deck read done as low. The run now stops on a copy of done delayed by about 1 ns, which has not yet been run to the end.
 
 Pattern run at slow stopping near its end
-   With the resized latch, the whole-macro pattern bench at slow stops with a time step too small at 1.291 us, 1.1 ns after a falling clock edge in its 63rd of 64 accesses, where the controller's outputs ramp. The same bench ran through at slow with the earlier latch sizes and runs through at typ, fast, sf and fs. The cause is not traced, and ``minbreak`` variants were stopped before they finished. This is open (``asaki:spec:pattern`` in ``signoff/pending``).
+   With the resized latch, the whole-macro pattern bench at slow stopped with a time step too small ("cause unrecorded") at 1.2913 us, in its 63rd of 64 accesses. It stops at the same time point every run, with ``itl4=100`` and with ``minbreak=1e-11`` too. A run that saved every node from 1284 ns shows no digital event near it: every Q is steady and the controller's last edge was 2.6 ns earlier. The eight latches of the odd columns were resetting together after SAE fell, with o2, the set-reset input and the reference switch's gate each moving 0.2 to 0.7 V in steps of 0.2 ns, and the next step would not converge at any size. ``reltol=1e-4`` runs through with every bit right, at twice the time steps. The cause inside the solver is not traced. Magic's netlist with its shorted dummies dropped and its equal fingers merged (the same circuit, ``scripts/merge_fingers.py``) steps differently, and the bench reads every bit right at slow on it (``make pex``), so the macro benches now simulate that netlist. The unreduced netlist still stops at slow, and ``signoff/column.toml`` runs the column on it at typ, slow and fast.
 

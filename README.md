@@ -41,7 +41,7 @@ All figures are from transistor-level ngspice runs. Every bench of `signoff/asak
 | trip point in the array (project row) | within 10 mV | -0.44 mV at typ, -3.79 at slow, 4.51 at fast, 1.77 at sf, -1.09 at fs | all five | extracted latch |
 | standby power | at most 1.5 uW | 0.76 uW without the controller | typ | extracted column, array only |
 | largest VDD-VNEG (oxide) | at most 1.6 V | 1.58 V at sf, 1.57 V at fast, 1.44 V at typ, 1.30 V at slow and fs; 1.594 V at slow process, 1.32 V, -40 C | all five, and the crossings | extracted column; window bench in CI, crossings by `make crossings` (window) |
-| write disturb (datasheet) | none | a stored zero read wrong after 850 opposite writes on the schematic; on the drawn column with the earlier latch sizes both data stayed right for at least 59 reads (about 1475 writes) in runs that printed no count; no figure yet on the present latch | fast | schematic and extracted column, `make disturb` (outside CI) |
+| write disturb (datasheet) | none | both data read right after at least 1500 opposite writes at fast and at sf (all 60 reads); 850 writes to the first wrong read of a stored zero at fast on the schematic of the first read path; refresh within 400 writes | fast, sf | extracted column, `make disturb` (outside CI) |
 
 The area of the drawn column is 4947.2 um2 (`column.area_um2`, drawn layout), and the macro is estimated below. The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Rows still open are listed in `signoff/pending` with their reasons, and CI prints that list.
 
@@ -170,15 +170,16 @@ The trip point is RBL minus VREF at the victim's decision boundary with the othe
 
 ### Write disturb and refresh
 
-During back-to-back writes to other rows WBL sits at the data rail. WEN is on for 16.7 ns of each 20 ns write, and HOLD is high for only 2.5 ns between writes, which is shorter than its late-close chain, so HB never reaches the bitline during a burst. The disturb bench (`make disturb`, one column) writes a row once, writes the opposite word to another row back to back, and reads the first row after every 25 writes, up to 60 reads:
+During back-to-back writes to other rows WBL sits at the data rail. WEN drives WBL for 16.7 ns of each 20 ns write (16.9 ns at sf): it leads the falling word line by 2.5 ns and stays 3.9 ns after it has risen again, which is the half-cycle grid of the controller and keeps the release order of R3. HOLD is high for only 2.5 ns between writes, shorter than its late-close chain, so HB never reaches the bitline during a burst. The disturb bench (`make disturb`, one column) writes a row once, writes the opposite word to another row back to back, and reads the first row after every 25 writes, up to 60 reads (1500 writes), and stops at the first wrong read:
 
-| corner | stored zero | stored one |
+| run | stored zero | stored one |
 |---|---|---|
-| fast, schematic with the estimated bitline | 850 writes to the first wrong read (right after 825) | no figure |
-| fast, drawn column with the earlier latch sizes | right for at least 59 reads (about 1475 writes) | right for at least 59 reads (about 1475 writes) |
-| sf, schematic with the estimated bitline | right after at least 850 | right after at least 850 |
+| fast, drawn column extracted (`make disturb`) | all 60 reads right, at least 1500 writes | all 60 reads right, at least 1500 writes |
+| sf, drawn column extracted (`make disturb`) | all 60 reads right, at least 1500 writes | all 60 reads right, at least 1500 writes |
+| fast, schematic of the first read path with the estimated bitline | 850 writes to the first wrong read (right after 825) | no figure |
+| sf, schematic of the first read path with the estimated bitline | right after at least 850 | right after at least 850 |
 
-The runs on the drawn column reached the bench's end with no stop on a wrong read, but their last time point fell on the ramps of the result bits, so they printed no count. The bench now stops on a delayed copy of done, and its runs on the present latch had not finished when this table was written (open item `disturb_park`). Every row must be rewritten within 400 writes to the macro, half of the 825 writes measured at fast on the schematic, and within the hold retention. At 20 ns a write, 825 writes are 16.5 us of continuous writing. Parking WBL at HB between writes needs a slot for HOLD in the controller and is an open item.
+The drawn column's figures are lower bounds from one nominal run a corner, without mismatch, on Magic's netlist as it is (before the reduction described under Drawn column). Every row must be rewritten within 400 writes to other rows of the macro, half of the lowest figure measured in any version (850 at fast on the schematic), and within the hold retention. At 20 ns a write, 400 writes are 8 us of continuous writing.
 
 ### Drawn column
 
@@ -186,7 +187,7 @@ The runs on the drawn column reached the bench's end with no stop on a wrong rea
 
 ![column layout](doc/column_layout.png)
 
-`signoff/column.toml` checks DRC and LVS of the column and of the latch and runs the column bench on the extracted column at typ, slow and fast, and `signoff/asaki.toml` simulates the extracted column and latch in every macro bench and in the trip and offset benches. The extracted RBL carries 22.1 fF of wire (11.0 fF of it inside the latch) and WBL 17.0 fF, where the first schematic estimate was 7.2 fF. `circuits/column_wire.sp` keeps the drawn wire outside the latch for the benches that load a latch with a modelled bitline. The column's area is 4947.2 um2 (24.5 by 201.6 um), of which the latch takes 2710.5 um2 (22.8 by 118.8 um), from signoff's `column.area_um2` and `sense_latch.area_um2` (drawn layout). The write driver and the latch are wider than the cell pitch, so sixteen columns side by side would take about 79,000 um2 plus the row drivers, the boost and the ladder, an estimate and not a drawn figure. The planted layout fault leaves out the Metal2 bridge of RBL between the cells and the predischarge, and LVS of the column catches it.
+`signoff/column.toml` checks DRC and LVS of the column and of the latch and runs the column bench on the extracted column at typ, slow and fast, and `signoff/asaki.toml` simulates the extracted column and latch in every macro bench and in the trip and offset benches. For those benches `make column` reduces Magic's netlist (from `signoff extract`) without changing the circuit: `scripts/merge_fingers.py` drops the 16 dummies whose four terminals sit on one net and merges fingers on the same nets with the same sizes and junction areas into one device with `m`, which takes the column from 117 to 86 devices and the latch from 72 to 41. The kit's mismatch model divides the threshold and mobility spread by the square root of `m` times the area, so a merged device spreads as its fingers do together; its width and length spread is drawn once rather than once a finger, slightly wider. `signoff/asaki.toml` names the reduced netlists as the cells' `extracted` netlists, and `signoff/column.toml` keeps judging the column on Magic's netlist as it is. The extracted RBL carries 22.1 fF of wire (11.0 fF of it inside the latch) and WBL 17.0 fF, where the first schematic estimate was 7.2 fF. `circuits/column_wire.sp` keeps the drawn wire outside the latch for the benches that load a latch with a modelled bitline. The column's area is 4947.2 um2 (24.5 by 201.6 um), of which the latch takes 2710.5 um2 (22.8 by 118.8 um), from signoff's `column.area_um2` and `sense_latch.area_um2` (drawn layout). The write driver and the latch are wider than the cell pitch, so sixteen columns side by side would take about 79,000 um2 plus the row drivers, the boost and the ladder, an estimate and not a drawn figure. The planted layout fault leaves out the Metal2 bridge of RBL between the cells and the predischarge, and LVS of the column catches it.
 
 ### Crossings
 
