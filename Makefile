@@ -90,8 +90,8 @@ column:
 	$(PYTHON_EXE) scripts/column_figure.py build/gds/column.gds doc/column_layout.png
 	signoff extract signoff/column.toml column sense_latch
 	mkdir -p build/netlist
-	python3 scripts/merge_fingers.py build/extracted/column.spice build/netlist/column.spice
-	python3 scripts/merge_fingers.py build/extracted/sense_latch.spice build/netlist/sense_latch.spice
+	python3 scripts/drop_dummies.py build/extracted/column.spice build/netlist/column.spice
+	python3 scripts/drop_dummies.py build/extracted/sense_latch.spice build/netlist/sense_latch.spice
 
 # the pattern and retention benches with the drawn column extracted and placed in the array, as the
 # configuration lists it with its layout

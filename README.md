@@ -24,7 +24,7 @@ asaki-hold is a 256-bit gain-cell eDRAM macro for the IHP SG13G2 process, built 
 
 ## Results
 
-All figures are from transistor-level ngspice runs. Every bench of `signoff/asaki.toml` simulates the drawn column and its latch as extracted by signoff (wire capacitance, layout of `make column`), and the other blocks as schematics, with the word-line wire estimated in the array. Unless a command is named, a figure comes from the CI run of `.ci/run` on a clean clone (`signoff run signoff/asaki.toml` and `signoff run signoff/column.toml`), and the corners are those of the locked limits.
+All figures are from transistor-level ngspice runs. Every bench of `signoff/asaki.toml` simulates the drawn column and its latch as extracted by signoff's Magic run (wire capacitance, layout of `make column`) with its shorted dummies left out (see Drawn column), and the other blocks as schematics, with the word-line wire estimated in the array. Unless a command is named, a figure comes from the CI run of `.ci/run` on a clean clone (`signoff run signoff/asaki.toml` and `signoff run signoff/column.toml`), and the corners are those of the locked limits.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ Run the tests of the logic, the bench top modules, the make variables and the be
 
     make test
 
-`make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column, and `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold reads of one column. `make column` draws the column into `build/gds/column.gds` and renders `doc/column_layout.png`, and `make pex` redraws it and runs the pattern at every corner and the retention benches, which simulate the extracted column in the array. `make trip`, `make disturb`, `make ioff`, `make vneg`, `make holdbias` and `make crossings` run the design benches described below. Every target stops on a variable outside its range, and `JOBS` (default 2) sets the cores that a target uses. `make model`, `make bist` and `make flow` stop with the name of the open item, since those parts are not built yet.
+`make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column, and `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold reads of one column. `make column` draws the column into `build/gds/column.gds`, renders `doc/column_layout.png` and writes the reduced netlists of the column and the latch into `build/netlist/`, and `make pex` redraws it and runs the pattern at every corner and the retention benches, which simulate the extracted column in the array. `make trip`, `make disturb`, `make ioff`, `make vneg`, `make holdbias` and `make crossings` run the design benches described below. Every target stops on a variable outside its range, and `JOBS` (default 2) sets the cores that a target uses. `make model`, `make bist` and `make flow` stop with the name of the open item, since those parts are not built yet.
 
 One bench at one corner, without the mismatch samples of the rows that read it, is run as
 
@@ -187,7 +187,7 @@ The drawn column's figures are lower bounds from one nominal run a corner, witho
 
 ![column layout](doc/column_layout.png)
 
-`signoff/column.toml` checks DRC and LVS of the column and of the latch and runs the column bench on the extracted column at typ, slow and fast, and `signoff/asaki.toml` simulates the extracted column and latch in every macro bench and in the trip and offset benches. For those benches `make column` reduces Magic's netlist (from `signoff extract`) without changing the circuit: `scripts/merge_fingers.py` drops the 16 dummies whose four terminals sit on one net and merges fingers on the same nets with the same sizes and junction areas into one device with `m`, which takes the column from 117 to 86 devices and the latch from 72 to 41. The kit's mismatch model divides the threshold and mobility spread by the square root of `m` times the area, so a merged device spreads as its fingers do together; its width and length spread is drawn once rather than once a finger, slightly wider. `signoff/asaki.toml` names the reduced netlists as the cells' `extracted` netlists, and `signoff/column.toml` keeps judging the column on Magic's netlist as it is. The extracted RBL carries 22.1 fF of wire (11.0 fF of it inside the latch) and WBL 17.0 fF, where the first schematic estimate was 7.2 fF. `circuits/column_wire.sp` keeps the drawn wire outside the latch for the benches that load a latch with a modelled bitline. The column's area is 4947.2 um2 (24.5 by 201.6 um), of which the latch takes 2710.5 um2 (22.8 by 118.8 um), from signoff's `column.area_um2` and `sense_latch.area_um2` (drawn layout). The write driver and the latch are wider than the cell pitch, so sixteen columns side by side would take about 79,000 um2 plus the row drivers, the boost and the ladder, an estimate and not a drawn figure. The planted layout fault leaves out the Metal2 bridge of RBL between the cells and the predischarge, and LVS of the column catches it.
+`signoff/column.toml` checks DRC and LVS of the column and of the latch and runs the column bench on the extracted column at typ, slow and fast, and `signoff/asaki.toml` simulates the extracted column and latch in every macro bench and in the trip and offset benches. For those benches `make column` takes Magic's netlist (from `signoff extract`) and leaves out the 16 dummies whose four terminals sit on one net (`scripts/drop_dummies.py`): they carry no current and hold no charge between nodes, so nothing that a bench measures changes, nominal or with mismatch, and the column goes from 117 to 101 devices and the latch from 72 to 56. The drawn cells keep their dummies. Parallel fingers stay apart, because the kit draws the width and length spread once an instance, and merging them into `m` widened the offset sigma by a quarter (doc/failures.rst). `signoff/asaki.toml` names the reduced netlists as the cells' `extracted` netlists, and `signoff/column.toml` keeps judging the column on Magic's netlist as it is. The extracted RBL carries 22.1 fF of wire (11.0 fF of it inside the latch) and WBL 17.0 fF, where the first schematic estimate was 7.2 fF. `circuits/column_wire.sp` keeps the drawn wire outside the latch for the benches that load a latch with a modelled bitline. The column's area is 4947.2 um2 (24.5 by 201.6 um), of which the latch takes 2710.5 um2 (22.8 by 118.8 um), from signoff's `column.area_um2` and `sense_latch.area_um2` (drawn layout). The write driver and the latch are wider than the cell pitch, so sixteen columns side by side would take about 79,000 um2 plus the row drivers, the boost and the ladder, an estimate and not a drawn figure. The planted layout fault leaves out the Metal2 bridge of RBL between the cells and the predischarge, and LVS of the column catches it.
 
 ### Crossings
 
@@ -227,8 +227,8 @@ The total is about 380 CPU-minutes against the 200 that a 2-core machine allows 
 |---|---|
 | `circuits/` | one SPICE subcircuit a block |
 | `rtl/` | the controller |
-| `benches/` | ngspice decks, their includes, the SystemVerilog bench tops run through d_cosim, and the configurations of the crossings and of `make pex` |
-| `scripts/` | drawing of the column and its figure, build of the bench tops, RTL test runner, post-processing of the window and retention figures, checks of the make variables |
-| `tests/` | Icarus tests of the controller and bench tops, tests of the offset and trip bisections, of the post-processing, of the decoded error counts and of the make variables; `tests/cases/` holds the planted layout fault |
+| `benches/` | ngspice decks, their includes, the SystemVerilog bench tops run through d_cosim, and the configuration of the crossings |
+| `scripts/` | drawing of the column and its figure, reduction of its extracted netlist, build of the bench tops, RTL test runner, post-processing of the window and retention figures, checks of the make variables |
+| `tests/` | Icarus tests of the controller and bench tops, tests of the offset and trip bisections, of the post-processing, of the decoded error counts, of the netlist reduction and of the make variables; `tests/cases/` holds the planted layout fault and the netlist reduction's test cell |
 | `signoff/` | the sign-off configurations of the macro and of the drawn column, the copies of the locked limits and the list of open items |
 | `doc/` | the design review table, the notes on design failures and the layout figure (generated by `make column`) |
