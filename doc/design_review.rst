@@ -65,7 +65,7 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
    * - R11
      - The pattern bench at five corners and the other benches may not fit the CI budget.
      - medium
-     - Every bench is timed and the times are kept in the README. The first cut took 394 CPU-minutes. Saving only measured nodes, a 10 us step in the retention holds and one latch in the column-level benches cut the column samples, but the two-stage latch made the pattern bench about 17 CPU-minutes a corner, and the whole run now takes about 340 CPU-minutes against the 200 planned (open item).
+     - Every bench is timed and the times are kept in the README. The first cut took 394 CPU-minutes. Saving only measured nodes, a 10 us step in the retention holds, one latch in the column-level benches, the bench clock off the analog solver and the shorted dummies out of the simulated column bring the ngspice runs to about 282 CPU-minutes with the drawn column extracted in every macro bench, against the 200 planned (open item ``ci_budget``). Merging the drawn fingers into ``m`` was tried and withdrawn, because it widened the offset sigma.
      - CI log; bench times in the README.
    * - C1
      - Retention is shown for nominal cells, while the worst of 256 cells at fast leaks about 3 times the nominal current through MW's threshold spread.
@@ -102,5 +102,5 @@ The first cut was reviewed by reading its netlists and runs. None of these findi
    * - F4
      - The sense latch had no cross-coupled pMOS pair and its losing branch conducted while SAE was high.
      - high
-     - A two-stage StrongARM: a pMOS input pair integrates into two nodes, which drive an nMOS-input regenerating stage with both cross-coupled pairs and reset switches. No current flows after the decision. The input pair and the regenerating stage's input devices are sized so that sigma stayed under 5 mV on the schematic. Drawn and extracted, the latch carries 11 to 14 fF of wire on its inner nodes, and its decision takes 1.74 ns at slow (CI, slowest of 40 offset samples) against the 1.5 ns aim (open item ``latch_decision``).
+     - A two-stage StrongARM: a pMOS input pair integrates into two nodes, which drive an nMOS-input regenerating stage with both cross-coupled pairs and reset switches. No current flows after the decision. The input pair and the regenerating stage's input devices are sized so that sigma stayed under 5 mV on the schematic. Drawn and extracted, the latch carries 11 to 14 fF of wire on its inner nodes, and its decision takes 1.75 ns at slow (CI, slowest of 40 offset samples) against the 1.5 ns aim (open item ``latch_decision``).
      - Row ``sense_offset`` at the five corners (40 samples each); row ``read_access`` at slow.

@@ -29,15 +29,15 @@ All figures are from transistor-level ngspice runs. Every bench of `signoff/asak
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
 | pattern at typical | 0 bit errors | 0 | typ | extracted column |
-| pattern at every corner | 0 bit errors | 0 at typ, fast, sf and fs; the run at slow stops with a time step too small in its 63rd of 64 accesses and gives no figure (open) | all five | extracted column |
+| pattern at every corner | 0 bit errors | 0 at each corner (the deck caps its step at 250 ps, doc/failures.rst) | all five | extracted column |
 | pattern on one column with mismatch | 0 bit errors | 0 in each of 20 samples | typ | extracted column |
 | pattern on the drawn column (column_pattern) | 0 bit errors | 0 at typ, slow and fast, with zero DRC errors and an LVS match | typ, slow, fast | extracted, `signoff run signoff/column.toml` |
 | storage-node window | at least 0.3 V | 0.690 V at slow, 0.720 V at fs, 0.894 V at typ, 1.070 V at sf, 1.091 V at fast | all five | extracted column |
 | retention | at least 5 us | 2315 us, no wrong read | fast | extracted column |
-| retention, 16 mismatch samples (256 cells) | at least 5 us | 874 us at the least (874 to 2248 us), no wrong read in any sample | fast | extracted column |
+| retention, 16 mismatch samples (256 cells) | at least 5 us | 776 us at the least (776 to 2304 us), no wrong read in any sample | fast | extracted column |
 | retention at typical (stretch) | at least 200 us | over 3000 us (every cell held to the last read, so a lower bound) | typ | extracted column |
 | read access | at most 8 ns | 6.52 ns, margins 74 mV (one) and 180 mV (zero) | slow | extracted column |
-| sense offset sigma | at most 10 mV | 3.28 mV at slow, 3.50 at fs, 3.93 at typ, 4.61 at sf, 5.10 at fast (40 samples a corner); slowest decision 1.74 ns at slow | all five | extracted latch |
+| sense offset sigma | at most 10 mV | 3.44 mV at slow, 3.70 at fs, 4.16 at typ, 4.79 at sf, 5.28 at fast (40 samples a corner); slowest decision 1.75 ns at slow | all five | extracted latch |
 | trip point in the array (project row) | within 10 mV | -0.44 mV at typ, -3.79 at slow, 4.51 at fast, 1.77 at sf, -1.09 at fs | all five | extracted latch |
 | standby power | at most 1.5 uW | 0.76 uW without the controller | typ | extracted column, array only |
 | largest VDD-VNEG (oxide) | at most 1.6 V | 1.58 V at sf, 1.57 V at fast, 1.44 V at typ, 1.30 V at slow and fs; 1.594 V at slow process, 1.32 V, -40 C | all five, and the crossings | extracted column; window bench in CI, crossings by `make crossings` (window) |
@@ -158,15 +158,15 @@ The latch is a two-stage StrongARM. A pMOS input pair (6/0.3 um, 1.8 um2 of gate
 
 The input pair kicks both inputs up by about 0.45 V while it integrates, and RBL floats during a read. VREF is therefore sampled onto a local MIM that matches the read bitline, through a 0.3/0.13 um switch that opens as SAE rises and closes only after the tail has been emptied, with a half-size dummy on RBL. The kick stays common mode, the other latches' kicks never reach this latch's decision, and the 430 fF VREF bus moves under 1 mV. The trip point moves about 30 mV for each um of the MIM's side, and the MIM (3.35 by 3.35 um) is sized on the extracted latch against the drawn bitline, whose RBL carries 22 fF of wire (11 fF of it inside the latch) against 10 fF on the local node.
 
-The trip point is RBL minus VREF at the victim's decision boundary with the other 15 latches reading ones, zeros and alternating. Its values are kept in `benches/trip_table.inc`, and CI checks them in the project row `trip`. `make trip` adds a run with the other latches idle and prints the shift that they cause. The offset bench bisects RBL against the sampled reference on a floating RBL of the column's capacitance, preset through a kit switch and released before SAE. A trial still between the rails 2.5 ns after SAE lies inside the latch's metastable window (about 0.1 mV at slow), and both bisections end on it. The drawn latch decides more slowly than its schematic, because of the wire on its inner nodes (open item `latch_decision`). Figures on the extracted latch from the CI run (trip bench one run a corner, offset bench 40 samples a corner with sigma taken as a population and the decision of the slowest sample), with the shift from `make trip`:
+The trip point is RBL minus VREF at the victim's decision boundary with the other 15 latches reading ones, zeros and alternating. Its values are kept in `benches/trip_table.inc`, and CI checks them in the project row `trip`. `make trip` adds a run with the other latches idle and prints the shift that they cause. The offset bench bisects RBL against the sampled reference on a floating RBL of the column's capacitance, preset through a kit switch and released before SAE. A trial still between the rails 2.5 ns after SAE lies inside the latch's metastable window (about 0.1 mV at slow), and both bisections end on it. The drawn latch decides more slowly than its schematic, because of the wire on its inner nodes (open item `latch_decision`). Figures on the extracted latch from the CI run (trip bench one run a corner, offset bench 40 samples a corner with sigma as signoff takes it, over n - 1, and the decision of the slowest sample), with the shift from `make trip`:
 
 | corner | trip point, worst background (mV) | shift by the other 15 latches (mV) | offset sigma, 40 samples (mV) | decision (ns) |
 |---|---|---|---|---|
-| typ | -0.44 | 0.71 | 3.93 | 1.22 |
-| slow | -3.79 | 0.47 | 3.28 | 1.74 |
-| fast | 4.51 | 0.23 | 5.10 | 0.94 |
-| sf | 1.77 | -0.24 | 4.61 | 1.08 |
-| fs | -1.09 | 0.71 | 3.50 | 1.43 |
+| typ | -0.44 | 0.71 | 4.16 | 1.23 |
+| slow | -3.79 | 0.47 | 3.44 | 1.75 |
+| fast | 4.51 | 0.23 | 5.28 | 0.95 |
+| sf | 1.77 | -0.24 | 4.79 | 1.08 |
+| fs | -1.09 | 0.71 | 3.70 | 1.44 |
 
 ### Write disturb and refresh
 
@@ -187,7 +187,7 @@ The drawn column's figures are lower bounds from one nominal run a corner, witho
 
 ![column layout](doc/column_layout.png)
 
-`signoff/column.toml` checks DRC and LVS of the column and of the latch and runs the column bench on the extracted column at typ, slow and fast, and `signoff/asaki.toml` simulates the extracted column and latch in every macro bench and in the trip and offset benches. For those benches `make column` takes Magic's netlist (from `signoff extract`) and leaves out the 16 dummies whose four terminals sit on one net (`scripts/drop_dummies.py`): they carry no current and hold no charge between nodes, so nothing that a bench measures changes, nominal or with mismatch, and the column goes from 117 to 101 devices and the latch from 72 to 56. The drawn cells keep their dummies. Parallel fingers stay apart, because the kit draws the width and length spread once an instance, and merging them into `m` widened the offset sigma by a quarter (doc/failures.rst). `signoff/asaki.toml` names the reduced netlists as the cells' `extracted` netlists, and `signoff/column.toml` keeps judging the column on Magic's netlist as it is. The extracted RBL carries 22.1 fF of wire (11.0 fF of it inside the latch) and WBL 17.0 fF, where the first schematic estimate was 7.2 fF. `circuits/column_wire.sp` keeps the drawn wire outside the latch for the benches that load a latch with a modelled bitline. The column's area is 4947.2 um2 (24.5 by 201.6 um), of which the latch takes 2710.5 um2 (22.8 by 118.8 um), from signoff's `column.area_um2` and `sense_latch.area_um2` (drawn layout). The write driver and the latch are wider than the cell pitch, so sixteen columns side by side would take about 79,000 um2 plus the row drivers, the boost and the ladder, an estimate and not a drawn figure. The planted layout fault leaves out the Metal2 bridge of RBL between the cells and the predischarge, and LVS of the column catches it.
+`signoff/column.toml` checks DRC and LVS of the column and of the latch and runs the column bench on the extracted column at typ, slow and fast, and `signoff/asaki.toml` simulates the extracted column and latch in every macro bench and in the trip and offset benches. For those benches `make column` takes Magic's netlist (from `signoff extract`) and leaves out the 16 dummies whose four terminals sit on one net (`scripts/drop_dummies.py`): they carry no current and hold no charge between nodes, so the nominal figures of the CI run are those of Magic's netlist to the last printed digit, and the mismatch spread is the same, though each sample draws anew because the dummies no longer take draws. The column goes from 117 to 101 devices and the latch from 72 to 56. The drawn cells keep their dummies. Parallel fingers stay apart, because the kit draws the width and length spread once an instance, and merging them into `m` widened the offset sigma by a quarter (doc/failures.rst). `signoff/asaki.toml` names the reduced netlists as the cells' `extracted` netlists, and `signoff/column.toml` keeps judging the column on Magic's netlist as it is. The extracted RBL carries 22.1 fF of wire (11.0 fF of it inside the latch) and WBL 17.0 fF, where the first schematic estimate was 7.2 fF. `circuits/column_wire.sp` keeps the drawn wire outside the latch for the benches that load a latch with a modelled bitline. The column's area is 4947.2 um2 (24.5 by 201.6 um), of which the latch takes 2710.5 um2 (22.8 by 118.8 um), from signoff's `column.area_um2` and `sense_latch.area_um2` (drawn layout). The write driver and the latch are wider than the cell pitch, so sixteen columns side by side would take about 79,000 um2 plus the row drivers, the boost and the ladder, an estimate and not a drawn figure. The planted layout fault leaves out the Metal2 bridge of RBL between the cells and the predischarge, and LVS of the column catches it.
 
 ### Crossings
 
@@ -205,21 +205,21 @@ Every window and trip figure lies within its row, every access read right, and t
 
 ## Bench times
 
-The whole `signoff run signoff/asaki.toml` took 49 minutes of wall time on 8 cores in the CI run on this machine, and `signoff run signoff/column.toml` about 4 minutes, while two design runs shared the machine at low priority. The times below are the wall times of each ngspice run, one thread each, taken from the CI run's folders, which bound their CPU time:
+The CI run on a clean clone took 42 minutes of wall time on 8 cores. The CPU time of each ngspice run (one thread each) was read from the process table every 2 s while it ran, so a run is under-read by up to 2 s, which matters only for the offset bench, whose 200 runs also took 21.7 minutes of wall time in all:
 
-| bench | what it runs | runs in CI | time of one run | time in CI |
+| bench | what it runs | runs in CI | CPU of one run | CPU in CI |
 |---|---|---|---|---|
-| pattern | whole macro with 16 extracted columns, 64 accesses | 5 | 22 min | 111 min |
-| retention | one extracted column, 16 writes and 64 reads over 3 ms | 18 | 4.0 to 4.9 min | 80 min |
-| column | one extracted column, 32 row drivers, 64 accesses | 20 | 3.3 to 4.7 min | 79 min |
-| trip | 16 extracted latches, three bisections | 5 | 8 min | 41 min |
-| offset | one extracted latch, bisection of up to 12 steps | 200 | 12 s | 39 min |
-| window | one extracted column with neighbour cells on the written rows | 5 | 2.2 min | 11 min |
-| standby | whole macro, 16 writes, 8 us | 1 | 7 min | 7 min |
-| access | one extracted column, 21 accesses | 1 | 1.5 min | 1.5 min |
-| column (drawn) | extracted column at typ, slow and fast | 3 | 3.2 min | 10 min |
+| pattern | whole macro with 16 extracted columns, 64 accesses, step cap 250 ps | 5 | 16.5 to 17.9 min | 86.9 min |
+| retention | one extracted column, 16 writes and 64 reads over 3 ms | 18 | 2.6 to 3.9 min | 59.1 min |
+| column | one extracted column, 32 row drivers, 64 accesses | 20 | 2.4 to 3.2 min | 58.0 min |
+| trip | 16 extracted latches, three bisections | 5 | 6.2 to 6.8 min | 32.2 min |
+| offset | one extracted latch, bisection of up to 12 steps | 200 | 3 to 8 s | 17.8 min (21.7 min wall) |
+| window | one extracted column with neighbour cells on the written rows | 5 | 1.6 to 1.7 min | 8.2 min |
+| standby | whole macro, 16 writes, 8 us | 1 | 4.7 min | 4.7 min |
+| access | one extracted column, 21 accesses | 1 | 0.9 min | 0.9 min |
+| column (drawn), `signoff/column.toml` | Magic's netlist of the column at typ, slow and fast | 3 | 3.4 to 3.6 min | 10.6 min |
 
-The total is about 380 CPU-minutes against the 200 that a 2-core machine allows within CI's 120 minutes (open item `ci_budget`). The bench clock no longer reaches the analog solver, which took 30 to 44 % of the time steps out of every co-simulated bench, but the drawn column has half as many devices again as its schematic (split fingers and dummies), and the macro benches now simulate it.
+The ngspice runs take about 282 CPU-minutes (with the offset bench's wall time), against the 200 that a 2-core machine allows within CI's 120 minutes (open item `ci_budget`); the drawing, extraction, DRC, LVS, Icarus runs and tests of CI were not timed. The PSP model's evaluation is about three quarters of a macro run (a `perf` profile of the pattern bench), so the time follows the number of devices and time steps. The bench clock no longer reaches the analog solver, which took 30 to 44 % of the time steps out of every co-simulated bench, and the shorted dummies of the drawn column are left out of the simulated netlist. The simulated column still has 101 devices against its schematic's 86 (the latch 56 against 41), because its matched devices are drawn as separate fingers, and merging those into `m` widened the mismatch (doc/failures.rst).
 
 ## Directory
 
