@@ -24,7 +24,7 @@ asaki-hold is a 256-bit gain-cell eDRAM macro for the IHP SG13G2 process, built 
 
 ## Results
 
-All figures are from transistor-level ngspice runs. Every bench of `signoff/asaki.toml` simulates the drawn column and its latch as extracted by signoff's Magic run (wire capacitance, layout of `make column`) with its shorted dummies left out (see Drawn column), and the other blocks as schematics, with the word-line wire estimated in the array. Unless a command is named, a figure comes from the CI run of `.ci/run` on a clean clone (`signoff run signoff/asaki.toml` and `signoff run signoff/column.toml`), and the corners are those of the locked limits.
+All figures are from transistor-level ngspice runs. Every bench of `signoff/asaki.toml` simulates the drawn column and its latch as extracted by signoff's Magic run (wire capacitance, layout of `make column`) with its shorted dummies left out (see Drawn column), and the other blocks as schematics, with the word-line wire estimated in the array. Unless a command is named, a figure comes from the CI run of `.ci/run` on a clean clone of commit 5b753f9 (`signoff run signoff/asaki.toml` and `signoff run signoff/column.toml`), and the corners are those of the locked limits.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
@@ -219,7 +219,7 @@ The CI run on a clean clone took 42 minutes of wall time on 8 cores. The CPU tim
 | access | one extracted column, 21 accesses | 1 | 0.9 min | 0.9 min |
 | column (drawn), `signoff/column.toml` | Magic's netlist of the column at typ, slow and fast | 3 | 3.4 to 3.6 min | 10.6 min |
 
-The ngspice runs take about 282 CPU-minutes (with the offset bench's wall time), against the 200 that a 2-core machine allows within CI's 120 minutes (open item `ci_budget`); the drawing, extraction, DRC, LVS, Icarus runs and tests of CI were not timed. The PSP model's evaluation is about three quarters of a macro run (a `perf` profile of the pattern bench), so the time follows the number of devices and time steps. The bench clock no longer reaches the analog solver, which took 30 to 44 % of the time steps out of every co-simulated bench, and the shorted dummies of the drawn column are left out of the simulated netlist. The simulated column still has 101 devices against its schematic's 86 (the latch 56 against 41), because its matched devices are drawn as separate fingers, and merging those into `m` widened the mismatch (doc/failures.rst).
+The ngspice runs take about 282 CPU-minutes (with the offset bench's wall time), against the 200 that a 2-core machine allows within CI's 120 minutes (open item `ci_budget`); the drawing, extraction, DRC, LVS, Icarus runs and tests of CI were not timed. The PSP model's evaluation is about three quarters of a macro run (a `perf` profile of the pattern run at slow, not kept), so the time follows the number of devices and time steps. The bench clock no longer reaches the analog solver, which took 30 to 44 % of the time steps out of every co-simulated bench, and the shorted dummies of the drawn column are left out of the simulated netlist. The simulated column still has 101 devices against its schematic's 86 (the latch 56 against 41), because its matched devices are drawn as separate fingers, and merging those into `m` widened the mismatch (doc/failures.rst).
 
 ## Directory
 
