@@ -163,7 +163,7 @@ Disturb runs that stopped on a ramp
    On the drawn column both disturb runs at fast reached the bench top's done and printed no count. ``stop when`` takes a plain number, so the run stopped as done passed 0.5 V, while the result bits that change on the same edge were still ramping, and the deck read done as low. The run now stops on a copy of done delayed by about 1 ns, and its runs at fast and sf on the present latch reached it and printed their counts (README, Write disturb and refresh).
 
 Pattern run at slow stopping near its end
-   With the resized latch, the whole-macro pattern bench at slow stopped with a time step too small ("cause unrecorded") at 1.2913 us, in its 63rd of 64 accesses. It stops at the same time point every run, with ``itl4=100`` and with ``minbreak=1e-11`` too. A run that saved every node from 1284 ns shows no digital event near it: every Q is steady and the controller's last edge was 2.6 ns earlier. The eight latches of the odd columns were resetting together after SAE fell, with o2, the set-reset input and the reference switch's gate each moving 0.2 to 0.7 V in steps of 0.2 ns, and the next step would not converge at any size. ``trtol=5`` stops at the same point, so the step is not cut by truncation error. ``reltol=1e-4`` runs through with every bit right at twice the time steps, and so do step caps of 250 ps (12 % more steps) and 200 ps. The pattern deck now caps its step at 250 ps. This goes round the stop rather than explaining it: the cause inside the solver is not traced. A netlist with the fingers merged also ran through, and the netlist with only the shorted dummies dropped stops at the same point as Magic's, to the same time step.
+   With the resized latch, the whole-macro pattern bench at slow stopped with a time step too small ("cause unrecorded") at 1.2913 us, in its 63rd of 64 accesses. It stops at the same time point every run, with ``itl4=100`` and with ``minbreak=1e-11`` too. A run that saved every node from 1284 ns shows no digital event near it: every Q is steady and the controller's last edge was 2.6 ns earlier. The eight latches of the odd columns were resetting together after SAE fell, with o2, the set-reset input and the reference switch's gate each moving 0.2 to 0.7 V in steps of 0.2 ns, and the next step would not converge at any size. ``trtol=5`` stops at the same point, so the step is not cut by truncation error. ``reltol=1e-4`` runs through with every bit right at twice the time steps, and so do step caps of 250 ps (about 16 % more steps than the stopped run would have taken to its end) and 200 ps. The pattern deck now caps its step at 250 ps. This goes round the stop rather than explaining it: the cause inside the solver is not traced. A netlist with the fingers merged also ran through, and the netlist with only the shorted dummies dropped stops at the same point as Magic's, to the same time step.
 
 Merged fingers widened the offset
-   To cut the cost of the macro benches, Magic's netlist was reduced by dropping its shorted dummies and merging fingers on the same nets with the same sizes into one device with ``m`` (117 to 86 devices in the column). Nominal figures moved by no more than two steps of the trip bisection (0.5 mV), and the pattern bench read every bit right at every corner in 15 minutes a corner (17 minutes with only the dummies dropped and the 250 ps step cap), but in the CI run the offset sigma rose at every corner, from 3.3 to 5.1 mV to 4.3 to 6.5 mV over the same 40 samples. The kit divides the threshold and mobility spread by the square root of ``m`` times the area, but draws the width and length spread once an instance, so a device of four merged fingers carries twice the length spread of four fingers apart, and at 0.3 um that spread is about as large as the threshold's. Only the shorted dummies are dropped now (``scripts/drop_dummies.py``), which leaves the mismatch as drawn: 5.28 mV at fast over 40 samples (a new draw, since the dummies no longer take draws) against 5.16 mV on Magic's netlist.
+   To cut the cost of the macro benches, Magic's netlist was reduced by dropping its shorted dummies and merging fingers on the same nets with the same sizes into one device with ``m`` (117 to 86 devices in the column). Nominal figures moved by no more than two steps of the trip bisection (0.5 mV), and the pattern bench read every bit right at every corner in 15 minutes a corner (17 minutes with only the dummies dropped and the 250 ps step cap), but in the CI run the offset sigma rose at every corner, from 3.3 to 5.1 mV to 4.3 to 6.5 mV over the same 40 samples. The kit divides the threshold and mobility spread by the square root of ``m`` times the area, but draws the width and length spread once an instance, so a device of four merged fingers carries twice the length spread of four fingers apart, and the rise suggests that at 0.3 um this spread is about as large as the threshold's. Only the shorted dummies are dropped now (``scripts/drop_dummies.py``), which leaves the mismatch as drawn: 5.28 mV at fast over 40 samples (a new draw, since the dummies no longer take draws) against 5.16 mV on Magic's netlist.

@@ -4,8 +4,8 @@
     drop_dummies.py IN.spice OUT.spice
 
 A MOS whose drain, gate, source and bulk are one net carries no current and holds no charge
-between nodes, so leaving it out changes nothing that a bench measures, nominal or with mismatch
-(its own mismatch draw reaches no other device). The drawn cell keeps its dummies; only the
+between nodes, so leaving it out changes no nominal figure beyond the solver's rounding, and
+leaves the mismatch spread as it was (each sample draws anew, since the dummies take no draws). The drawn cell keeps its dummies; only the
 simulated netlist loses them. Parallel fingers stay apart: the kit draws the width and length
 spread once an instance, so merging fingers into m would widen the mismatch.
 

@@ -187,7 +187,7 @@ The drawn column's figures are lower bounds from one nominal run a corner, witho
 
 ![column layout](doc/column_layout.png)
 
-`signoff/column.toml` checks DRC and LVS of the column and of the latch and runs the column bench on the extracted column at typ, slow and fast, and `signoff/asaki.toml` simulates the extracted column and latch in every macro bench and in the trip and offset benches. For those benches `make column` takes Magic's netlist (from `signoff extract`) and leaves out the 16 dummies whose four terminals sit on one net (`scripts/drop_dummies.py`): they carry no current and hold no charge between nodes, so the nominal figures of the CI run are those of Magic's netlist to the last printed digit, and the mismatch spread is the same, though each sample draws anew because the dummies no longer take draws. The column goes from 117 to 101 devices and the latch from 72 to 56. The drawn cells keep their dummies. Parallel fingers stay apart, because the kit draws the width and length spread once an instance, and merging them into `m` widened the offset sigma by a quarter (doc/failures.rst). `signoff/asaki.toml` names the reduced netlists as the cells' `extracted` netlists, and `signoff/column.toml` keeps judging the column on Magic's netlist as it is. The extracted RBL carries 22.1 fF of wire (11.0 fF of it inside the latch) and WBL 17.0 fF, where the first schematic estimate was 7.2 fF. `circuits/column_wire.sp` keeps the drawn wire outside the latch for the benches that load a latch with a modelled bitline. The column's area is 4947.2 um2 (24.5 by 201.6 um), of which the latch takes 2710.5 um2 (22.8 by 118.8 um), from signoff's `column.area_um2` and `sense_latch.area_um2` (drawn layout). The write driver and the latch are wider than the cell pitch, so sixteen columns side by side would take about 79,000 um2 plus the row drivers, the boost and the ladder, an estimate and not a drawn figure. The planted layout fault leaves out the Metal2 bridge of RBL between the cells and the predischarge, and LVS of the column catches it.
+`signoff/column.toml` checks DRC and LVS of the column and of the latch and runs the column bench on the extracted column at typ, slow and fast, and `signoff/asaki.toml` simulates the extracted column and latch in every macro bench and in the trip and offset benches. For those benches `make column` takes Magic's netlist (from `signoff extract`) and leaves out the 16 dummies whose four terminals sit on one net (`scripts/drop_dummies.py`): they carry no current and hold no charge between nodes, so the nominal window, retention, access and trip figures of the CI run of 5b753f9 are those of the CI run on Magic's netlist to every digit that signoff prints, and standby to five digits; the mismatch spread is the same, though each sample draws anew because the dummies no longer take draws. The column goes from 117 to 101 devices and the latch from 72 to 56. The drawn cells keep their dummies. Parallel fingers stay apart, because the kit draws the width and length spread once an instance, and merging them into `m` widened the offset sigma by a quarter (doc/failures.rst). `signoff/asaki.toml` names the reduced netlists as the cells' `extracted` netlists, and `signoff/column.toml` keeps judging the column on Magic's netlist as it is. The extracted RBL carries 22.1 fF of wire (11.0 fF of it inside the latch) and WBL 17.0 fF, where the first schematic estimate was 7.2 fF. `circuits/column_wire.sp` keeps the drawn wire outside the latch for the benches that load a latch with a modelled bitline. The column's area is 4947.2 um2 (24.5 by 201.6 um), of which the latch takes 2710.5 um2 (22.8 by 118.8 um), from signoff's `column.area_um2` and `sense_latch.area_um2` (drawn layout). The write driver and the latch are wider than the cell pitch, so sixteen columns side by side would take about 79,000 um2 plus the row drivers, the boost and the ladder, an estimate and not a drawn figure. The planted layout fault leaves out the Metal2 bridge of RBL between the cells and the predischarge, and LVS of the column catches it.
 
 ### Crossings
 
@@ -205,7 +205,7 @@ Every window and trip figure lies within its row, every access read right, and t
 
 ## Bench times
 
-The CI run on a clean clone took 42 minutes of wall time on 8 cores. The CPU time of each ngspice run (one thread each) was read from the process table every 2 s while it ran, so a run is under-read by up to 2 s, which matters only for the offset bench, whose 200 runs also took 21.7 minutes of wall time in all:
+The CI run on a clean clone of commit 5b753f9 took 42 minutes of wall time on 8 cores. The CPU time of each ngspice run (one thread each) was read from the process table every 2 s while it ran, so a run is under-read by up to 2 s, which matters only for the offset bench, whose 200 runs also took 21.7 minutes of wall time in all:
 
 | bench | what it runs | runs in CI | CPU of one run | CPU in CI |
 |---|---|---|---|---|
