@@ -2,19 +2,58 @@ CONFIG  := signoff/asaki.toml
 PATTERN ?= checker
 SEEDS   ?= 20
 CORNER  ?= ff
-VDD     ?= 1.32
-T       ?= 85
-HB      ?= 6
 JOBS    ?= 2
 
 corner_of = $(or $(filter typ slow fast sf fs,$(1)),$(if $(filter tt,$(1)),typ),$(if $(filter ss,$(1)),slow),$(if $(filter ff,$(1)),fast))
 
-# A bad value stops the target before any simulation, with the variable's name and range.
-in_range = python3 scripts/check_var.py range '$(1)' '$(2)' $(3) $(4)
-whole    = python3 scripts/check_var.py whole '$(1)' '$(2)' $(3) $(4)
-one_of   = python3 scripts/check_var.py choice '$(1)' '$(2)' '$(3)'
+# supply and temperature of each corner, as the locked limits give them; VDD and T default to CORNER's own
+vdd_typ := 1.2
+vdd_slow := 1.08
+vdd_fast := 1.32
+vdd_sf := 1.32
+vdd_fs := 1.08
+temp_typ := 27
+temp_slow := -40
+temp_fast := 85
+temp_sf := 85
+temp_fs := -40
+VDD ?= $(vdd_$(call corner_of,$(CORNER)))
+T   ?= $(temp_$(call corner_of,$(CORNER)))
+
+# HB empty runs the chosen code, which benches/vref_table.inc holds
+HB ?=
+
+# Variables are checked when make reads this file, so a bad value stops every target before it builds
+# or simulates anything, with the variable's name and range.
+goals := $(or $(MAKECMDGOALS),all)
+uses = $(filter $(1),$(goals))
+define check
+$(eval problem := $(shell python3 scripts/check_var.py $(1) 2>&1))
+$(if $(problem),$(error $(problem)))
+endef
+
+ifneq ($(call uses,typ corners retention pex trip disturb ioff vneg holdbias crossings model hbsweep),)
+$(call check,whole JOBS '$(JOBS)' 1 64)
+endif
+ifneq ($(call uses,typ),)
+$(call check,choice PATTERN '$(PATTERN)' 'checker solid')
+endif
+ifneq ($(call uses,corners),)
+$(call check,whole SEEDS '$(SEEDS)' 1 200)
+endif
+ifneq ($(call uses,retention),)
+$(call check,choice CORNER '$(CORNER)' 'tt ss ff sf fs typ slow fast')
+$(call check,range VDD '$(VDD)' 1.08 1.32)
+$(call check,range T '$(T)' -40 85)
+ifneq ($(HB),)
+$(call check,whole HB '$(HB)' 0 7)
+endif
+endif
 
 SIM = signoff sim $(CONFIG) -j $(JOBS)
+
+# every bench of the configuration simulates the drawn column and latch from their reduced netlists
+DRAWN := build/netlist/column.spice
 
 # crossings of the supply, temperature and passive ranges, defined in benches/crossings.toml
 CROSSINGS := ss_hv_cold,ff_lv_hot,ff_cold,ss_bcs,ff_wcs
@@ -27,50 +66,36 @@ all: rtl
 rtl:
 	bash scripts/rtl_build.sh
 
-typ:
-	@$(call one_of,PATTERN,$(PATTERN),checker solid)
-	@$(call whole,JOBS,$(JOBS),1,64)
+typ: $(DRAWN)
 	PATTERN=$(PATTERN) bash scripts/rtl_build.sh
 	$(SIM) pattern --corner typ --samples 0
 	bash scripts/rtl_build.sh
 
-corners: rtl
-	@$(call whole,SEEDS,$(SEEDS),1,200)
-	@$(call whole,JOBS,$(JOBS),1,64)
+corners: rtl $(DRAWN)
 	$(SIM) pattern --corner typ,slow,fast,sf,fs --samples 0
 	$(SIM) column --corner typ --samples $(SEEDS)
 
-retention:
-	@$(call one_of,CORNER,$(CORNER),tt ss ff sf fs typ slow fast)
-	@$(call in_range,VDD,$(VDD),1.08,1.32)
-	@$(call in_range,T,$(T),-40,85)
-	@$(call whole,HB,$(HB),0,7)
-	@$(call whole,JOBS,$(JOBS),1,64)
+retention: $(DRAWN)
 	bash scripts/rtl_build.sh
-	$(SIM) retention --corner $(call corner_of,$(CORNER)) --samples 0 --at vdd=$(VDD) --at temp=$(T) --at hb_code=$(HB)
+	$(SIM) retention --corner $(call corner_of,$(CORNER)) --samples 0 --at vdd=$(VDD) --at temp=$(T) $(if $(HB),--at hb_code=$(HB))
 
-trip:
-	@$(call whole,JOBS,$(JOBS),1,64)
+trip: $(DRAWN)
 	$(SIM) trip --corner typ,slow,fast,sf,fs --samples 0 --at idle_case=1
 
-disturb: rtl
-	@$(call whole,JOBS,$(JOBS),1,64)
+disturb: rtl $(DRAWN)
 	$(SIM) disturb --corner fast,sf --samples 0 --at data=0,1
 
-ioff:
+ioff: $(DRAWN)
 	$(SIM) ioff --corner fast --samples 0
 
-vneg:
-	@$(call whole,JOBS,$(JOBS),1,64)
+vneg: $(DRAWN)
 	$(SIM) vneg --corner slow --samples 0 --at vdd=1.08,1.32 --at temp=-40,85 --at data=0,1
 	$(SIM) vneg --corner fast,sf,fs --samples 0 --at vdd=1.32 --at temp=-40,85 --at data=0,1
 
-holdbias:
-	@$(call whole,JOBS,$(JOBS),1,64)
+holdbias: $(DRAWN)
 	$(SIM) holdbias --corner typ,slow,fast,sf,fs --samples 0 --at code=0,1,2,3,4,5,6,7
 
-crossings: rtl
-	@$(call whole,JOBS,$(JOBS),1,64)
+crossings: rtl $(DRAWN)
 	$(CROSS) window --samples 0 --out build/crossings/window
 	$(CROSS) retention --samples 0 --out build/crossings/retention
 	$(CROSS) access --samples 0 --out build/crossings/access
@@ -93,10 +118,12 @@ column:
 	python3 scripts/drop_dummies.py build/extracted/column.spice build/netlist/column.spice
 	python3 scripts/drop_dummies.py build/extracted/sense_latch.spice build/netlist/sense_latch.spice
 
+$(DRAWN):
+	$(MAKE) --no-print-directory column
+
 # the pattern and retention benches with the drawn column extracted and placed in the array, as the
 # configuration lists it with its layout
 pex: column rtl
-	@$(call whole,JOBS,$(JOBS),1,64)
 	$(SIM) pattern --corner typ,slow,fast,sf,fs --samples 0 --out build/pex/pattern
 	$(SIM) retention --corner fast,typ --samples 0 --out build/pex/retention
 
@@ -118,7 +145,7 @@ test: rtl
 	python3 tests/offset/test_trip_pick.py
 	bash tests/make/test_vars.sh
 
-signoff: rtl
+signoff: rtl $(DRAWN)
 	signoff run $(CONFIG)
 
 clean:

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Every bad make variable must stop its target with its name, before any simulation starts.
+# Every bad make variable must stop its target with its name, before anything is built or simulated.
 set -uo pipefail
 cd "$(dirname "$0")/../.."
 
@@ -13,8 +13,8 @@ refused() {
     if output=$(make --no-print-directory "$@" 2>&1); then
         echo "FAIL make $* ran"
         failed=$((failed + 1))
-    elif ! grep -q "$expect" <<<"$output" || grep -q "signoff sim" <<<"$output"; then
-        echo "FAIL make $* stopped without naming $expect, or after a simulation started"
+    elif ! grep -q "$expect" <<<"$output" || grep -Eq "signoff|klayout|rtl_build|iverilog" <<<"$output"; then
+        echo "FAIL make $* stopped without naming $expect, or after a build or simulation started"
         echo "$output" | tail -n 3 | sed 's/^/      /'
         failed=$((failed + 1))
     else
@@ -52,6 +52,33 @@ refused "PATTERN='stripes'" typ PATTERN=stripes
 refused "SEEDS=0" corners SEEDS=0
 refused "SEEDS='ten'" corners SEEDS=ten
 refused "JOBS=0" retention JOBS=0
+
+refused "JOBS=0" ioff JOBS=0
+refused "JOBS=0" pex JOBS=0
+refused "JOBS='two'" model JOBS=two
+
+# a corner given alone runs at its own supply and temperature
+runs() {
+    local expect=$1
+    shift
+    local output
+    if output=$(make --no-print-directory -n "$@" 2>&1) && grep -q -- "$expect" <<<"$output"; then
+        echo "ok make $* runs $expect"
+        passed=$((passed + 1))
+    else
+        echo "FAIL make $* does not run $expect"
+        echo "$output" | tail -n 3 | sed 's/^/      /'
+        failed=$((failed + 1))
+    fi
+}
+
+runs "--corner slow --samples 0 --at vdd=1.08 --at temp=-40 *$" retention CORNER=ss
+runs "--corner typ --samples 0 --at vdd=1.2 --at temp=27 *$" retention CORNER=tt
+runs "--corner fast --samples 0 --at vdd=1.32 --at temp=85 *$" retention
+runs "--corner fs --samples 0 --at vdd=1.32 --at temp=-40 --at hb_code=5" retention CORNER=fs VDD=1.32 HB=5
+
+# a bench target on a tree with no drawn column draws it first
+runs "make --no-print-directory column" typ DRAWN=build/make_test/none.spice
 
 echo "$passed passed, $failed failed"
 [ "$failed" = 0 ]
