@@ -95,6 +95,12 @@ vneg: $(DRAWN)
 holdbias: $(DRAWN)
 	$(SIM) holdbias --corner typ,slow,fast,sf,fs --samples 0 --at code=0,1,2,3,4,5,6,7
 
+# retention of two cells read until both have crossed, for every hold-bias code from 3 to 7
+.PHONY: hbsweep
+hbsweep: rtl $(DRAWN)
+	$(SIM) retention_long --corner fast,typ,slow --samples 0 --at hb_code=3,4,5,6,7 --out build/hbsweep
+	python3 scripts/retention_sweep.py build/hbsweep
+
 crossings: rtl $(DRAWN)
 	$(CROSS) window --samples 0 --out build/crossings/window
 	$(CROSS) retention --samples 0 --out build/crossings/retention
@@ -115,8 +121,8 @@ column:
 	$(PYTHON_EXE) scripts/column_figure.py build/gds/column.gds doc/column_layout.png
 	signoff extract signoff/column.toml column sense_latch
 	mkdir -p build/netlist
-	python3 scripts/drop_dummies.py build/extracted/column.spice build/netlist/column.spice
-	python3 scripts/drop_dummies.py build/extracted/sense_latch.spice build/netlist/sense_latch.spice
+	python3 scripts/reduce_netlist.py build/extracted/column.spice build/netlist/column.spice
+	python3 scripts/reduce_netlist.py build/extracted/sense_latch.spice build/netlist/sense_latch.spice
 
 $(DRAWN):
 	$(MAKE) --no-print-directory column
@@ -127,8 +133,8 @@ pex: column rtl
 	$(SIM) pattern --corner typ,slow,fast,sf,fs --samples 0 --out build/pex/pattern
 	$(SIM) retention --corner fast,typ --samples 0 --out build/pex/retention
 
-model:
-	@echo "not built yet: the real-number model (pending row asaki:spec:model_agreement)"; exit 1
+model: rtl $(DRAWN)
+	$(SIM) model --corner typ,slow,fast,sf,fs --samples 0 --out build/model
 
 bist:
 	@echo "not built yet: the retention test mode (pending rows asaki:spec:bist and asaki:spec:bist_short_hold)"; exit 1
@@ -140,6 +146,7 @@ test: rtl
 	bash scripts/rtl_test.sh
 	python3 -m unittest discover -s tests/measure
 	python3 -m unittest discover -s tests/pex
+	python3 -m unittest discover -s tests/model
 	python3 tests/decode/test_decode.py
 	python3 tests/offset/test_offset_bench.py
 	python3 tests/offset/test_trip_pick.py

@@ -5,15 +5,18 @@
 * rising edges come at 2.65 ns and every 5 ns after, where the pulse source's ramp and the adc
 * bridge's delay put them. A d_source table was tried first and stops when ngspice falls back to
 * the transient operating point.
-vclock_rate clock_rate 0 1
-aoscillator clock_rate clock_free bench_oscillator
+* Below vdd/2 the clock_on level also sets the period of both oscillators, which time each edge
+* from the one before. A deck stops them in a long hold by dropping clock_on to the level whose
+* half period ends on the first edge after the hold (scripts/retention_schedule.py), because a
+* gated oscillator still costs the solver its events.
+aoscillator clock_on clock_free bench_oscillator
 aclock_on [clock_on] [clock_on_d] ctrl_adc
 aclock [clock_free clock_on_d] clk_d bench_clock_gate
 
 * The guard puts an analog breakpoint 30 ps ahead of every clock edge, so that the step ending on
 * the edge is short. d_cosim cannot step back, and a longer step that ngspice rejects after the
 * edge stops the run with a time reversal in the Icarus shim.
-aguard_oscillator clock_rate guard_free bench_guard_oscillator
+aguard_oscillator clock_on guard_free bench_guard_oscillator
 aguard_gate [guard_free clock_on_d] guard_d bench_clock_gate
 aguard [guard_d] [guard] ctrl_guard
 rguard guard 0 1meg
@@ -26,10 +29,10 @@ acout [wwl_sel15_d wwl_sel14_d wwl_sel13_d wwl_sel12_d wwl_sel11_d wwl_sel10_d w
 
 .model ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model ctrl_adc_q adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p
-.model bench_oscillator d_osc cntl_array=[0 2] freq_array=[200e6 200e6] duty_cycle=0.5 init_phase=-10.8
-+ rise_delay=1p fall_delay=1p
-.model bench_guard_oscillator d_osc cntl_array=[0 2] freq_array=[200e6 200e6] duty_cycle=0.5 init_phase=-8.64
-+ rise_delay=1p fall_delay=1p
+.model bench_oscillator d_osc cntl_array=[0 {vdd/2} {vdd}] freq_array=[1e-9 200e6 200e6] duty_cycle=0.5
++ init_phase=-10.8 rise_delay=1p fall_delay=1p
+.model bench_guard_oscillator d_osc cntl_array=[0 {vdd/2} {vdd}] freq_array=[1e-9 200e6 200e6] duty_cycle=0.5
++ init_phase=-8.64 rise_delay=1p fall_delay=1p
 .model ctrl_guard dac_bridge out_low=0 out_high=1u t_rise=1p t_fall=1p
 .model bench_clock_gate d_and rise_delay=1p fall_delay=1p
 .model ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p

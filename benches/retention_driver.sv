@@ -1,10 +1,11 @@
 `timescale 1ns/1ps
 
 // The retention deck has cells in column 0 only, so only that bit of Q is
-// compared.
+// compared. READ_ROWS names the rows that every round reads, in row order.
 module retention_top #(
-    parameter logic [15:0] MASK = 16'h0001,
-    parameter int ROUNDS = 4
+    parameter logic [15:0] MASK      = 16'h0001,
+    parameter int          ROUNDS    = 5,
+    parameter logic [15:0] READ_ROWS = 16'hFFFF
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -23,9 +24,18 @@ module retention_top #(
     output logic        done
 );
 
+    function automatic int count_rows(input logic [15:0] rows);
+        int count = 0;
+        for (int i = 0; i < 16; i++)
+            if (rows[i])
+                count++;
+        return count;
+    endfunction
+
     localparam int START_CYCLES = 4;
     localparam int IDLE_CYCLES  = 8;
-    localparam int ACCESSES     = 16 * (ROUNDS + 1);
+    localparam int PER_ROUND    = count_rows(READ_ROWS);
+    localparam int ACCESSES     = 16 + ROUNDS * PER_ROUND;
 
     // The deck gates the clock in bursts and stops it only while busy is
     // low. Edges are counted from the first rising edge after rst_n rises
@@ -34,14 +44,14 @@ module retention_top #(
     // because d_cosim gives no falling edge to an input that is low from
     // time 0 and the controller then never leaves x.
     //
-    //   burst        edges  accesses
-    //   writes       69     write row n at edge 5 + 4n, rows 0-7 <- 0x0000
-    //                       and rows 8-15 <- 0xFFFF, busy low from edge 69
-    //   round k      73     read row n at edge 9 + 4n, SAE on at edge
-    //                       11 + 4n, busy low from edge 73
+    //   burst        edges      accesses
+    //   writes       69         write row n at edge 5 + 4n, rows 0-7 <- 0x0000
+    //                           and rows 8-15 <- 0xFFFF, busy low from edge 69
+    //   round k      9 + 4m     the m rows of READ_ROWS, read p at edge 9 + 4p,
+    //                           SAE on at edge 11 + 4p, busy low from edge 9 + 4m
     //
     // The reads output counts finished rounds, since the bridge carries six
-    // bits and a run has more than 63 reads.
+    // bits and a run has more than 63 reads. A run has at most 63 rounds.
     //
     // A round waits for 8 rising edges in a row with busy low, because the
     // driver cannot tell a stopped clock from a running one. Extra edges at
@@ -57,12 +67,29 @@ module retention_top #(
 
     logic [2:0]  settle = '0;
     logic [3:0]  quiet = '0;
-    logic [6:0]  index = '0;
+    int          index = 0;
+    int          position = 0;
     logic [1:0]  phase = '0;
     logic        check = 1'b0;
     logic [15:0] expected = '0;
     logic [15:0] dout;
-    logic [4:0]  in_round = '0;
+    int          in_round = 0;
+
+    // row of the n-th set bit of READ_ROWS
+    function automatic logic [3:0] read_row(input int n);
+        int seen = 0;
+        for (int i = 0; i < 16; i++)
+            if (READ_ROWS[i]) begin
+                if (seen == n)
+                    return 4'(i);
+                seen++;
+            end
+        return 4'd0;
+    endfunction
+
+    initial
+        if (ROUNDS < 1 || ROUNDS > 63 || PER_ROUND == 0)
+            $fatal(1, "retention_top reads 1 to 63 rounds of at least one row");
 
     initial begin
         errors = '0;
@@ -70,10 +97,10 @@ module retention_top #(
         done   = 1'b0;
     end
 
-    // access list: 16 writes, then rounds of 16 reads in row order
-    assign writing = index < 7'd16;
-    assign row     = index[3:0];
-    assign pause   = !writing && row == 4'd0;
+    // access list: 16 writes, then rounds of the READ_ROWS reads in row order
+    assign writing = index < 16;
+    assign row     = writing ? 4'(index) : read_row(position);
+    assign pause   = !writing && position == 0;
     assign word    = {16{row[3]}};
 
     wire ready   = settle == START_CYCLES;
@@ -145,16 +172,18 @@ module retention_top #(
             else begin
                 if (check) begin
                     errors <= errors + 10'(bit_errors(dout & MASK, expected & MASK));
-                    if (in_round == 5'd15) begin
-                        in_round <= '0;
+                    if (in_round == PER_ROUND - 1) begin
+                        in_round <= 0;
                         reads    <= reads + 6'd1;
                     end else
-                        in_round <= in_round + 5'd1;
+                        in_round <= in_round + 1;
                 end
                 check    <= go && !writing;
                 expected <= word;
                 if (go) begin
-                    index <= index + 7'd1;
+                    index <= index + 1;
+                    if (!writing)
+                        position <= position == PER_ROUND - 1 ? 0 : position + 1;
                     phase <= 2'd1;
                 end else if (!pending)
                     done <= 1'b1;

@@ -1,4 +1,5 @@
 trip bench
+.include ../circuits/column.sp
 .include vref_table.inc
 .include read_bitline.inc
 
@@ -27,12 +28,20 @@ VVREF vref_source 0 {vref_level}
 RVREF vref_source vref 10k
 XCREF vref 0 cap_cmim w=17u l=17u
 
-* victim
+* victim: the column as the macro benches simulate it, with every word line low
+* The switch reaches the column's inner rbl by its flattened name, so that the column keeps the ports and
+* the netlist of the macro benches. A renamed rbl leaves the switch on a net of its own, and the bracket
+* then finds no decision and stops the run.
+* The write word lines are low, so that every storage node sits at HB through its write device. With the
+* storage nodes floating, a trial at sf stopped with a time step too small.
+VHB hb_source 0 {(0.6 + 0.05*hb_code)*vdd}
+RHB hb_source hb 1k
 VLEVEL0 level_source0 0 {vref_level}
 RLEVEL0 level_source0 level0 1k
-XSWITCH0 rbl0 preset level0 0 sg13_lv_nmos w=0.3u l=0.13u
-XBITLINE0 rbl0 0 vdd 0 read_bitline
-XLATCH0 sae rbl0 vref q0 vdd 0 sense_latch
+XSWITCH0 xvictim.rbl preset level0 0 sg13_lv_nmos w=0.3u l=0.13u
+XVICTIM 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 vdd hb 0 sae vref q0 vdd 0 column
 CQ0 q0 0 5f
 .nodeset v(q0)=0
 
@@ -170,33 +179,35 @@ while case lt cases
   alterparam fire = $&fire
   reset
 
-  * bracket of vref -+ 30 mV on the victim's preset level
-  let low = reference - 0.03
-  let high = reference + 0.03
+  * bracket of vref -+ 15 mV on rbl
+  * The switch injects charge as it opens, so rbl settles about 8 mV below the preset level. The first end
+  * allows for that, and the second is placed with the injection that the first one measures.
+  let low = reference - 0.015 + 0.008
   alter vlevel0 dc = $&low
   tran 100p 25.6n
-  meas tran rbl_bracket_low find v(rbl0) at=22.95n
+  meas tran rbl_bracket_low find v(xvictim.rbl) at=22.95n
   let rbl_low = rbl_bracket_low
   let q_low = v(q0)[length(v(q0)) - 1] gt (0.5 * supply)
   destroy all
+  let high = reference + 0.015 + (low - rbl_low)
   alter vlevel0 dc = $&high
   tran 100p 25.6n
-  meas tran rbl_bracket_high find v(rbl0) at=22.95n
+  meas tran rbl_bracket_high find v(xvictim.rbl) at=22.95n
   let rbl_high = rbl_bracket_high
   let q_high = v(q0)[length(v(q0)) - 1] gt (0.5 * supply)
   destroy all
   if q_low eq q_high
-    echo "Error: no decision at rbl = vref -+ 30 mV in case $&case"
+    echo "Error: no decision at rbl = vref -+ 15 mV in case $&case"
     quit 1
   end
 
-  * bisection, 8 halvings to 0.2 mV
+  * bisection, 7 halvings to 0.2 mV
   let step = 0
-  while step lt 8
+  while step lt 7
     let middle = (low + high) / 2
     alter vlevel0 dc = $&middle
     tran 100p 25.6n
-    meas tran rbl_trial find v(rbl0) at=22.95n
+    meas tran rbl_trial find v(xvictim.rbl) at=22.95n
     let q_end = v(q0)[length(v(q0)) - 1]
     * a trial still between the rails is in the metastable window and ends the bisection, as in the offset bench
     if (q_end gt (0.1 * supply)) & (q_end lt (0.9 * supply))
@@ -204,7 +215,7 @@ while case lt cases
       let high = middle
       let rbl_low = rbl_trial
       let rbl_high = rbl_trial
-      let step = 8
+      let step = 7
     else
       if (q_end gt (0.5 * supply)) eq q_low
         let low = middle

@@ -22,7 +22,7 @@ XH2N sample sae_late VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; nor pull-down
 * reference is held on a floating twin of the same capacitance, and the kick stays common mode. The held
 * reference also keeps the other 15 latches off this input and returns no charge to the vref bus.
 XSW VREF sample vlocal VSS sg13_lv_nmos w=0.3u l=0.13u ; small for little charge, still settles vlocal well within the 15 ns idle
-XCLOCAL vlocal VSS cap_cmim w=3.35u l=3.35u ; with the switch and the drawn wire on vlocal, balances 16 cells, predischarge and the drawn rbl wire (trip bench, extracted latch, typ)
+XCLOCAL vlocal VSS cap_cmim w=2.7u l=2.7u ; a mim moves -+10 % with the capacitor corner and rbl is mostly wire, so the drawing adds a 2 x 2 um metal2 to metal5 comb on vlocal, sized with it on the extracted column at five corners (trip bench); 2.7 um keeps this schematic, which has no wire, within 55 mV of a balanced input at typ
 XDUMMY RBL sample RBL VSS sg13_lv_nmos w=0.15u l=0.13u ; half the switch, gives rbl the charge the switch leaves on vlocal
 
 * input stage

@@ -167,3 +167,27 @@ Pattern run at slow stopping near its end
 
 Merged fingers widened the offset
    To cut the cost of the macro benches, Magic's netlist was reduced by dropping its shorted dummies and merging fingers on the same nets with the same sizes into one device with ``m`` (117 to 86 devices in the column). Nominal figures moved by no more than two steps of the trip bisection (0.5 mV), and the pattern bench read every bit right at every corner in 15 minutes a corner (17 minutes with only the dummies dropped and the 250 ps step cap), but in the CI run the offset sigma rose at every corner, from 3.3 to 5.1 mV to 4.3 to 6.5 mV over the same 40 samples. The kit divides the threshold and mobility spread by the square root of ``m`` times the area, but draws the width and length spread once an instance, so a device of four merged fingers carries twice the length spread of four fingers apart, and the rise suggests that at 0.3 um this spread is about as large as the threshold's. Only the shorted dummies are dropped now (``scripts/drop_dummies.py``), which leaves the mismatch as drawn: 5.28 mV at fast over 40 samples (a new draw, since the dummies no longer take draws) against 5.16 mV on Magic's netlist.
+
+Phantom diffusion on the latch's RBL dummy
+   Magic gives a MOS whose drain and source are one net the whole diffusion of that net as its source area. The latch's half-size dummy on RBL came out with as = 3.97 pm2 and ps = 49.7 um, about 4.9 fF at typ that is not drawn, and the latch in the extracted column tripped 7 to 13.5 mV away from the trip table, which had been measured on a stand-in bitline. ``scripts/reduce_netlist.py`` (formerly ``drop_dummies.py``) now gives such a device its drain's area and perimeter on both sides, one device in the column and one in the latch, and the trip bench bisects the latch on the extracted column itself.
+
+Local reference MIM that could not follow the capacitor corner
+   With the phantom diffusion gone and the victim on the extracted column, the trip point spread from -11.3 mV at slow to +5.0 mV at fast. In a scratch sweep with the local MIM replaced by a fixed capacitor of the same value the spread fell from 15.2 to 4.1 mV, so most of it was the MIM moving 10 % with the capacitor corner while RBL, mostly wire, does not. Part of vlocal's load is now a drawn Metal2 to Metal5 comb of 2 by 2 um beside a 2.7 um MIM, and the trip point lies between -6.97 and +6.00 mV. A 1.5 um MIM with a 2 by 4.35 um comb gave -3.75 to +3.12 mV, but the schematic latch, which cannot carry the comb (an ideal capacitor fails LVS), then sits beyond the offset test's bracket, and a wider comb widened the latch by 3.9 um.
+
+Trip bracket on the preset level
+   The kit switch that presets RBL injects charge as it opens, so RBL settles 7 to 10 mV below the preset level. A bracket of 15 mV on the level reached only about 5 mV above the reference at fast. The first end of the bracket now allows 8 mV, and the second is placed with the injection that the first one measured.
+
+Trip trial with floating storage nodes
+   At sf with the zeros background one trial stopped with a time step too small at node SAE while the victim column's storage nodes floated. The trip bench now holds the write word lines low, so every storage node sits at HB. A 50 ps step cap also ran through at three times the cost. The change moved the trip point by about 0.7 mV.
+
+Storage-node capacitance with the neighbours held
+   The model first decayed 8 to 9 % too slowly at fast. Its C_SN came from a 1 MHz current with the neighbouring storage nodes held, which counts the 0.27 fF coupling to each neighbour, while two zeros side by side decay together and draw no current from each other. C_SN is now measured with the neighbours moving along, and the coupling is added only for a neighbour that holds the other datum.
+
+Read table from rows preset low
+   The coarse read table of the model bench gave RBL 557 mV where the column shows 889 mV at the same storage-node level, because the other rows, preset low, clamped RBL through their read devices. A fine sweep with every row near the crossing now replaces the coarse points over its span.
+
+Written zero in the model
+   The model first started a written zero at 0.296 V against 0.255 V in the transistor run at fast. The level in the column is 0.278 V right after the write, falls 39 mV when the neighbouring row is written and rises 14 mV when WBL steps from ground to VDD. Written levels are now measured while WBL still holds the data, over three earlier levels, and the model applies the neighbour's write step and the WBL steps.
+
+Block decks at their default parameters
+   The model's block decks first ran at their template's defaults, because a later ``.param`` line wins and the template's came after the run's. The run's values now go just before the control section. In the same bench an ngspice note on standard error landed inside an echoed number at fs; standard error now goes to a file of its own, and both are checked.

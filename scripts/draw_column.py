@@ -170,12 +170,16 @@ def extent(row):
         return 0.06, 0.53
     if row[0] == "cmim":
         return 0.6, row[2] + 0.6
+    if row[0] == "comb":
+        return 0.3, row[2] + 0.3
     return 0.70, max(shapes_of(transistor(*row[:3]), "Activ").bbox().height() * layout.dbu + 0.3, 1.04)
 
 
 def width(row):
     if row[0] == "cmim":
         return row[1] + 1.2 + 0.21 + 1.7
+    if row[0] == "comb":
+        return row[1] + 0.3
     if row[0] in ("ntap", "ptap", "strap"):
         return 0.5
     return max(1.45, shapes_of(transistor(*row[:3]), "Activ").bbox().width() * layout.dbu + 0.3)
@@ -225,6 +229,32 @@ def capacitor_row(cell, trunks, width, length, top, bottom, x, y):
         trunks.lane(net, spot, lane)
 
 
+# interdigitated fingers on metal2 to metal5, the top net's from the upper bus and the bottom net's from the
+# lower one; both buses carry a via stack at every finger of their own net
+COMB_LAYERS = (2, 5)
+COMB_PITCH = 0.42
+
+
+def comb_row(cell, trunks, width, length, top, bottom, x, y):
+    count = int(round((width - 0.2) / COMB_PITCH)) + 1
+    low, high = y + 0.15, y + length - 0.15
+    for index in range(count):
+        finger = x + 0.1 + index * COMB_PITCH
+        own = bottom if index % 2 == 0 else top
+        start, stop = (low, high - 0.37) if own == bottom else (low + 0.37, high)
+        bus = low if own == bottom else high
+        for level in range(COMB_LAYERS[0], COMB_LAYERS[1] + 1):
+            rect(cell, f"Metal{level}", finger - 0.1, start, finger + 0.1, stop)
+            if level < COMB_LAYERS[1]:
+                square(cell, f"Via{level}", finger, bus, 0.19)
+    span = x + 0.1 + (count - 1) * COMB_PITCH
+    for level in range(COMB_LAYERS[0], COMB_LAYERS[1] + 1):
+        rect(cell, f"Metal{level}", x, low - 0.15, span + 0.1, low + 0.15)
+        rect(cell, f"Metal{level}", x, high - 0.15, span + 0.1, high + 0.15)
+    trunks.lane(bottom, x + 0.1, low)
+    trunks.lane(top, span, high)
+
+
 def tap_row(cell, trunks, well, net, x, y):
     if well == "n":
         rect(cell, "Activ", x, y, x + 0.5, y + 0.5)
@@ -252,6 +282,8 @@ def draw_rows(cell, trunks, rows, x, top):
             tap_row(cell, trunks, well, row[1], x, y)
         elif row[0] == "cmim":
             capacitor_row(cell, trunks, *row[1:], x, y)
+        elif row[0] == "comb":
+            comb_row(cell, trunks, *row[1:], x, y)
         else:
             mos_row(cell, trunks, *row, x, y)
         if well == "n":
@@ -323,7 +355,7 @@ def draw_half(trunks, rows, partner, x, start):
 
 
 def draw_sense_latch():
-    # device sizes (um) and nets: drain, gate, source; cmim: w, l, top plate, bottom plate
+    # device sizes (um) and nets: drain, gate, source; cmim: w, l, top plate, bottom plate; comb: w, l, upper and lower bus
     devices = {
         "XD1N": ("nmos", 0.6, 0.13, "sae_b", "SAE", "VSS"),
         "XD1P": ("pmos", 0.3, 0.5, "sae_b", "SAE", "VDD"),
@@ -338,7 +370,9 @@ def draw_sense_latch():
         "XH1N": ("nmos", 0.5, 0.13, "sample", "SAE", "VSS"),
         "XH2N": ("nmos", 0.5, 0.13, "sample", "sae_late", "VSS"),
         "XSW": ("nmos", 0.3, 0.13, "VREF", "sample", "vlocal"),
-        "XCLOCAL": ("cmim", 3.35, 3.35, "vlocal", "VSS"),
+        "XCLOCAL": ("cmim", 2.7, 2.7, "vlocal", "VSS"),
+        # part of vlocal's load is wire like rbl's, so that the two move closer together over the corners
+        "vlocal wire": ("comb", 2.0, 2.0, "vlocal", "VSS"),
         "XDUMMY": ("nmos", 0.15, 0.13, "RBL", "sample", "RBL"),
         "XMT": ("pmos", 3.0, 0.5, "tail", "run_b", "VDD"),
         "XTR": ("nmos", 1.0, 0.13, "tail", "run_b", "VSS"),
@@ -383,7 +417,7 @@ def draw_sense_latch():
             "ptap", ("XTR",), "XR1", "XN1", ("XN3", "XN4"), "strap n1", "strap gap", "strap n2", "XI1N", "ptap",
             "ntap", ("XEQ",), ("XP3", "XP4"), "strap o1", "strap gap", "strap o2", "XP5", "strap SAE", "XI1P",
             "strap set", "strap reset", "XA1P", "XA2P", "ntap", "XA1N", "XA2N", "strap Q", "strap qb", "ptap"]
-    above = ["XCLOCAL", "XSW", "XDUMMY", "ptap"]
+    above = ["vlocal wire", "XCLOCAL", "XSW", "XDUMMY", "ptap"]
     below = ["ptap", "XG1N", "XG2N", "XH2N", "XH1N", "XD2N", "XD1N", "ntap", "XD1P", "XD2P", "XH1P", "XH2P", "XG2P",
              "XG1P", "ntap"]
 

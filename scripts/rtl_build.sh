@@ -22,8 +22,11 @@ esac
 
 # The column, retention and access decks have cells in column 0 only. The
 # retention top compares column 0 by default, so its test sees the same mask.
+# Its rounds are those of the deck's clock bursts.
 build column_top pattern_top pattern_driver.sv -P "pattern_top.MASK=16'h0001"
-build retention_top retention_top retention_driver.sv
+rounds=$(sed -n 's/^\.csparam retention_rounds=\([0-9][0-9]*\)$/\1/p' "$root/benches/retention_clock.inc")
+[ -n "$rounds" ] || { echo "no retention_rounds in benches/retention_clock.inc" >&2; exit 1; }
+build retention_top retention_top retention_driver.sv -P "retention_top.ROUNDS=$rounds"
 build access_top access_top access_driver.sv -P "access_top.MASK=16'h0001"
 
 build window_top window_top window_driver.sv

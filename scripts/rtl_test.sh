@@ -126,7 +126,10 @@ done
 for top in column_top retention_top access_top; do
     grep -q '"MASK" .*C4<0000000000000001>;$' "$out/build/rtl/$top.vvp" 2>/dev/null || result=fail
 done
-verdict $result "build of the six bench tops, the column, retention and access tops with MASK = 16'h0001"
+rounds=$(sed -n 's/^\.csparam retention_rounds=\([0-9][0-9]*\)$/\1/p' benches/retention_clock.inc)
+built=$(sed -n 's/^.*"ROUNDS" .*C4<\([01]*\)>;$/\1/p' "$out/build/rtl/retention_top.vvp" 2>/dev/null)
+[ -n "$rounds" ] && [ -n "$built" ] && [ "$((2#$built))" = "$rounds" ] || result=fail
+verdict $result "build of the six bench tops, the column, retention and access tops with MASK = 16'h0001, retention rounds as its deck's clock"
 
 # column top, column 0 compared
 simulate column column_tb "$ctrl" "$driver" "$model" "$bench_case" tests/rtl/column_tb.sv || true
@@ -145,6 +148,8 @@ vvp -n "$out/retention.vvp" +extra >"$out/retention_extra.log" 2>&1 || true
 outcome retention_extra "retention top, 8 extra edges over the run"
 vvp -n "$out/retention.vvp" +reset_hold >"$out/retention_reset.log" 2>&1 || true
 outcome retention_reset "retention top, rst_n low over every stop, 8 extra edges in every burst"
+simulate retention_pair retention_pair_tb "$ctrl" benches/retention_driver.sv "$model" tests/rtl/retention_tb.sv || true
+outcome retention_pair "retention top, two rows a round"
 
 # access top
 simulate access access_tb "$ctrl" benches/access_driver.sv "$model" "$bench_case" tests/rtl/access_tb.sv || true

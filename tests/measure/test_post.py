@@ -12,23 +12,24 @@ from figures import MissingFigure, read_log  # noqa: E402
 from retention_post import retention  # noqa: E402
 from window_post import ONES, ZEROS, window  # noqa: E402
 
-HOLDS = [4, 100, 1000, 3000]
+HOLDS = [250, 1000, 1200, 1440, 1728, 2500]
 VDD = 1.32
 REF_MV = 150.0
 TRIP_MV = -40.0
 
 
-def retention_values(margins=None, wrong=(), trip_mv=TRIP_MV, default=200.0):
-    """Printed figures of one run; margins maps a row to its four margins, wrong lists (round, row) reads."""
+def retention_values(margins=None, wrong=(), trip_mv=TRIP_MV, default=200.0, holds=HOLDS, rows=range(16)):
+    """Printed figures of one run; margins maps a row to its margin at each hold, wrong lists (round, row) reads."""
     margins = margins or {}
-    values = {"vdd_level": VDD, "trip_cs": trip_mv}
-    for row in range(16):
+    values = {"vdd_level": VDD, "trip_cs": trip_mv, "retention_rounds": len(holds),
+              "retention_rows": sum(1 << row for row in rows)}
+    for row in rows:
         one = row >= 8
-        for index, hold in enumerate(HOLDS):
-            margin = margins.get(row, [default] * 4)[index]
+        for index, hold in enumerate(holds):
+            margin = margins.get(row, [default] * len(holds))[index]
             rbl = REF_MV + TRIP_MV - margin if one else REF_MV + TRIP_MV + margin
             bad = (index, row) in wrong
-            values[f"hold_us_{index}_{row}"] = hold + 0.02 * row
+            values[f"hold_us_{index}_{row}"] = hold
             values[f"rbl_mv_{index}_{row}"] = rbl
             values[f"ref_mv_{index}_{row}"] = REF_MV
             values[f"q_v_{index}_{row}"] = VDD if one != bad else 0.0
@@ -36,65 +37,110 @@ def retention_values(margins=None, wrong=(), trip_mv=TRIP_MV, default=200.0):
     return values
 
 
+def log_share(low, high, share):
+    return low * (high / low) ** share
+
+
 class Retention(unittest.TestCase):
     def test_crossing_in_log_time(self):
-        # 100 mV at 100 us and 20 mV at 1000 us cross 60 mV at the geometric mean
-        result = retention(retention_values({9: [150, 100, 20, 10]}))
-        self.assertAlmostEqual(result["retention_us"], math.sqrt(100.18 * 1000.18), places=6)
+        # 100 mV at 1200 us and 20 mV at 1440 us cross 60 mV at the geometric mean
+        result = retention(retention_values({9: [150, 150, 100, 20, 10, 5]}))
+        self.assertAlmostEqual(result["retention_us"], math.sqrt(1200 * 1440), places=6)
         self.assertEqual(result["retention_bound"], 0)
         self.assertEqual(result["retention_row"], 9)
+        self.assertEqual(result["retention_datum"], 1)
+        self.assertAlmostEqual(result["retention_bracket"], 1.2)
         self.assertEqual(result["errors"], 0)
 
     def test_known_share_and_halved_margins(self):
-        # 120 mV at 100 us and 20 mV at 1000 us: 60 mV lies 0.6 of the way in log time
-        margins = [300, 120, 20, 5]
-        self.assertAlmostEqual(retention(retention_values({0: margins}))["retention_us"], 100 * 10 ** 0.6, places=6)
+        # 120 mV at 1000 us and 20 mV at 1200 us: 60 mV lies 0.6 of the way in log time
+        margins = [300, 120, 20, 5, 5, 5]
+        result = retention(retention_values({0: margins}))
+        self.assertAlmostEqual(result["retention_us"], log_share(1000, 1200, 0.6), places=6)
+        self.assertEqual(result["retention_datum"], 0)
         halved = [value / 2 for value in margins]
-        self.assertAlmostEqual(retention(retention_values({0: halved}))["retention_us"], 100, places=6)
+        self.assertAlmostEqual(retention(retention_values({0: halved}))["retention_us"], 1000, places=6)
 
     def test_trip_point_sign_for_zero_and_one(self):
-        # 90 mV at 100 us and 50 mV at 1000 us from the trip point; read against vref alone, the
+        # 90 mV at 1000 us and 50 mV at 1200 us from the trip point; read against vref alone, the
         # same rbl gives the zero 40 mV less and the one 40 mV more
-        zero = retention_values({3: [200, 90, 50, 40]})
-        self.assertAlmostEqual(retention(zero)["retention_us"], 100.06 * (1000.06 / 100.06) ** 0.75, places=6)
+        zero = retention_values({3: [200, 90, 50, 40, 40, 40]})
+        self.assertAlmostEqual(retention(zero)["retention_us"], log_share(1000, 1200, 0.75), places=6)
         zero["trip_cs"] = 0.0
-        self.assertLess(retention(zero)["retention_us"], 100.06)
-        one = retention_values({12: [200, 90, 50, 40]})
-        self.assertAlmostEqual(retention(one)["retention_us"], 100.24 * (1000.24 / 100.24) ** 0.75, places=6)
+        self.assertLess(retention(zero)["retention_us"], 1000)
+        one = retention_values({12: [200, 90, 50, 40, 40, 40]})
+        self.assertAlmostEqual(retention(one)["retention_us"], log_share(1000, 1200, 0.75), places=6)
         one["trip_cs"] = 0.0
-        self.assertGreater(retention(one)["retention_us"], 1000.24)
+        self.assertEqual(retention(one)["retention_bound"], 1)
+        self.assertEqual(retention(one)["retention_us"], 2500)
+
+    def test_bracket_just_under_and_just_over_the_ratio(self):
+        holds = [250, 1000, 1249.9, 2500]
+        result = retention(retention_values({6: [200, 100, 20, 10]}, holds=holds))
+        self.assertEqual(result["retention_bound"], 0)
+        self.assertAlmostEqual(result["retention_us"], log_share(1000, 1249.9, 0.5), places=6)
+        holds = [250, 1000, 1250.1, 2500]
+        result = retention(retention_values({6: [200, 100, 20, 10]}, holds=holds))
+        self.assertEqual(result["retention_bound"], 1)
+        self.assertEqual(result["retention_us"], 1000)
+        self.assertEqual(result["retention_row"], 6)
+        self.assertAlmostEqual(result["retention_bracket"], 1.2501)
+
+    def test_wide_bracket_bound_against_a_later_interpolated_crossing(self):
+        # a zero that falls between 250 and 1000 us bounds the figure at 250 us, although a one
+        # crosses at an interpolated 1315 us
+        margins = {2: [200, 10, 5, 5, 5, 5], 13: [200, 200, 100, 20, 5, 5]}
+        result = retention(retention_values(margins))
+        self.assertEqual((result["retention_us"], result["retention_bound"], result["retention_row"]), (250, 1, 2))
+        margins = {2: [200, 200, 200, 200, 200, 200], 13: [200, 200, 100, 20, 5, 5]}
+        result = retention(retention_values(margins))
+        self.assertEqual((result["retention_bound"], result["retention_row"]), (0, 13))
+        self.assertAlmostEqual(result["retention_us"], math.sqrt(1200 * 1440), places=6)
 
     def test_earliest_cell_in_both_orders(self):
-        early = [150, 20, 10, 5]
-        late = [150, 150, 100, 20]
+        early = [150, 150, 20, 10, 5, 5]
+        late = [150, 150, 150, 100, 20, 5]
         first = retention(retention_values({2: early, 13: late}))
         second = retention(retention_values({2: late, 13: early}))
         self.assertEqual((first["retention_row"], second["retention_row"]), (2, 13))
-        self.assertLess(first["retention_us"], 100)
-        self.assertLess(second["retention_us"], 100)
+        self.assertEqual((first["retention_datum"], second["retention_datum"]), (0, 1))
+        self.assertAlmostEqual(first["retention_us"], log_share(1000, 1200, 90 / 130), places=6)
+        self.assertAlmostEqual(second["retention_us"], log_share(1000, 1200, 90 / 130), places=6)
         self.assertAlmostEqual(first["margin_last_mv"], 5)
         self.assertAlmostEqual(second["margin_first_mv"], 150)
 
     def test_no_crossing_is_a_lower_bound(self):
         result = retention(retention_values())
-        self.assertEqual(result["retention_us"], 3000)
+        self.assertEqual(result["retention_us"], 2500)
         self.assertEqual(result["retention_bound"], 1)
+        self.assertEqual(result["retention_bracket"], 0)
         self.assertEqual(result["errors"], 0)
 
     def test_first_read_under_the_limit_gives_zero(self):
-        self.assertEqual(retention(retention_values({5: [50, 200, 200, 200]}))["retention_us"], 0)
+        result = retention(retention_values({5: [50, 200, 200, 200, 200, 200]}))
+        self.assertEqual((result["retention_us"], result["retention_bound"]), (0, 1))
+
+    def test_two_cells_a_round(self):
+        holds = [1, 2, 4, 8, 8.8, 9.68, 16]
+        values = retention_values({4: [300, 300, 300, 300, 300, 300, 300], 12: [200, 200, 200, 200, 100, 20, 5]},
+                                  holds=holds, rows=(4, 12))
+        result = retention(values, ratio=1.1)
+        self.assertEqual((result["retention_row"], result["retention_datum"], result["retention_bound"]), (12, 1, 0))
+        self.assertAlmostEqual(result["retention_us"], log_share(8.8, 9.68, 0.5), places=6)
+        result = retention(values, ratio=1.09)
+        self.assertEqual((result["retention_us"], result["retention_bound"]), (8.8, 1))
 
     def test_wrong_read_before_the_crossing_ends_retention(self):
-        result = retention(retention_values({10: [150, 100, 20, 10]}, wrong=[(1, 4), (2, 4), (3, 10)]))
+        result = retention(retention_values({10: [150, 150, 100, 20, 10, 5]}, wrong=[(1, 4), (2, 4), (3, 10)]))
         self.assertEqual(result["errors"], 2)
-        self.assertAlmostEqual(result["retention_us"], 100.08)
+        self.assertEqual(result["retention_us"], 1000)
         self.assertEqual(result["retention_row"], 4)
         self.assertEqual(result["retention_bound"], 0)
 
     def test_wrong_read_after_the_crossing_is_no_error(self):
-        result = retention(retention_values({10: [150, 100, 20, 10]}, wrong=[(2, 10), (3, 10)]))
+        result = retention(retention_values({10: [150, 150, 100, 20, 10, 5]}, wrong=[(3, 10), (4, 10)]))
         self.assertEqual(result["errors"], 0)
-        self.assertAlmostEqual(result["retention_us"], math.sqrt(100.2 * 1000.2), places=6)
+        self.assertAlmostEqual(result["retention_us"], math.sqrt(1200 * 1440), places=6)
 
     def test_half_level_output_is_a_wrong_read(self):
         values = retention_values(wrong=[(0, 1)])
@@ -104,7 +150,7 @@ class Retention(unittest.TestCase):
     def test_missing_and_garbled_fail(self):
         broken = []
         values = retention_values()
-        del values["rbl_mv_3_15"]
+        del values["rbl_mv_5_15"]
         broken.append(values)
         values = retention_values()
         values["q_v_2_7"] = math.nan
@@ -118,7 +164,22 @@ class Retention(unittest.TestCase):
         values = retention_values()
         values["vdd_level"] = 1320
         broken.append(values)
-        # an unfinished run adds 16 for each round that the bench top did not finish
+        values = retention_values()
+        del values["retention_rounds"]
+        broken.append(values)
+        values = retention_values()
+        values["retention_rounds"] = 7
+        broken.append(values)
+        values = retention_values()
+        values["retention_rounds"] = 5.5
+        broken.append(values)
+        values = retention_values()
+        values["retention_rows"] = 0
+        broken.append(values)
+        values = retention_values(rows=(4, 12))
+        values["retention_rows"] = 0x1030
+        broken.append(values)
+        # an unfinished run adds every read of each round that the bench top did not finish
         values = retention_values(wrong=[(0, 1)])
         values["wrong_reads"] = 17
         broken.append(values)
@@ -184,7 +245,8 @@ class Log(unittest.TestCase):
             done = subprocess.run([sys.executable, str(ROOT / "scripts" / "retention_post.py"), str(path)],
                                   capture_output=True, text=True)
             self.assertEqual(done.returncode, 0)
-            self.assertIn("retention_us = 3000", done.stdout)
+            self.assertIn("retention_us = 2500", done.stdout)
+            self.assertIn("retention_bound = 1", done.stdout)
 
 
 if __name__ == "__main__":

@@ -71,6 +71,20 @@ def check_without_idle_case():
     assert pick(1, -3, 2, 0.5, cases=3) == (-3, None), "without the idle case the pick changed"
 
 
+def check_switch_reaches_victim_rbl():
+    victim = re.search(r"(?m)^(X\w+) (?:[^\n]*\n\+)*[^\n]* column$", BENCH)
+    assert victim, "the trip bench has no column instance"
+    inner = f"{victim.group(1).lower()}.rbl"
+    switch = re.search(r"(?m)^XSWITCH0 (\S+) ", BENCH)
+    assert switch and switch.group(1).lower() == inner, f"the preset switch is not on {inner}"
+    probes = re.findall(r"find v\(([^)]*)\)", BENCH)
+    assert probes and all(probe.lower() == inner for probe in probes), f"the bisection reads {set(probes)}, not {inner}"
+    column = (ROOT / "circuits/column.sp").read_text()
+    ports = re.search(r"(?ms)^\.subckt column (.*?)\n(?!\+)", column).group(1).replace("+", " ").split()
+    assert "RBL" not in ports, "rbl is a port of the column, so its flattened name no longer exists"
+    assert re.search(r"(?m)^XSA SAE RBL ", column), "the column's latch is not on rbl"
+
+
 def check_garbled_block_fails():
     try:
         pick("x", -3, 2, 0.5)
@@ -80,7 +94,7 @@ def check_garbled_block_fails():
 
 
 CHECKS = [check_worst_is_signed, check_both_orders, check_shift_against_idle, check_without_idle_case,
-          check_garbled_block_fails]
+          check_switch_reaches_victim_rbl, check_garbled_block_fails]
 
 if __name__ == "__main__":
     passed = failed = 0
