@@ -6,7 +6,8 @@
     bench_times.py report LOG      CPU minutes of each configuration and bench, with its number of runs
 
 Put DIR first on PATH for the command that is timed. A run is counted to the bench whose run folder
-(build/signoff/CONFIG/spec/BENCH/...) holds it, found in its working folder or in its arguments.
+(build/signoff/CONFIG/spec/BENCH/...) holds it, found in its working folder or in its arguments, and any other
+run (a test's, say) to one row of its own.
 """
 import os
 import re
@@ -70,7 +71,7 @@ def read(lines):
         if not match:
             raise ValueError(f"line {number} cannot be read: {line!r}")
         user, system, status, folder, arguments = match.groups()
-        key = bench_of(folder, arguments) or ("other", os.path.basename(folder) or "-")
+        key = bench_of(folder, arguments) or ("other", "runs outside signoff")
         entry = totals[key]
         entry[0] += float(user) + float(system)
         entry[1] += 1

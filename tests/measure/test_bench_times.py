@@ -32,6 +32,10 @@ class Read(unittest.TestCase):
         line = "1.00 1.00 0\t/ci/build/signoff/asaki/spec/trip/typ\t-b /ci/build/signoff/asaki/spec/access/typ/run.sp"
         self.assertEqual(read([line]), {("asaki", "access"): [2.0, 1, 0]})
 
+    def test_runs_outside_signoff_share_a_row(self):
+        lines = ["1.00 0.00 0\t/tmp/tmpa\t-b run.sp", "2.00 0.00 1\t/tmp/tmpb\t-b run.sp"]
+        self.assertEqual(read(lines), {("other", "runs outside signoff"): [3.0, 2, 1]})
+
     def test_garbled_line_fails(self):
         for bad in ["abc 1.0 0\t/x\t-b", "1.0 2.0\t/x\t-b", "Command terminated by signal 9"]:
             with self.assertRaises(ValueError):
