@@ -113,13 +113,14 @@ crossings: rtl $(DRAWN)
 KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # The kit's PCells load only inside the klayout binary, so the drawing needs it and PYTHON_EXE only renders the figure.
+# signoff/column.toml names the reduced netlists that this recipe makes, so the extraction runs with those names empty.
 column:
 	@command -v klayout >/dev/null || { echo "make column: klayout is not on PATH (KLayout 0.30 draws the column from the kit's PCells)"; exit 1; }
 	@"$(PYTHON_EXE)" -c "import klayout.lay" 2>/dev/null || { echo "make column: PYTHON_EXE ('$(PYTHON_EXE)') must name a Python with the klayout module, which renders doc/column_layout.png"; exit 1; }
 	@test -d "$(KLAYOUT_TECH)" || { echo "make column: no KLayout technology at $(KLAYOUT_TECH); set PDK_ROOT"; exit 1; }
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r scripts/draw_column.py -rd out=build/gds/column.gds
 	$(PYTHON_EXE) scripts/column_figure.py build/gds/column.gds doc/column_layout.png
-	signoff extract signoff/column.toml column sense_latch
+	signoff extract signoff/column.toml -D column_netlist= -D latch_netlist= column sense_latch
 	mkdir -p build/netlist
 	python3 scripts/reduce_netlist.py build/extracted/column.spice build/netlist/column.spice
 	python3 scripts/reduce_netlist.py build/extracted/sense_latch.spice build/netlist/sense_latch.spice
