@@ -65,13 +65,13 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
    * - R11
      - The pattern bench at five corners and the other benches may not fit the CI budget.
      - medium
-     - Every bench is timed and the times are kept in the README. The first cut took 394 CPU-minutes. Saving only measured nodes, a 10 us step in the retention holds, one latch in the column-level benches, the bench clock off the analog solver and the shorted dummies out of the simulated column bring the ngspice runs to about 282 CPU-minutes with the drawn column extracted in every macro bench, against the 200 planned (open item ``ci_budget``). Merging the drawn fingers into ``m`` was tried and withdrawn, because it widened the offset sigma.
-     - CI log; bench times in the README.
+     - Every bench is timed and the times are kept in the README. The first cut took 394 CPU-minutes. Saving only measured nodes, a 10 us step in the retention holds, one latch in the column-level benches, the bench clock off the analog solver and stopped in long holds, and the shorted dummies out of the simulated column bring the whole of ``.ci/run`` to 188.6 CPU-minutes, timed with ``/usr/bin/time`` on a clean clone, with the model bench and the trip bench on the extracted column included. Merging the drawn fingers into ``m`` was tried and withdrawn, because it widened the offset sigma.
+     - The timed CI run and its bench times in the README (``scripts/bench_times.py``).
    * - C1
      - Retention is shown for nominal cells, while the worst of 256 cells at fast leaks about 3 times the nominal current through MW's threshold spread.
      - medium
-     - The nominal retention at fast is far above 5 us (the stored one decays through MR's gate leakage and the zero through MW), so a factor of 3 keeps the worst cell above the limit. A mismatch run of the retention bench at fast is the covering case.
-     - Rows ``retention_mismatch`` and ``retention_mismatch_errors`` of the project's configuration: 16 fixed-seed samples of one column (256 cells) at fast, each cell read at four holds, the figure the earliest crossing of any cell.
+     - The nominal retention at fast is far above 5 us (the stored zero, leaking up through MW, sets it there), so a factor of 3 keeps the worst cell above the limit. A mismatch run of the retention bench at fast is the covering case.
+     - Rows ``retention_mismatch`` and ``retention_mismatch_errors`` of the project's configuration: 16 fixed-seed samples of one column (256 cells) at fast, each cell read in five rounds, the figure the earliest crossing of any cell or, where the crossing falls outside the fine reads, the last hold that read every cell right with 60 mV.
 
 The first cut was reviewed by reading its netlists and runs. None of these findings broke a binding row on the schematic, but each made a printed figure or claim untrue.
 
@@ -97,10 +97,52 @@ The first cut was reviewed by reading its netlists and runs. None of these findi
    * - F3
      - The retention bench read each cell once and interpolated between different cells, so a sample's figure came from 2 to 4 of its 16 cells.
      - medium
-     - Every cell is read at 4, 100, 1000 and 3000 us of hold, every read is checked, and the figure is the earliest crossing of any cell in log time.
+     - Every cell is read in every round, every read is checked, and the figure is the earliest crossing of any cell (see G3 for the rounds and the bracket).
      - Rows ``retention``, ``retention_errors``, ``retention_mismatch`` and ``retention_mismatch_errors``.
    * - F4
      - The sense latch had no cross-coupled pMOS pair and its losing branch conducted while SAE was high.
      - high
      - A two-stage StrongARM: a pMOS input pair integrates into two nodes, which drive an nMOS-input regenerating stage with both cross-coupled pairs and reset switches. No current flows after the decision. The input pair and the regenerating stage's input devices are sized so that sigma stayed under 5 mV on the schematic. Drawn and extracted, the latch carries 11 to 14 fF of wire on its inner nodes, and its decision takes 1.75 ns at slow (CI, slowest of 40 offset samples) against the 1.5 ns aim (open item ``latch_decision``).
      - Row ``sense_offset`` at the five corners (40 samples each); row ``read_access`` at slow.
+
+The drawn column was reviewed by reading its netlists, layout and runs and by scratch runs of single benches. None of these findings broke a binding row, but G1 to G4 made printed figures untrue or left the model nothing to agree with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - Magic gave the latch's half-size dummy on RBL, whose drain and source are both RBL, the whole diffusion of RBL (3.97 pm2, 49.7 um), about 4.3 to 4.9 fF that is not drawn, so the latch in the extracted column tripped 7 to 13.5 mV away from the trip table.
+     - high
+     - ``scripts/reduce_netlist.py`` gives a MOS whose drain and source are one net its drain's area and perimeter on both sides (one device in the column, one in the latch), with a test cell of known answer in ``tests/cases``.
+     - ``tests/pex``; the trip row on the extracted column (G2).
+   * - G2
+     - The trip bench bisected the latch on a stand-in bitline. On the drawn column the latch tripped at -11.1 mV at slow, outside the row, and a local MIM matched against wire could not follow the capacitor corner.
+     - high
+     - The trip bench bisects the latch of the extracted column as the macro benches simulate it, its RBL preset through a kit switch on the inner net, within 15 mV and seven halvings. The local node carries a 2.7 um MIM and a drawn comb, so that it moves with the corners as RBL's wire does. The other latches stay on stand-in bitlines, which moved the trip point by 0.0002 mV at typ against extracted columns.
+     - Project row ``trip`` at the five corners in CI; ``benches/trip_table.inc`` from the same bench.
+   * - G3
+     - At fast the zero's margin collapsed between 1.5 and 2 ms, and reads at 1 and 3 ms interpolated in log time printed 2315 us against 1664 us, 39 % long.
+     - high
+     - The retention bench reads all sixteen cells at 250, 1000, 1240, 1540 and 1910 us, interpolates only between reads within a hold ratio of 1.25, prints a lower bound otherwise, and names the row and datum that set the figure.
+     - Rows ``retention``, ``retention_bracketed``, ``retention_errors``, ``retention_mismatch`` and ``retention_mismatch_errors``; ``tests/measure``.
+   * - G4
+     - At typ, fs and slow the last read at 3 ms came before retention ended, so the model had nothing to agree with at three corners, and VREF 0.07 V at 1.08 V left a stored one at slow 11 mV above the end of retention.
+     - high
+     - A long-hold bench reads a zero and a one until both cross, coarse and then within a hold ratio of 1.092, with the bench clock and its guard oscillator stopped in the holds and the step capped at 0.1 % of the bracket. VREF is 0.14, 0.40 and 0.15 V at 1.08, 1.2 and 1.32 V, from the access margins on the extracted column.
+     - Row ``model_agreement`` at the five corners, whose transistor reference is this bench; ``make hbsweep``.
+   * - G5
+     - The latch takes 55 % of the column's area and its inner wire sets the 1.75 ns decision at slow.
+     - medium
+     - A compact latch placed by explicit coordinates in two banks, in a redraw once the specification is built.
+     - Open items ``latch_decision`` and ``column_pitch``.
+   * - G6
+     - No slip in the hold path fails a row, so a planted fault there proves nothing; the test mode counts wrong reads while retention ends at 60 mV; the stock fill puts decap cells in the controller.
+     - medium
+     - The planted fault that moves the model aims at a row with little headroom (the trip row or read access); the model's leakage table covers WBL at HB, at ground and at VDD for the stress hold; the tester screens margin by moving VREF 60 mV each way; the flow names fill cells only.
+     - The faults, the test-mode bench and the flow, which are not built yet (``signoff/pending``).

@@ -166,7 +166,7 @@ Pattern run at slow stopping near its end
    With the resized latch, the whole-macro pattern bench at slow stopped with a time step too small ("cause unrecorded") at 1.2913 us, in its 63rd of 64 accesses. It stops at the same time point every run, with ``itl4=100`` and with ``minbreak=1e-11`` too. A run that saved every node from 1284 ns shows no digital event near it: every Q is steady and the controller's last edge was 2.6 ns earlier. The eight latches of the odd columns were resetting together after SAE fell, with o2, the set-reset input and the reference switch's gate each moving 0.2 to 0.7 V in steps of 0.2 ns, and the next step would not converge at any size. ``trtol=5`` stops at the same point, so the step is not cut by truncation error. ``reltol=1e-4`` runs through with every bit right at twice the time steps, and so do step caps of 250 ps (about 16 % more steps than the stopped run would have taken to its end) and 200 ps. The pattern deck now caps its step at 250 ps. This goes round the stop rather than explaining it: the cause inside the solver is not traced. A netlist with the fingers merged also ran through, and the netlist with only the shorted dummies dropped stops at the same point as Magic's, to the same time step.
 
 Merged fingers widened the offset
-   To cut the cost of the macro benches, Magic's netlist was reduced by dropping its shorted dummies and merging fingers on the same nets with the same sizes into one device with ``m`` (117 to 86 devices in the column). Nominal figures moved by no more than two steps of the trip bisection (0.5 mV), and the pattern bench read every bit right at every corner in 15 minutes a corner (17 minutes with only the dummies dropped and the 250 ps step cap), but in the CI run the offset sigma rose at every corner, from 3.3 to 5.1 mV to 4.3 to 6.5 mV over the same 40 samples. The kit divides the threshold and mobility spread by the square root of ``m`` times the area, but draws the width and length spread once an instance, so a device of four merged fingers carries twice the length spread of four fingers apart, and the rise suggests that at 0.3 um this spread is about as large as the threshold's. Only the shorted dummies are dropped now (``scripts/drop_dummies.py``), which leaves the mismatch as drawn: 5.28 mV at fast over 40 samples (a new draw, since the dummies no longer take draws) against 5.16 mV on Magic's netlist.
+   To cut the cost of the macro benches, Magic's netlist was reduced by dropping its shorted dummies and merging fingers on the same nets with the same sizes into one device with ``m`` (117 to 86 devices in the column). Nominal figures moved by no more than two steps of the trip bisection (0.5 mV), and the pattern bench read every bit right at every corner in 15 minutes a corner (17 minutes with only the dummies dropped and the 250 ps step cap), but in the CI run the offset sigma rose at every corner, from 3.3 to 5.1 mV to 4.3 to 6.5 mV over the same 40 samples. The kit divides the threshold and mobility spread by the square root of ``m`` times the area, but draws the width and length spread once an instance, so a device of four merged fingers carries twice the length spread of four fingers apart, and the rise suggests that at 0.3 um this spread is about as large as the threshold's. Only the shorted dummies are dropped now (``scripts/drop_dummies.py``, since replaced by ``scripts/reduce_netlist.py``), which leaves the mismatch as drawn: 5.28 mV at fast over 40 samples (a new draw, since the dummies no longer take draws) against 5.16 mV on Magic's netlist.
 
 Phantom diffusion on the latch's RBL dummy
    Magic gives a MOS whose drain and source are one net the whole diffusion of that net as its source area. The latch's half-size dummy on RBL came out with as = 3.97 pm2 and ps = 49.7 um, about 4.9 fF at typ that is not drawn, and the latch in the extracted column tripped 7 to 13.5 mV away from the trip table, which had been measured on a stand-in bitline. ``scripts/reduce_netlist.py`` (formerly ``drop_dummies.py``) now gives such a device its drain's area and perimeter on both sides, one device in the column and one in the latch, and the trip bench bisects the latch on the extracted column itself.
@@ -191,3 +191,21 @@ Written zero in the model
 
 Block decks at their default parameters
    The model's block decks first ran at their template's defaults, because a later ``.param`` line wins and the template's came after the run's. The run's values now go just before the control section. In the same bench an ngspice note on standard error landed inside an echoed number at fs; standard error now goes to a file of its own, and both are checked.
+
+Bench top built for fewer rounds than the clock
+   The first run of the new retention schedule lost its last round, because the bench top was built for five rounds while the clock include held six. ``scripts/rtl_build.sh`` now takes the round count from the clock include, and a test checks that the two agree.
+
+Oscillator that did not pause
+   Lowering the frequency of ngspice's ``d_osc`` in a hold does not pause it: it times each edge from the last one, so after a hold at a low frequency the next edge was missed and the clock stuck, or it rose at once. The deck now sets a level in each hold whose half period ends exactly on the first edge after the hold, and over a test of 1 s with 21 restarts every edge fell within 1e-15 s of its grid, with the guard 30 ps ahead.
+
+Clock edge lost at the end of a run
+   The first edge after a long hold was lost when its burst was the last of the run, because ngspice drops events within about a millionth of the run's length of its end. The run now goes on for 2e-5 of its length after the last burst.
+
+Margins that moved with the stopped clock
+   At fast, 1000 us into the hold, the gated-oscillator bench read a zero's margin of 766 mV, and the bench with the clock stopped reads 837 mV with any step cap from 10 ns to 10 us. The cause is not known. The review's retention figures at fast (the collapse between 1.5 and 2 ms) came from the gated bench, and the stopped bench puts the crossing at 1690 us, close to the 1664 us that the review found with its reads.
+
+Step cap in the fine reads of the long-hold bench
+   At typ a cap of 74 us in the fine run gave 12200 us and a cap of 1 ms 11771 us, against 12337 us with the fine run capped at 0.1 % of its bracket (7.4 us) and 12334.9 us with 10 us everywhere. The fine run keeps the 0.1 % cap.
+
+Drawn column judged on Magic's netlist
+   With the local reference balanced against the corrected RBL, the drawn column's own sign-off, which still simulated Magic's netlist with the phantom diffusion, read 7 bits wrong at slow (first CI run of this version), while the same column bench on the reduced netlist read every bit right. The phantom 4.9 fF loads RBL against the local reference, so the input pair's kick lands unequally. ``signoff/column.toml`` now names the reduced netlists as the cells' extracted netlists, which signoff checks against the schematic, and ``make column`` runs the extraction with those names left empty, since the netlists that they name are made from it.

@@ -24,7 +24,7 @@ asaki-hold is a 256-bit gain-cell eDRAM macro for the IHP SG13G2 process, built 
 
 ## Results
 
-All figures are from transistor-level ngspice runs. Every bench of `signoff/asaki.toml` simulates the drawn column and its latch as extracted by signoff's Magic run (wire capacitance, layout of `make column`) with its shorted dummies left out (see Drawn column), and the other blocks as schematics, with the word-line wire estimated in the array. Unless a command is named, a figure comes from the CI run of `.ci/run` on a clean clone of commit 5b753f9 (`signoff run signoff/asaki.toml` and `signoff run signoff/column.toml`), and the corners are those of the locked limits.
+All figures are from transistor-level ngspice runs, except the model's, which come from its Icarus runs. Every bench of `signoff/asaki.toml` simulates the drawn column and its latch as extracted by signoff's Magic run (wire capacitance, layout of `make column`) and reduced (see Drawn column), and the other blocks as schematics, with the word-line wire estimated in the array. Unless a command is named, a figure comes from the CI run of `.ci/run` on a clean clone of commit a4fa5b9 (`signoff run signoff/asaki.toml` and `signoff run signoff/column.toml`), and the corners are those of the locked limits.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
@@ -33,17 +33,19 @@ All figures are from transistor-level ngspice runs. Every bench of `signoff/asak
 | pattern on one column with mismatch | 0 bit errors | 0 in each of 20 samples | typ | extracted column |
 | pattern on the drawn column (column_pattern) | 0 bit errors | 0 at typ, slow and fast, with zero DRC errors and an LVS match | typ, slow, fast | extracted, `signoff run signoff/column.toml` |
 | storage-node window | at least 0.3 V | 0.690 V at slow, 0.720 V at fs, 0.894 V at typ, 1.070 V at sf, 1.091 V at fast | all five | extracted column |
-| retention | at least 5 us | 2315 us, no wrong read | fast | extracted column |
-| retention, 16 mismatch samples (256 cells) | at least 5 us | 776 us at the least (776 to 2304 us), no wrong read in any sample | fast | extracted column |
-| retention at typical (stretch) | at least 200 us | over 3000 us (every cell held to the last read, so a lower bound) | typ | extracted column |
-| read access | at most 8 ns | 6.52 ns, margins 74 mV (one) and 180 mV (zero) | slow | extracted column |
-| sense offset sigma | at most 10 mV | 3.44 mV at slow, 3.70 at fs, 4.16 at typ, 4.79 at sf, 5.28 at fast (40 samples a corner); slowest decision 1.75 ns at slow | all five | extracted latch |
-| trip point in the array (project row) | within 10 mV | -0.44 mV at typ, -3.79 at slow, 4.51 at fast, 1.77 at sf, -1.09 at fs | all five | extracted latch |
+| retention | at least 5 us | 1689 us, set by the stored zero in row 1, between reads at 1540 and 1910 us (hold ratio 1.24), no wrong read | fast | extracted column |
+| retention, 16 mismatch samples (256 cells) | at least 5 us | 1024 to 1513 us in 15 samples, every one set by a stored zero; in sample 15 row 4 crosses between the reads at 250 and 1000 us, so it prints the lower bound 250 us; no wrong read in any sample | fast | extracted column |
+| retention at typical (stretch) | at least 200 us | at least 1910 us (every cell right at the last read, a lower bound); 12286 us, set by a stored one, on the long-hold reference of the model bench | typ | extracted column |
+| retention at the other corners | none | 4228 us at sf, 55456 us at fs, 127027 us at slow (long-hold reference of the model bench, bracketed within 1.095) | sf, fs, slow | extracted column |
+| read access | at most 8 ns | 6.51 ns, margins 141.8 mV (one) and 139.9 mV (zero) | slow | extracted column |
+| sense offset sigma | at most 10 mV | 3.03 mV at slow, 3.27 at fs, 3.48 at typ, 4.47 at sf, 4.94 at fast (40 samples a corner); slowest decision 1.80 ns at slow | all five | extracted latch |
+| trip point in the array (project row) | within 10 mV | -3.34 mV at typ, -6.97 at slow, 6.00 at fast, 1.27 at sf, -2.35 at fs | all five | latch in the extracted column |
+| model agreement | within 25 % | 0.36 % at fast, 0.67 at sf, 0.63 at typ, 1.14 at fs, 1.17 at slow | all five | model against the extracted column |
 | standby power | at most 1.5 uW | 0.76 uW without the controller | typ | extracted column, array only |
-| largest VDD-VNEG (oxide) | at most 1.6 V | 1.58 V at sf, 1.57 V at fast, 1.44 V at typ, 1.30 V at slow and fs; 1.594 V at slow process, 1.32 V, -40 C | all five, and the crossings | extracted column; window bench in CI, crossings by `make crossings` (window) |
-| write disturb (datasheet) | none | both data read right after at least 1500 opposite writes at fast and at sf (all 60 reads); 850 writes to the first wrong read of a stored zero at fast on the schematic of the first read path; refresh within 400 writes | fast, sf | extracted column, `make disturb` (outside CI) |
+| largest VDD-VNEG (oxide) | at most 1.6 V | 1.58 V at sf, 1.57 V at fast, 1.44 V at typ, 1.30 V at slow and fs; 1.594 V at slow process, 1.32 V, -40 C | all five, and the crossings | extracted column; window bench in CI, crossings by `make crossings` (window, earlier local reference) |
+| write disturb (datasheet) | none | both data read right after at least 1500 opposite writes at fast and at sf (all 60 reads); 850 writes to the first wrong read of a stored zero at fast on the schematic of the first read path; refresh within 400 writes | fast, sf | extracted column before the netlist reduction and the present local reference, `make disturb` (outside CI, not rerun) |
 
-The area of the drawn column is 4947.2 um2 (`column.area_um2`, drawn layout), and the macro is estimated below. The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Rows still open are listed in `signoff/pending` with their reasons, and CI prints that list.
+The area of the drawn column is 5000.2 um2 (`column.area_um2`, drawn layout), and the macro is estimated below. The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Rows still open are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Set-up
 
@@ -57,7 +59,7 @@ Run the tests of the logic, the bench top modules, the make variables and the be
 
     make test
 
-`make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column, and `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold reads of one column. `make column` draws the column into `build/gds/column.gds`, renders `doc/column_layout.png` and writes the reduced netlists of the column and the latch into `build/netlist/`, and `make pex` redraws it and runs the pattern at every corner and the retention benches, which simulate the extracted column in the array. `make trip`, `make disturb`, `make ioff`, `make vneg`, `make holdbias` and `make crossings` run the design benches described below. Every target stops on a variable outside its range, and `JOBS` (default 2) sets the cores that a target uses. `make model`, `make bist` and `make flow` stop with the name of the open item, since those parts are not built yet.
+A bench target on a fresh clone first draws and extracts the column (`make column`), since every bench simulates it. `make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column (about 84 CPU-minutes, from the CI bench times below). `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold reads of one column; a corner given alone runs at its own supply and temperature, and HB left out runs the chosen code. `make column` draws the column into `build/gds/column.gds`, renders `doc/column_layout.png` and writes the reduced netlists of the column and the latch into `build/netlist/`, and `make pex` redraws it and runs the pattern at every corner and the retention benches at fast and typ, which simulate the extracted column in the array (about 58 CPU-minutes). `make model` runs the model bench at the five corners. `make hbsweep` runs the long-hold retention of codes 3 to 7 at fast, typ and slow (about 70 CPU-minutes). `make trip`, `make disturb`, `make ioff`, `make vneg`, `make holdbias` and `make crossings` run the design benches described below. Every target checks its variables when make reads the Makefile, so a value outside its range stops it before anything is built, and `JOBS` (default 2) sets the cores that a target uses. `make bist` and `make flow` stop with the name of the open item, since those parts are not built yet.
 
 One bench at one corner, without the mismatch samples of the rows that read it, is run as
 
@@ -83,7 +85,7 @@ In hold every WWL is at VDD, every RWL and RBL at ground, and every WBL at HB. T
 | DIN[15:0], DOUT[15:0] | in, out | row data; DOUT is registered on the third rising edge after the one that samples RE |
 | BUSY | out | an access is in progress; the clock may stop only while it is low |
 | HB[2:0] | in, static | hold-bias tap, code 0 at 0.60 VDD to code 7 at 0.95 VDD in steps of 0.05 VDD; code 6 is the chosen one |
-| VREF | analog in | latch reference, 0.07 V below a supply of 1.14 V and 0.15 V above it (`benches/vref_table.inc`) |
+| VREF | analog in | latch reference, one value for each supply level: 0.14 V at 1.08 V, 0.40 V at 1.2 V, 0.15 V at 1.32 V (`benches/vref_table.inc`) |
 | TM_EN, TM_STRESS, WAIT[7:0] | in | retention test mode, not built yet (tie low) |
 | TM_DONE, TM_FAILS[8:0], TM_FIRST[7:0] | out | test results, held at 0 until the test mode is built |
 
@@ -98,14 +100,14 @@ In hold every WWL is at VDD, every RWL and RBL at ground, and every WBL at HB. T
 | write_driver | `circuits/write_driver.sp` | tristate inverter and a long-channel transmission gate to HB |
 | hold_ladder | `circuits/hold_ladder.sp` | 20 rhigh units, eight taps, three-level long-channel tree on HB[2:0], 50 fF decoupler |
 | rbl_predischarge | `circuits/rbl_predischarge.sp` | nMOS 0.3/0.13 um |
-| sense_latch | `circuits/sense_latch.sp` | two-stage StrongARM: VREF sampled onto a 3.35 x 3.35 um local MIM, pMOS input pair 6/0.3 um integrating into two nodes, nMOS-input regenerating stage (cross-coupled 4/0.3 and 2/0.3 um) with reset switches and an equaliser, NOR SR output latch |
+| sense_latch | `circuits/sense_latch.sp` | two-stage StrongARM: VREF sampled onto a 2.7 x 2.7 um local MIM and a drawn comb, pMOS input pair 6/0.3 um integrating into two nodes, nMOS-input regenerating stage (cross-coupled 4/0.3 and 2/0.3 um) with reset switches and an equaliser, NOR SR output latch |
 | line_buffers | `circuits/line_buffers.sp` | buffers of WEN, HOLD, PDIS and SAE; WEN falls and HOLD closes late |
 | column | `circuits/column.sp` | 16 cells, write driver, predischarge and latch; drawn by `scripts/draw_column.py` |
 | array | `circuits/array.sp` | 16 columns, 32 row drivers, wwl_boost, hold_ladder, 430 fF MIM on VREF |
 | asaki_hold | `circuits/asaki_hold.sp` | the array with its line buffers |
 | controller | `rtl/asaki_ctrl.sv` | decode and access timing, 49 flip-flops |
 
-The controller joins the analog macro in every bench through ngspice's d_cosim with Icarus, with 100 ps bridge edges and 1 kOhm on every output. Its clock comes from a gated digital oscillator (`benches/ctrl_bridges.inc`), so that no clock edge costs the analog solver a time step, with a guard breakpoint 30 ps ahead of each edge. The routed netlist of the controller will replace it once the flow exists.
+The controller joins the analog macro in every bench through ngspice's d_cosim with Icarus, with 100 ps bridge edges and 1 kOhm on every output. Its clock comes from a digital oscillator (`benches/ctrl_bridges.inc`), so that no clock edge costs the analog solver a time step, with a guard breakpoint 30 ps ahead of each edge. The frequency of both oscillators follows the deck's clock_on level. At VDD they run at 200 MHz, and in a hold the deck sets a level whose half period ends exactly on the first edge after the hold, so that neither runs an event there. A gated oscillator had cost about 0.7 CPU-s for each millisecond of hold. The routed netlist of the controller will replace it once the flow exists.
 
 ## Design notes
 
@@ -120,9 +122,33 @@ The length of MW was chosen from its off current at fast, 1.32 V and 85 C, with 
 
 The halo implants show at short lengths, where 0.2 um leaks more than 0.13 um with the bitline at the hold bias. Above 0.3 um the off current falls as 1/L. MW is 0.5 um long. A 1 um device would halve the off current, but the channel charge that it releases when the word line returns from VNEG lifts a written one 0.25 V above VDD at fast (1.57 V on MR's gate oxide) and doubles the data-dependent load on VNEG. In the hold runs at fast the stored one is limited by MR's gate leakage rather than by MW, so the longer device buys little retention.
 
-### Hold bias
+### Hold bias and retention
 
-Single-cell hold runs at fast (schematic, scratch decks that are not kept in the project) showed that the stored one decays through the gate leakage of MR into RWL and RBL at ground, and that only a bias close to VDD lets MW feed it back. With HB at 0.9 VDD the one is at 1.14 V after 100 us and the zero at 0.29 V; at 0.95 VDD the one holds at HB but the zero reaches 0.69 V by 100 us. Code 6 (0.90 VDD) is the chosen code. The retention bench writes zeros to rows 0 to 7 and ones to rows 8 to 15 of one column and reads all sixteen cells after 4, 100, 1000 and 3000 us of hold. Each cell's retention ends where its margin from the latch's trip point crosses 60 mV, interpolated in log time, or at a wrong read before that, and the figure is the earliest cell. The stored one sets it at fast, where it decays through MR's gate leakage, while the zero keeps several hundred millivolts of margin.
+In hold two leaks set retention, and HB trades one against the other. A stored zero leaks up through MW towards HB, so a lower HB holds it longer. A stored one leaks down through MR's gate into RWL and RBL at ground, and MW feeds it back from HB only where MW conducts enough, which it does at fast and hot. At fast a stored one therefore settles near HB, and HB must stay high enough for the one to keep MR off when RWL rises. Which datum ends retention depends on the corner. At fast and sf the stored zero sets it, leaking up towards HB until its read current no longer lifts RBL 60 mV past the trip point. At typ and at the cold corners (slow, fs) MW's feed dies away and the stored one sets it, falling below HB through MR's gate until its RBL comes within 60 mV of the trip point.
+
+The retention bench writes zeros to rows 0 to 7 and ones to rows 8 to 15 of one column and reads all sixteen cells in every round. Its rounds come at 250, 1000, 1240, 1540 and 1910 us of hold (`benches/retention_clock.inc`, written by `scripts/retention_schedule.py`), so that the nominal crossing at fast lies between two reads within a hold ratio of 1.25. Between rounds the bench clock and its guard oscillator are stopped, not gated, so a hold costs only the analog steps of the held column. A cell's retention ends where its margin from the latch's trip point falls below 60 mV, interpolated in log time only between two reads within a hold ratio of 1.25, or at a wrong read before that. Where the bracket is wider, the bench prints the last hold at which every cell still read right with 60 mV as a lower bound (`retention_bound = 1`). The figure is the earliest cell, and `retention_row` and `retention_datum` name the row and the stored value that set it. The project row `retention_bracketed` fails when the nominal figure at fast is only a bound.
+
+Retention at the cold corners ends after tens of milliseconds, where a read of all sixteen cells every 1.25 in hold time would cost hours. The long-hold bench `retention_long` (`scripts/retention_reference.py`, outside CI) reads two cells, the zero in row 5 and the one in row 8, which set retention in the sixteen-cell runs. It reads them at a hold ratio of 2 from 1 us to 1 s, and then again in a second run at a ratio of 1.092 around the first crossing, with its time step capped at 0.1 % of that bracket. A cap of 10 us everywhere moves the figure at typ by 0.02 % (12334.9 against 12337 us), while caps of 74 us and 1 ms in the fine run give 12200 and 11771 us. The model bench uses the same runs as its transistor reference. Figures of code 6 at the five corners (`signoff sim signoff/asaki.toml retention_long --corner typ,slow,fast,sf,fs --samples 0`, extracted column, every crossing bracketed within 1.092, no wrong read):
+
+| corner | retention (us) | set by |
+|---|---|---|
+| fast | 1666 | stored zero, row 5 |
+| sf | 4224 | stored zero, row 5 |
+| typ | 12296 | stored one, row 8 |
+| fs | 55641 | stored one, row 8 |
+| slow | 127120 | stored one, row 8 |
+
+The code was chosen by `make hbsweep`, which runs the long-hold bench for codes 3 to 7 at fast, typ and slow and prints the retention of each code and corner (`scripts/retention_sweep.py`). One code serves every corner, so the chosen code is the one whose worst corner holds longest. Every crossing below is bracketed within a hold ratio of 1.092, and in each run the other cell still read right at 1 s:
+
+| HB code (tap) | fast (us) | typ (us) | slow (us) | worst (us) |
+|---|---|---|---|---|
+| 3 (0.75 VDD) | 571, one | 11720, one | 127197, one | 571 |
+| 4 (0.80 VDD) | 582, one | 11717, one | 127725, one | 582 |
+| 5 (0.85 VDD) | 684, one | 11786, one | 127706, one | 684 |
+| 6 (0.90 VDD) | 1671, zero | 12330, one | 128157, one | 1671 |
+| 7 (0.95 VDD) | 211, zero | 21196, one | 128588, one | 211 |
+
+Codes 3 to 5 lose the stored one at fast within a millisecond, because it settles near HB and turns MR on when RWL rises, and code 7 loses the zero at fast within 211 us. Code 6 holds longest at its worst corner and is the chosen code (`benches/vref_table.inc`). The sweep ran on an earlier drawing of the local reference, whose trip points lay within 4 mV of the present ones. Code 6, run again on the present column, moved by under 1 % (the five-corner table above), and the other codes were not rerun.
 
 ### Hold-bias ladder
 
@@ -150,23 +176,27 @@ The kick is 0.21 VDD with the kick and fixed capacitors both MIM, so the ratio d
 | ff, 1.32 V, 85 C | -0.251 | 1.571 | 2.8 mV (1.1 %) |
 | ss, 1.08 V, -40 C | -0.224 | 1.304 | 3.6 mV (1.6 %) |
 
-The word line falls to 10 % within 0.34 ns in every case. The price is V0 at slow, 0.42 V for a zero written over a zero and 0.46 V in a write cut by reset against the 0.35 V budget (window bench, extracted column), which still leaves a window of 0.69 V. A zero written over a one ends at 0.43 V at slow, and VREF is lowered to 0.07 V at the low supply so that it still reads right.
+The word line falls to 10 % within 0.34 ns in every case. The price is V0 at slow, 0.42 V for a zero written over a zero and 0.46 V in a write cut by reset against the 0.35 V budget (window bench, extracted column), which still leaves a window of 0.69 V. A zero written over a one ends at 0.43 V at slow, where it still brings RBL to 0.27 V by the time SAE rises (access bench at slow), so it reads right with the reference of the low supply.
 
 ### Sense latch
 
 The latch is a two-stage StrongARM. A pMOS input pair (6/0.3 um, 1.8 um2 of gate) under a current-limiting tail integrates into two nodes, which drive the input devices (3/0.5 um) of an nMOS-input regenerating stage with both cross-coupled pairs (4/0.3 um nMOS, 2/0.3 um pMOS) and its reset switches. The input pair never stacks with a cross-coupled pair, so it stays saturated at ss, 1.08 V and -40 C, and the mismatch of the second stage reaches the input divided by the gain of the first. A pMOS on SAE equalises the two sources of the regenerating pair in reset, because in the drawing they carry 11 fF of wire each and otherwise kept the last decision into the next read. Buffers keep the NOR SR latch that holds Q off the regenerating nodes. No current flows after the decision or in reset.
 
-The input pair kicks both inputs up by about 0.45 V while it integrates, and RBL floats during a read. VREF is therefore sampled onto a local MIM that matches the read bitline, through a 0.3/0.13 um switch that opens as SAE rises and closes only after the tail has been emptied, with a half-size dummy on RBL. The kick stays common mode, the other latches' kicks never reach this latch's decision, and the 430 fF VREF bus moves under 1 mV. The trip point moves about 30 mV for each um of the MIM's side, and the MIM (3.35 by 3.35 um) is sized on the extracted latch against the drawn bitline, whose RBL carries 22 fF of wire (11 fF of it inside the latch) against 10 fF on the local node.
+The input pair kicks both inputs up by about 0.45 V while it integrates, and RBL floats during a read. VREF is therefore sampled onto a local node that matches the read bitline, through a 0.3/0.13 um switch that opens as SAE rises and closes only after the tail has been emptied, with a half-size dummy on RBL. The kick stays common mode, the other latches' kicks never reach this latch's decision, and the 430 fF VREF bus moves under 1 mV. RBL is mostly wire (22.7 fF of its 33.8 fF at typ, 11.7 fF of it inside the latch), while a MIM moves 10 % with the capacitor corner. The local node therefore carries a 2.7 by 2.7 um MIM and a drawn Metal2 to Metal5 comb of 2 by 2 um, which with the switch and the node's own wire give it 32.9 fF at typ, 33.9 fF at slow and 31.9 fF at fast against RBL's 34.0, 34.2 and 33.6 fF (small-signal, extracted). With the MIM alone matched at typ, the trip point spread 15 mV from slow to fast. The schematic latch cannot carry the comb, since an ideal capacitor fails LVS, so the schematic alone is off balance (+53 mV at typ on the offset bench's network), and every bench simulates the extracted latch.
 
-The trip point is RBL minus VREF at the victim's decision boundary with the other 15 latches reading ones, zeros and alternating. Its values are kept in `benches/trip_table.inc`, and CI checks them in the project row `trip`. `make trip` adds a run with the other latches idle and prints the shift that they cause. The offset bench bisects RBL against the sampled reference on a floating RBL of the column's capacitance, preset through a kit switch and released before SAE. A trial still between the rails 2.5 ns after SAE lies inside the latch's metastable window (about 0.1 mV at slow), and both bisections end on it. The drawn latch decides more slowly than its schematic, because of the wire on its inner nodes (open item `latch_decision`). Figures on the extracted latch from the CI run (trip bench one run a corner, offset bench 40 samples a corner with sigma as signoff takes it, over n - 1, and the decision of the slowest sample), with the shift from `make trip`:
+The trip point is RBL minus VREF at the victim's decision boundary with the other 15 latches reading ones, zeros and alternating. The trip bench bisects the latch of the extracted column as every macro bench simulates it, with its RBL preset through a kit switch that reaches the column's inner net by its flattened name, within a bracket of 15 mV and seven halvings. The other 15 latches sit on stand-in bitlines, because on extracted columns they moved the trip point by 0.0002 mV at typ (one scratch run, not kept) for 75 % more CPU. The values are kept in `benches/trip_table.inc`, and CI checks them in the project row `trip`. `make trip` adds a run with the other latches idle and prints the shift that they cause. The offset bench bisects RBL against the sampled reference on a floating RBL of the column's capacitance, preset through a kit switch and released before SAE. A trial still between the rails 2.5 ns after SAE lies inside the latch's metastable window (about 0.1 mV at slow), and both bisections end on it. The drawn latch decides more slowly than its schematic, because of the wire on its inner nodes (open item `latch_decision`). Figures from the CI run (trip bench one run a corner, the latch in the extracted column; offset bench 40 samples a corner on the extracted latch, with sigma as signoff takes it, over n - 1, and the decision of the slowest sample):
 
-| corner | trip point, worst background (mV) | shift by the other 15 latches (mV) | offset sigma, 40 samples (mV) | decision (ns) |
-|---|---|---|---|---|
-| typ | -0.44 | 0.71 | 4.16 | 1.23 |
-| slow | -3.79 | 0.47 | 3.44 | 1.75 |
-| fast | 4.51 | 0.23 | 5.28 | 0.95 |
-| sf | 1.77 | -0.24 | 4.79 | 1.08 |
-| fs | -1.09 | 0.71 | 3.70 | 1.44 |
+| corner | trip point, worst background (mV) | offset sigma, 40 samples (mV) | decision of the slowest sample (ns) |
+|---|---|---|---|
+| typ | -3.34 | 3.48 | 1.41 |
+| slow | -6.97 | 3.03 | 1.80 |
+| fast | 6.00 | 4.94 | 0.95 |
+| sf | 1.27 | 4.47 | 1.08 |
+| fs | -2.35 | 3.27 | 1.47 |
+
+The shift that the other 15 latches cause (`make trip`) was 0.2 to 0.9 mV on the earlier local reference and has not been run on the present one.
+
+The read margins and VREF at each supply level come from the access bench, a zero written over a one (the lowest zero) and a stored one, with the trip point of the table. VREF does not move RBL, so a margin moves one for one with it (at slow 0.12, 0.14 and 0.16 V gave the one 125.6, 145.6 and 165.6 mV and the zero 154.8, 134.8 and 114.8 mV). At 1.08 V a fresh zero brings RBL to 0.27 V at slow and 0.50 V at fs, and VREF is 0.14 V, leaning towards the zero because at the cold corners the stored one sets retention. At 1.2 V a zero reaches 0.82 V at typ, and VREF is 0.40 V, in the middle, where the stored one that sets retention at typ gains most. At 1.32 V VREF stays at 0.15 V, because at fast and sf the stored zero sets retention and write disturb, while the one keeps about 160 mV through the hold.
 
 ### Write disturb and refresh
 
@@ -187,7 +217,23 @@ The drawn column's figures are lower bounds from one nominal run a corner, witho
 
 ![column layout](doc/column_layout.png)
 
-`signoff/column.toml` checks DRC and LVS of the column and of the latch and runs the column bench on the extracted column at typ, slow and fast, and `signoff/asaki.toml` simulates the extracted column and latch in every macro bench and in the trip and offset benches. For those benches `make column` takes Magic's netlist (from `signoff extract`) and leaves out the 16 dummies whose four terminals sit on one net (`scripts/drop_dummies.py`): they carry no current and hold no charge between nodes, so the nominal window, retention, access and trip figures of the CI run of 5b753f9 are those of the CI run on Magic's netlist to every digit that signoff prints, and standby to five digits; the mismatch spread is the same, though each sample draws anew because the dummies no longer take draws. The column goes from 117 to 101 devices and the latch from 72 to 56. The drawn cells keep their dummies. Parallel fingers stay apart, because the kit draws the width and length spread once an instance, and merging them into `m` widened the offset sigma by a quarter (doc/failures.rst). `signoff/asaki.toml` names the reduced netlists as the cells' `extracted` netlists, and `signoff/column.toml` keeps judging the column on Magic's netlist as it is. The extracted RBL carries 22.1 fF of wire (11.0 fF of it inside the latch) and WBL 17.0 fF, where the first schematic estimate was 7.2 fF. `circuits/column_wire.sp` keeps the drawn wire outside the latch for the benches that load a latch with a modelled bitline. The column's area is 4947.2 um2 (24.5 by 201.6 um), of which the latch takes 2710.5 um2 (22.8 by 118.8 um), from signoff's `column.area_um2` and `sense_latch.area_um2` (drawn layout). The write driver and the latch are wider than the cell pitch, so sixteen columns side by side would take about 79,000 um2 plus the row drivers, the boost and the ladder, an estimate and not a drawn figure. The planted layout fault leaves out the Metal2 bridge of RBL between the cells and the predischarge, and LVS of the column catches it.
+`signoff/column.toml` checks DRC and LVS of the column and of the latch and runs the column bench on the extracted column at typ, slow and fast, and `signoff/asaki.toml` simulates the extracted column and latch in every macro bench and in the trip and offset benches. For those benches `make column` takes Magic's netlist (from `signoff extract`) and reduces it (`scripts/reduce_netlist.py`) in two ways. It leaves out the 16 dummies whose four terminals sit on one net, which carry no current and hold no charge between nodes, so the column goes from 117 to 101 devices and the latch from 72 to 56 with the same nominal figures and the same mismatch spread (each sample draws anew, since the dummies take no draws). And it gives a MOS whose drain and source are one net the area and perimeter of its drain on both sides. Magic gives such a device the whole diffusion of its net as its source area, and the latch's half-size dummy on RBL came out with 3.97 pm2 and 49.7 um, about 4.9 fF at typ that is not drawn (4.7 fF at fast, 5.1 fF at slow). That one device in the column and one in the latch change, RBL falls from 38.6 to 33.8 fF at typ, and on the earlier 3.35 um local MIM the trip point of the latch in the column fell from +9.0 to -4.5 mV at typ and from +2.7 to -11.3 mV at slow (a review's scratch runs with the phantom diffusion, the trip bench with the reduction). The drawn cells keep their dummies. Parallel fingers stay apart, because the kit draws the width and length spread once an instance, and merging them into `m` widened the offset sigma by a quarter (doc/failures.rst). Both `signoff/asaki.toml` and `signoff/column.toml` name the reduced netlists as the cells' `extracted` netlists, and signoff checks that they match the schematic. On Magic's netlist as it is the drawn column read 7 bits wrong at slow (CI run of 26226df), because the phantom diffusion loads RBL against the local reference. The extracted RBL carries 22.7 fF of wire (11.7 fF of it inside the latch) and WBL 17.0 fF, where the first schematic estimate was 7.2 fF. `circuits/column_wire.sp` keeps the drawn wire outside the latch for the benches that load a latch with a modelled bitline. The column's area is 5000.2 um2 (24.5 by 203.8 um), of which the latch takes 2759.8 um2 (22.8 by 121.0 um), from signoff's `column.area_um2` and `sense_latch.area_um2` (drawn layout). The write driver and the latch are wider than the cell pitch, so sixteen columns side by side would take about 80,000 um2 plus the row drivers, the boost and the ladder, an estimate and not a drawn figure. The planted layout fault leaves out the Metal2 bridge of RBL between the cells and the predischarge, and LVS of the column catches it.
+
+### Real-number model
+
+`model/asaki_model.sv` is a timed real-number SystemVerilog model of the 256 cells for Icarus, written as its equations: each storage node decays as dV/dt = I(V)/C_SN(V), with I(V) tabled for WBL at HB, at ground and at VDD, a write leaves the level that the write block run gives for the old level, and a read compares RBL(V) at SAE with VREF plus the trip point and answers after the read delay. `model/README.md` gives the equations, ports and parameters. The parameters sit in one include, `model_params.svh`, which the command bench `model` writes at each corner from its own block runs on the column as the macro benches simulate it (`benches/model/`): the leakage tables, C_SN and HB; sixteen reads of preset storage nodes through the row driver, predischarge and line buffers, the written levels and the WBL coupling; and a bisection of the latch on the column's RBL with its decision time. The committed `model/model_params.svh` is the include of a run at typ, so that the model compiles on its own. The bench then runs the model's retention in Icarus, runs the long-hold transistor reference at the same corner, and prints `model.retention_error_pct`, judged by the locked row `model_agreement`. The model finds retention by the bench's rule, the 60 mV crossing of the margin of the zero in row 5 and the one in row 8, interpolated in log time between reads 2 % apart.
+
+The model treats a neighbour that holds the other datum as held still, uses the leakage of one row for every row, decides at the static trip point, and leaves out the small disturbance of each read on the storage nodes. The transistor latch integrates an RBL that is still rising after SAE, so near the threshold it can decide the other way by a few tens of millivolts: at typ a stored one in the transistor reference read wrong with 34.7 mV of margin left, after its 60 mV crossing. Figures from the CI run (`signoff run signoff/asaki.toml`, model against the extracted column):
+
+| corner | model (us) | transistors (us) | error (%) | set by | C_SN (fF) | trip point in the block run (mV) | read delay (ns) |
+|---|---|---|---|---|---|---|---|
+| fast | 1671.3 | 1665.4 | 0.36 | stored zero, row 5 | 5.32 | 5.55 | 11.00 |
+| sf | 4200.3 | 4228.5 | 0.67 | stored zero, row 5 | 5.62 | 0.23 | 11.15 |
+| typ | 12363 | 12286 | 0.63 | stored one, row 8 | 5.62 | -3.59 | 11.48 |
+| fs | 56088 | 55456 | 1.14 | stored one, row 8 | 5.63 | -3.40 | 11.59 |
+| slow | 128513 | 127027 | 1.17 | stored one, row 8 | 5.92 | -7.35 | 11.91 |
+
+Every transistor reference bracketed its crossing within a hold ratio of 1.095, the model and the transistors agree on the cell and datum that end retention at every corner, and the bench refuses a reference that is only a bound. The read delay runs from the start of the read cycle to the latch's decision. The model's trip point comes from its own bisection with the other latches idle, within 1.1 mV of the trip table. The whole bench took 3.2 to 3.6 CPU-minutes a corner, of which the transistor reference, placed by the model's prediction, was 1.2 to 1.4.
 
 ### Crossings
 
@@ -205,21 +251,23 @@ Every window and trip figure lies within its row, every access read right, and t
 
 ## Bench times
 
-The CI run on a clean clone of commit 5b753f9 took 42 minutes of wall time on 8 cores. The CPU time of each ngspice run (one thread each) was read from the process table every 2 s while it ran, so a run is under-read by up to 2 s, which matters only for the offset bench, whose 200 runs also took 21.7 minutes of wall time in all:
+The whole of `.ci/run` on a clean clone of commit a4fa5b9, with an empty HOME and timed with `/usr/bin/time`, took 11,265 s of user and 52 s of system time, 188.6 CPU-minutes, and 27 minutes of wall time on 8 cores, against the plan's 200 CPU-minutes. The CPU time of each ngspice run (one thread each) comes from the run itself: `scripts/bench_times.py shim` put a wrapper first on PATH that ran every ngspice under `/usr/bin/time` and logged its user and system time, and `scripts/bench_times.py report` summed them by bench:
 
-| bench | what it runs | runs in CI | CPU of one run | CPU in CI |
+| bench | what it runs | runs in CI | CPU of one run | CPU in CI (min) |
 |---|---|---|---|---|
-| pattern | whole macro with 16 extracted columns, 64 accesses, step cap 250 ps | 5 | 16.5 to 17.9 min | 86.9 min |
-| retention | one extracted column, 16 writes and 64 reads over 3 ms | 18 | 2.6 to 3.9 min | 59.1 min |
-| column | one extracted column, 32 row drivers, 64 accesses | 20 | 2.4 to 3.2 min | 58.0 min |
-| trip | 16 extracted latches, three bisections | 5 | 6.2 to 6.8 min | 32.2 min |
-| offset | one extracted latch, bisection of up to 12 steps | 200 | 3 to 8 s | 17.8 min (21.7 min wall) |
-| window | one extracted column with neighbour cells on the written rows | 5 | 1.6 to 1.7 min | 8.2 min |
-| standby | whole macro, 16 writes, 8 us | 1 | 4.7 min | 4.7 min |
-| access | one extracted column, 21 accesses | 1 | 0.9 min | 0.9 min |
-| column (drawn), `signoff/column.toml` | Magic's netlist of the column at typ, slow and fast | 3 | 3.4 to 3.6 min | 10.6 min |
+| pattern | whole macro with 16 extracted columns, 64 accesses, step cap 250 ps | 5 | 10.1 to 10.9 min | 53.1 |
+| retention | one extracted column, 16 writes and five rounds of 16 reads, clock stopped in the holds | 18 | 2.0 to 2.4 min | 39.6 |
+| column | one extracted column, 32 row drivers, 64 accesses | 20 | 1.4 to 1.7 min | 30.9 |
+| trip | the latch in the extracted column and 15 latches on stand-in bitlines, three bisections | 5 | 3.4 to 3.7 min | 17.5 |
+| model | block runs on the column and the two-cell long-hold reference, five ngspice runs a corner | 25 | 15 to 83 s | 17.2 |
+| offset | one extracted latch, bisection of up to 12 steps | 200 | 2 to 6 s | 14.1 |
+| window | one extracted column with neighbour cells on the written rows | 5 | 61 to 68 s | 5.4 |
+| column (drawn), `signoff/column.toml` | reduced netlist of the column at typ, slow and fast | 3 | 94 to 98 s | 4.8 |
+| standby | whole macro, 16 writes, 8 us | 1 | 3.2 min | 3.2 |
+| access | one extracted column, 21 accesses | 1 | 40 s | 0.7 |
+| tests | ngspice runs of `make test` | 21 | under 2 s | 0.4 |
 
-The ngspice runs take about 282 CPU-minutes (with the offset bench's wall time), against the 200 that a 2-core machine allows within CI's 120 minutes (open item `ci_budget`); the drawing, extraction, DRC, LVS, Icarus runs and tests of CI were not timed. The PSP model's evaluation is about three quarters of a macro run (a `perf` profile of the pattern run at slow, not kept), so the time follows the number of devices and time steps. The bench clock no longer reaches the analog solver, which took 30 to 44 % of the time steps out of every co-simulated bench, and the shorted dummies of the drawn column are left out of the simulated netlist. The simulated column still has 101 devices against its schematic's 86 (the latch 56 against 41), because its matched devices are drawn as separate fingers, and merging those into `m` widened the mismatch (doc/failures.rst).
+The ngspice runs take 186.9 CPU-minutes of the 188.6, and the drawing, extraction, DRC, LVS, Icarus runs and Python of CI the rest. A 2-core machine would therefore take about 95 minutes of CI's 120. The figures of earlier versions came from sampling the process table every 2 s under load and overstated the runs; a run of `.ci/run` at 4b88d54 timed the same way took 196 CPU-minutes. The PSP model's evaluation is about three quarters of a macro run (a `perf` profile of the pattern run at slow, not kept), so the time follows the number of devices and time steps. The model bench adds 17 CPU-minutes, and the retention bench reads five rounds where it read four. The simulated column has 101 devices against its schematic's 86 (the latch 56 against 41), because its matched devices are drawn as separate fingers, and merging those into `m` widened the mismatch (doc/failures.rst).
 
 ## Directory
 
@@ -227,8 +275,9 @@ The ngspice runs take about 282 CPU-minutes (with the offset bench's wall time),
 |---|---|
 | `circuits/` | one SPICE subcircuit a block |
 | `rtl/` | the controller |
-| `benches/` | ngspice decks, their includes, the SystemVerilog bench tops run through d_cosim, and the configuration of the crossings |
-| `scripts/` | drawing of the column and its figure, reduction of its extracted netlist, build of the bench tops, RTL test runner, post-processing of the window and retention figures, checks of the make variables |
-| `tests/` | Icarus tests of the controller and bench tops, tests of the offset and trip bisections, of the post-processing, of the decoded error counts, of the netlist reduction and of the make variables; `tests/cases/` holds the planted layout fault and the netlist reduction's test cell |
+| `model/` | the real-number model, its retention testbench and the committed include of a run at typ |
+| `benches/` | ngspice decks, their includes, the SystemVerilog bench tops run through d_cosim, the model's block decks (`benches/model/`) and the configuration of the crossings |
+| `scripts/` | drawing of the column and its figure, reduction of its extracted netlist, build of the bench tops, RTL test runner, post-processing of the window and retention figures, the retention schedule, long-hold reference and code sweep, the model bench, checks of the make variables, and the timer of the bench runs |
+| `tests/` | Icarus tests of the controller, the bench tops and the model, tests of the offset and trip bisections, of the post-processing and retention rule, of the model's tables and fits, of the decoded error counts, of the netlist reduction, of the bench timer and of the make variables; `tests/cases/` holds the planted layout fault and the test cells of the netlist reduction and the model bench |
 | `signoff/` | the sign-off configurations of the macro and of the drawn column, the copies of the locked limits and the list of open items |
 | `doc/` | the design review table, the notes on design failures and the layout figure (generated by `make column`) |
