@@ -120,7 +120,7 @@ The length of MW was chosen from its off current at fast, 1.32 V and 85 C, with 
 | I_off, bitline at 0 V (pA) | 705 | 428 | 236 | 119 | 80 | 54 | 36 | 27 | 18 |
 | I_off, bitline at 0.85 VDD (pA) | 312 | 340 | 218 | 116 | 78 | 53 | 35 | 27 | 18 |
 
-The halo implants show at short lengths, where 0.2 um leaks more than 0.13 um with the bitline at the hold bias. Above 0.3 um the off current falls as 1/L. MW is 0.5 um long. A 1 um device would halve the off current, but the channel charge that it releases when the word line returns from VNEG lifts a written one 0.25 V above VDD at fast (1.57 V on MR's gate oxide) and doubles the data-dependent load on VNEG. In the hold runs at fast the stored one is limited by MR's gate leakage rather than by MW, so the longer device buys little retention.
+The halo implants show at short lengths, where 0.2 um leaks more than 0.13 um with the bitline at the hold bias. Above 0.3 um the off current falls as 1/L. MW is 0.5 um long. A 1 um device would halve the off current, but the channel charge that it releases when the word line returns from VNEG lifts a written one 0.25 V above VDD at fast (1.57 V on MR's gate oxide) and doubles the data-dependent load on VNEG. At fast the stored zero, leaking up through MW towards HB, sets retention, so a 1 um device would lengthen it, but retention at fast is already more than 300 times its limit.
 
 ### Hold bias and retention
 
@@ -182,7 +182,7 @@ The word line falls to 10 % within 0.34 ns in every case. The price is V0 at slo
 
 The latch is a two-stage StrongARM. A pMOS input pair (6/0.3 um, 1.8 um2 of gate) under a current-limiting tail integrates into two nodes, which drive the input devices (3/0.5 um) of an nMOS-input regenerating stage with both cross-coupled pairs (4/0.3 um nMOS, 2/0.3 um pMOS) and its reset switches. The input pair never stacks with a cross-coupled pair, so it stays saturated at ss, 1.08 V and -40 C, and the mismatch of the second stage reaches the input divided by the gain of the first. A pMOS on SAE equalises the two sources of the regenerating pair in reset, because in the drawing they carry 11 fF of wire each and otherwise kept the last decision into the next read. Buffers keep the NOR SR latch that holds Q off the regenerating nodes. No current flows after the decision or in reset.
 
-The input pair kicks both inputs up by about 0.45 V while it integrates, and RBL floats during a read. VREF is therefore sampled onto a local node that matches the read bitline, through a 0.3/0.13 um switch that opens as SAE rises and closes only after the tail has been emptied, with a half-size dummy on RBL. The kick stays common mode, the other latches' kicks never reach this latch's decision, and the 430 fF VREF bus moves under 1 mV. RBL is mostly wire (22.7 fF of its 33.8 fF at typ, 11.7 fF of it inside the latch), while a MIM moves 10 % with the capacitor corner. The local node therefore carries a 2.7 by 2.7 um MIM and a drawn Metal2 to Metal5 comb of 2 by 2 um, which with the switch and the node's own wire give it 32.9 fF at typ, 33.9 fF at slow and 31.9 fF at fast against RBL's 34.0, 34.2 and 33.6 fF (small-signal, extracted). With the MIM alone matched at typ, the trip point spread 15 mV from slow to fast. The schematic latch cannot carry the comb, since an ideal capacitor fails LVS, so the schematic alone is off balance (+53 mV at typ on the offset bench's network), and every bench simulates the extracted latch.
+The input pair kicks both inputs up by about 0.45 V while it integrates, and RBL floats during a read. VREF is therefore sampled onto a local node that matches the read bitline, through a 0.3/0.13 um switch that opens as SAE rises and closes only after the tail has been emptied, with a half-size dummy on RBL. The kick stays common mode, the other latches' kicks never reach this latch's decision, and the 430 fF VREF bus moves under 1 mV. RBL is mostly wire (22.7 fF of its 33.8 fF at typ, 11.7 fF of it inside the latch), while a MIM moves 10 % with the capacitor corner. The local node therefore carries a 2.7 by 2.7 um MIM and a drawn Metal2 to Metal5 comb of 2 by 2 um, which with the switch and the node's own wire give it 32.9 fF at typ, 33.9 fF at slow and 31.9 fF at fast against RBL's 34.0, 34.2 and 33.6 fF (small-signal, extracted column, scratch AC runs that were not kept). With the MIM alone matched at typ, the trip point spread 15 mV from slow to fast (trip bench on the extracted column with the earlier 3.35 um MIM). The schematic latch cannot carry the comb, since an ideal capacitor fails LVS, so the schematic alone is off balance (+53 mV at typ on the offset bench's network, a scratch run that was not kept), and every bench simulates the extracted latch.
 
 The trip point is RBL minus VREF at the victim's decision boundary with the other 15 latches reading ones, zeros and alternating. The trip bench bisects the latch of the extracted column as every macro bench simulates it, with its RBL preset through a kit switch that reaches the column's inner net by its flattened name, within a bracket of 15 mV and seven halvings. The other 15 latches sit on stand-in bitlines, because on extracted columns they moved the trip point by 0.0002 mV at typ (one scratch run, not kept) for 75 % more CPU. The values are kept in `benches/trip_table.inc`, and CI checks them in the project row `trip`. `make trip` adds a run with the other latches idle and prints the shift that they cause. The offset bench bisects RBL against the sampled reference on a floating RBL of the column's capacitance, preset through a kit switch and released before SAE. A trial still between the rails 2.5 ns after SAE lies inside the latch's metastable window (about 0.1 mV at slow), and both bisections end on it. The drawn latch decides more slowly than its schematic, because of the wire on its inner nodes (open item `latch_decision`). Figures from the CI run (trip bench one run a corner, the latch in the extracted column; offset bench 40 samples a corner on the extracted latch, with sigma as signoff takes it, over n - 1, and the decision of the slowest sample):
 
@@ -196,7 +196,7 @@ The trip point is RBL minus VREF at the victim's decision boundary with the othe
 
 The shift that the other 15 latches cause (`make trip`) was 0.2 to 0.9 mV on the earlier local reference and has not been run on the present one.
 
-The read margins and VREF at each supply level come from the access bench, a zero written over a one (the lowest zero) and a stored one, with the trip point of the table. VREF does not move RBL, so a margin moves one for one with it (at slow 0.12, 0.14 and 0.16 V gave the one 125.6, 145.6 and 165.6 mV and the zero 154.8, 134.8 and 114.8 mV). At 1.08 V a fresh zero brings RBL to 0.27 V at slow and 0.50 V at fs, and VREF is 0.14 V, leaning towards the zero because at the cold corners the stored one sets retention. At 1.2 V a zero reaches 0.82 V at typ, and VREF is 0.40 V, in the middle, where the stored one that sets retention at typ gains most. At 1.32 V VREF stays at 0.15 V, because at fast and sf the stored zero sets retention and write disturb, while the one keeps about 160 mV through the hold.
+The read margins and VREF at each supply level come from the access bench, a zero written over a one (the lowest zero) and a stored one, with the trip point of the table. VREF does not move RBL, so a margin moves one for one with it (in access runs at slow with `--at vref_level`, kept only in their run folders, 0.12, 0.14 and 0.16 V gave the one 125.6, 145.6 and 165.6 mV and the zero 154.8, 134.8 and 114.8 mV). At 1.08 V a fresh zero brings RBL to 0.27 V at slow and 0.50 V at fs, and VREF is 0.14 V, leaning towards the zero because at the cold corners the stored one sets retention. At 1.2 V a zero reaches 0.82 V at typ, and VREF is 0.40 V, in the middle, where the stored one that sets retention at typ gains most. At 1.32 V VREF stays at 0.15 V, because at fast and sf the stored zero sets retention and write disturb, while the one keeps about 160 mV through the hold.
 
 ### Write disturb and refresh
 
@@ -217,7 +217,7 @@ The drawn column's figures are lower bounds from one nominal run a corner, witho
 
 ![column layout](doc/column_layout.png)
 
-`signoff/column.toml` checks DRC and LVS of the column and of the latch and runs the column bench on the extracted column at typ, slow and fast, and `signoff/asaki.toml` simulates the extracted column and latch in every macro bench and in the trip and offset benches. For those benches `make column` takes Magic's netlist (from `signoff extract`) and reduces it (`scripts/reduce_netlist.py`) in two ways. It leaves out the 16 dummies whose four terminals sit on one net, which carry no current and hold no charge between nodes, so the column goes from 117 to 101 devices and the latch from 72 to 56 with the same nominal figures and the same mismatch spread (each sample draws anew, since the dummies take no draws). And it gives a MOS whose drain and source are one net the area and perimeter of its drain on both sides. Magic gives such a device the whole diffusion of its net as its source area, and the latch's half-size dummy on RBL came out with 3.97 pm2 and 49.7 um, about 4.9 fF at typ that is not drawn (4.7 fF at fast, 5.1 fF at slow). That one device in the column and one in the latch change, RBL falls from 38.6 to 33.8 fF at typ, and on the earlier 3.35 um local MIM the trip point of the latch in the column fell from +9.0 to -4.5 mV at typ and from +2.7 to -11.3 mV at slow (a review's scratch runs with the phantom diffusion, the trip bench with the reduction). The drawn cells keep their dummies. Parallel fingers stay apart, because the kit draws the width and length spread once an instance, and merging them into `m` widened the offset sigma by a quarter (doc/failures.rst). Both `signoff/asaki.toml` and `signoff/column.toml` name the reduced netlists as the cells' `extracted` netlists, and signoff checks that they match the schematic. On Magic's netlist as it is the drawn column read 7 bits wrong at slow (CI run of 26226df), because the phantom diffusion loads RBL against the local reference. The extracted RBL carries 22.7 fF of wire (11.7 fF of it inside the latch) and WBL 17.0 fF, where the first schematic estimate was 7.2 fF. `circuits/column_wire.sp` keeps the drawn wire outside the latch for the benches that load a latch with a modelled bitline. The column's area is 5000.2 um2 (24.5 by 203.8 um), of which the latch takes 2759.8 um2 (22.8 by 121.0 um), from signoff's `column.area_um2` and `sense_latch.area_um2` (drawn layout). The write driver and the latch are wider than the cell pitch, so sixteen columns side by side would take about 80,000 um2 plus the row drivers, the boost and the ladder, an estimate and not a drawn figure. The planted layout fault leaves out the Metal2 bridge of RBL between the cells and the predischarge, and LVS of the column catches it.
+`signoff/column.toml` checks DRC and LVS of the column and of the latch and runs the column bench on the extracted column at typ, slow and fast, and `signoff/asaki.toml` simulates the extracted column and latch in every macro bench and in the trip and offset benches. For those benches `make column` takes Magic's netlist (from `signoff extract`) and reduces it (`scripts/reduce_netlist.py`) in two ways. It leaves out the 16 dummies whose four terminals sit on one net, which carry no current and hold no charge between nodes, so the column goes from 117 to 101 devices and the latch from 72 to 56 with the same nominal figures and the same mismatch spread (each sample draws anew, since the dummies take no draws). And it gives a MOS whose drain and source are one net the area and perimeter of its drain on both sides. Magic gives such a device the whole diffusion of its net as its source area, and the latch's half-size dummy on RBL came out with 3.97 pm2 and 49.7 um, about 4.9 fF at typ that is not drawn (4.7 fF at fast, 5.1 fF at slow). That one device in the column and one in the latch change, RBL falls from 38.6 to 33.8 fF at typ (scratch AC runs, not kept), and on the earlier 3.35 um local MIM the trip point of the latch in the column fell from +9.0 to -4.5 mV at typ and from +2.7 to -11.3 mV at slow (a review's scratch runs with the phantom diffusion, the trip bench with the reduction). The drawn cells keep their dummies. Parallel fingers stay apart, because the kit draws the width and length spread once an instance, and merging them into `m` widened the offset sigma by a quarter (doc/failures.rst). Both `signoff/asaki.toml` and `signoff/column.toml` name the reduced netlists as the cells' `extracted` netlists, and signoff checks that they match the schematic. On Magic's netlist as it is the drawn column read 7 bits wrong at slow (CI run of 26226df), because the phantom diffusion loads RBL against the local reference. The extracted RBL carries 22.7 fF of wire (11.7 fF of it inside the latch) and WBL 17.0 fF, where the first schematic estimate was 7.2 fF. `circuits/column_wire.sp` keeps the drawn wire outside the latch for the benches that load a latch with a modelled bitline. The column's area is 5000.2 um2 (24.5 by 203.8 um), of which the latch takes 2759.8 um2 (22.8 by 121.0 um), from signoff's `column.area_um2` and `sense_latch.area_um2` (drawn layout). The write driver and the latch are wider than the cell pitch, so sixteen columns side by side would take about 80,000 um2 plus the row drivers, the boost and the ladder, an estimate and not a drawn figure. The planted layout fault leaves out the Metal2 bridge of RBL between the cells and the predischarge, and LVS of the column catches it.
 
 ### Real-number model
 
@@ -237,17 +237,17 @@ Every transistor reference bracketed its crossing within a hold ratio of 1.095, 
 
 ### Crossings
 
-The design benches were run once at the crossings that the specification's ranges allow, outside CI (`make crossings`, drawn column and latch extracted, corners in `benches/crossings.toml`). The window, retention, access, trip and offset figures are from this version of the design; the hold-bias and VNEG figures come from the schematic blocks, which have not changed since they were run:
+The design benches were run once at the crossings that the specification's ranges allow, outside CI (corners in `benches/crossings.toml`, drawn column and latch extracted and reduced). The window, retention, access, trip and offset figures below come from `signoff sim benches/crossings.toml BENCH` on commit f881705, the same benches that `make crossings` runs, with ten offset samples a crossing. The hold-bias and VNEG figures come from the schematic blocks, which have not changed since `make crossings` ran them on an earlier version:
 
-| crossing | process, supply, temperature, passives | window (V) | retention (us) | read access (ns), margins one and zero (mV) | trip point, worst background (mV) | shift by the other latches (mV) | offset sigma, 10 samples (mV) | HB error after a burst (mV) | VDD-VNEG, worst data (V) |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_hv_cold | ss, 1.32 V, -40 C, wcs | 0.954 | over 3000 | 5.94, 157 and 848 | -3.28 | 0.94 | 5.77 | 4.0 | 1.594 |
-| ff_lv_hot | ff, 1.08 V, 85 C, bcs | 0.849 | 670 | 6.14, 83 and 635 | 4.63 | 0.93 | 6.99 | 0.1 | 1.291 |
-| ff_cold | ff, 1.32 V, -40 C, bcs | 1.083 | 2804 | 5.69, 165 and 722 | 2.01 | 0.70 | 6.46 | 0.2 | 1.580 |
-| ss_bcs | ss, 1.08 V, -40 C, bcs | 0.691 | over 3000 | 6.52, 74 and 144 | 0.04 | 0.59 | 5.34 | 0.2 | 1.294 |
-| ff_wcs | ff, 1.32 V, 85 C, wcs | 1.094 | 2443 | 5.80, 166 and 644 | 0.60 | 0.23 | 7.38 | 1.6 | 1.582 |
+| crossing | process, supply, temperature, passives | window (V) | retention (us) | read access (ns), margins one and zero (mV) | trip point, worst background (mV) | offset sigma, 10 samples (mV) | HB error after a burst (mV) | VDD-VNEG, worst data (V) |
+|---|---|---|---|---|---|---|---|---|
+| ss_hv_cold | ss, 1.32 V, -40 C, wcs | 0.954 | at least 1910 | 5.93, 155 and 851 | -6.23 | 3.13 | 4.0 | 1.594 |
+| ff_lv_hot | ff, 1.08 V, 85 C, bcs | 0.849 | at least 250 | 6.13, 156 and 564 | 4.29 | 3.73 | 0.1 | 1.291 |
+| ff_cold | ff, 1.32 V, -40 C, bcs | 1.083 | at least 1910 | 5.69, 168 and 720 | 3.67 | 3.66 | 0.2 | 1.580 |
+| ss_bcs | ss, 1.08 V, -40 C, bcs | 0.691 | at least 1910 | 6.51, 142 and 100 | 0.51 | 2.54 | 0.2 | 1.294 |
+| ff_wcs | ff, 1.32 V, 85 C, wcs | 1.094 | 1888, stored zero in row 5 | 5.80, 170 and 643 | -1.81 | 4.33 | 1.6 | 1.582 |
 
-Every window and trip figure lies within its row, every access read right, and the other latches move the trip point by under 1 mV, so the column-level benches may keep only the latch that they read. The offset sigma reaches 7.4 mV over 10 samples at ff with wcs passives, under the 10 mV limit and over the 6 mV aim. Retention at the crossings read every cell right before its crossing. It is shortest at ff, 1.08 V and 85 C (670 us), where the lower VREF of the low supply leaves a stored one less margin, and the ss crossings hold every cell to the last read at 3000 us (a lower bound).
+Every window and trip figure lies within its row, every access read right, and no retention read was wrong. The retention schedule is set for the fast corner, so four crossings print lower bounds: at ff, 1.08 V and 85 C a stored zero crosses between the reads at 250 and 1000 us, where the low supply gives its read device less drive, and the other three hold every cell to the last read at 1910 us. The shift that the other latches cause was 0.2 to 0.9 mV at the crossings on the earlier local reference and was not run again.
 
 ## Bench times
 
