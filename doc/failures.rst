@@ -211,7 +211,7 @@ Drawn column judged on Magic's netlist
    With the local reference balanced against the corrected RBL, the drawn column's own sign-off, which still simulated Magic's netlist with the phantom diffusion, read 7 bits wrong at slow (first CI run of this version), while the same column bench on the reduced netlist read every bit right. The phantom 4.9 fF loads RBL against the local reference, so the input pair's kick lands unequally. ``signoff/column.toml`` now names the reduced netlists as the cells' extracted netlists, which signoff checks against the schematic, and ``make column`` runs the extraction with those names left empty, since the netlists that they name are made from it.
 
 Read check against the static trip point
-   The model bench checks each read of its block run against the static trip point, and at typ the latch read 19.8 mV of RBL away from it, because RBL is still rising while the latch integrates. The check allows 30 mV, and the bench prints the largest difference as ``read_against_trip_mv`` (-19.6 mV at typ). In the long-hold reference at typ a stored one read wrong with 34.7 mV of margin left, after its 60 mV crossing, so the 60 mV end of retention is what keeps the reads right.
+   The model bench checks each read of its block run against the static trip point, and at typ the latch read 19.8 mV of RBL away from it, because RBL is still rising while the latch integrates. The check allows 30 mV, and the bench prints the largest difference as ``read_against_trip_mv`` (-19.6 mV at typ). In a long-hold run at typ on an earlier drawing of the local reference a stored one read wrong with 34.7 mV of margin left, after its 60 mV crossing, so the 60 mV end of retention is what keeps the reads right.
 
 Model trip bisection without a decision
    After the local reference changed, the trip point at fast lay outside the model bench's bracket of 15 mV and the bisection found no decision. The bracket now widens three times over, up to 135 mV, before the bench stops.

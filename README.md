@@ -128,15 +128,15 @@ In hold two leaks set retention, and HB trades one against the other. A stored z
 
 The retention bench writes zeros to rows 0 to 7 and ones to rows 8 to 15 of one column and reads all sixteen cells in every round. Its rounds come at 250, 1000, 1240, 1540 and 1910 us of hold (`benches/retention_clock.inc`, written by `scripts/retention_schedule.py`), so that the nominal crossing at fast lies between two reads within a hold ratio of 1.25. Between rounds the bench clock and its guard oscillator are stopped, not gated, so a hold costs only the analog steps of the held column. A cell's retention ends where its margin from the latch's trip point falls below 60 mV, interpolated in log time only between two reads within a hold ratio of 1.25, or at a wrong read before that. Where the bracket is wider, the bench prints the last hold at which every cell still read right with 60 mV as a lower bound (`retention_bound = 1`). The figure is the earliest cell, and `retention_row` and `retention_datum` name the row and the stored value that set it. The project row `retention_bracketed` fails when the nominal figure at fast is only a bound.
 
-Retention at the cold corners ends after tens of milliseconds, where a read of all sixteen cells every 1.25 in hold time would cost hours. The long-hold bench `retention_long` (`scripts/retention_reference.py`, outside CI) reads two cells, the zero in row 5 and the one in row 8, which set retention in the sixteen-cell runs. It reads them at a hold ratio of 2 from 1 us to 1 s, and then again in a second run at a ratio of 1.092 around the first crossing, with its time step capped at 0.1 % of that bracket. A cap of 10 us everywhere moves the figure at typ by 0.02 % (12334.9 against 12337 us), while caps of 74 us and 1 ms in the fine run give 12200 and 11771 us. The model bench uses the same runs as its transistor reference. Figures of code 6 at the five corners (`signoff sim signoff/asaki.toml retention_long --corner typ,slow,fast,sf,fs --samples 0`, extracted column, every crossing bracketed within 1.092, no wrong read):
+Retention at the cold corners ends after tens of milliseconds, where a read of all sixteen cells every 1.25 in hold time would cost hours. The long-hold bench `retention_long` (`scripts/retention_reference.py`, outside CI) reads two cells, the zero in row 5 and the one in row 8, which set retention in the sixteen-cell runs. It reads them at a hold ratio of 2 from 1 us to 1 s, and then again in a second run at a ratio of 1.092 around the first crossing, with its time step capped at 0.1 % of that bracket. A cap of 10 us everywhere moves the figure at typ by 0.02 % (12334.9 against 12337 us), while caps of 74 us and 1 ms in the fine run give 12200 and 11771 us (`retention_long` at typ on an earlier drawing of the local reference, runs not kept). The model bench uses the same bench as its transistor reference, with the fine reads placed first around the model's prediction; a crossing outside them sends it back to the coarse pass. Figures of code 6 at the five corners from the model bench of the CI run (extracted column, one pass each, every crossing bracketed within a hold ratio of 1.095, no wrong read):
 
 | corner | retention (us) | set by |
 |---|---|---|
-| fast | 1666 | stored zero, row 5 |
-| sf | 4224 | stored zero, row 5 |
-| typ | 12296 | stored one, row 8 |
-| fs | 55641 | stored one, row 8 |
-| slow | 127120 | stored one, row 8 |
+| fast | 1665 | stored zero, row 5 |
+| sf | 4228 | stored zero, row 5 |
+| typ | 12286 | stored one, row 8 |
+| fs | 55456 | stored one, row 8 |
+| slow | 127027 | stored one, row 8 |
 
 The code was chosen by `make hbsweep`, which runs the long-hold bench for codes 3 to 7 at fast, typ and slow and prints the retention of each code and corner (`scripts/retention_sweep.py`). One code serves every corner, so the chosen code is the one whose worst corner holds longest. Every crossing below is bracketed within a hold ratio of 1.092, and in each run the other cell still read right at 1 s:
 
@@ -148,7 +148,7 @@ The code was chosen by `make hbsweep`, which runs the long-hold bench for codes 
 | 6 (0.90 VDD) | 1671, zero | 12330, one | 128157, one | 1671 |
 | 7 (0.95 VDD) | 211, zero | 21196, one | 128588, one | 211 |
 
-Codes 3 to 5 lose the stored one at fast within a millisecond, because it settles near HB and turns MR on when RWL rises, and code 7 loses the zero at fast within 211 us. Code 6 holds longest at its worst corner and is the chosen code (`benches/vref_table.inc`). The sweep ran on an earlier drawing of the local reference, whose trip points lay within 4 mV of the present ones. Code 6, run again on the present column, moved by under 1 % (the five-corner table above), and the other codes were not rerun.
+Codes 3 to 5 lose the stored one at fast within a millisecond, because it settles near HB and turns MR on when RWL rises, and code 7 loses the zero at fast within 211 us. Code 6 holds longest at its worst corner and is the chosen code (`benches/vref_table.inc`). The sweep ran on an earlier drawing of the local reference, whose trip points lay within 4 mV of the present ones, and its output was not kept beyond this table. Code 6 on the present column (the five-corner table above) lies within 1 % of the sweep's figures, and the other codes were not rerun.
 
 ### Hold-bias ladder
 
@@ -223,7 +223,7 @@ The drawn column's figures are lower bounds from one nominal run a corner, witho
 
 `model/asaki_model.sv` is a timed real-number SystemVerilog model of the 256 cells for Icarus, written as its equations: each storage node decays as dV/dt = I(V)/C_SN(V), with I(V) tabled for WBL at HB, at ground and at VDD, a write leaves the level that the write block run gives for the old level, and a read compares RBL(V) at SAE with VREF plus the trip point and answers after the read delay. `model/README.md` gives the equations, ports and parameters. The parameters sit in one include, `model_params.svh`, which the command bench `model` writes at each corner from its own block runs on the column as the macro benches simulate it (`benches/model/`): the leakage tables, C_SN and HB; sixteen reads of preset storage nodes through the row driver, predischarge and line buffers, the written levels and the WBL coupling; and a bisection of the latch on the column's RBL with its decision time. The committed `model/model_params.svh` is the include of a run at typ, so that the model compiles on its own. The bench then runs the model's retention in Icarus, runs the long-hold transistor reference at the same corner, and prints `model.retention_error_pct`, judged by the locked row `model_agreement`. The model finds retention by the bench's rule, the 60 mV crossing of the margin of the zero in row 5 and the one in row 8, interpolated in log time between reads 2 % apart.
 
-The model treats a neighbour that holds the other datum as held still, uses the leakage of one row for every row, decides at the static trip point, and leaves out the small disturbance of each read on the storage nodes. The transistor latch integrates an RBL that is still rising after SAE, so near the threshold it can decide the other way by a few tens of millivolts: at typ a stored one in the transistor reference read wrong with 34.7 mV of margin left, after its 60 mV crossing. Figures from the CI run (`signoff run signoff/asaki.toml`, model against the extracted column):
+The model treats a neighbour that holds the other datum as held still, uses the leakage of one row for every row, decides at the static trip point, and leaves out the small disturbance of each read on the storage nodes. The transistor latch integrates an RBL that is still rising after SAE, so near the threshold it can decide the other way by a few tens of millivolts: at typ a stored one read wrong with 34.7 mV of margin left, after its 60 mV crossing (a `retention_long` run at typ on an earlier drawing of the local reference, not kept). Figures from the CI run (`signoff run signoff/asaki.toml`, model against the extracted column):
 
 | corner | model (us) | transistors (us) | error (%) | set by | C_SN (fF) | trip point in the block run (mV) | read delay (ns) |
 |---|---|---|---|---|---|---|---|
