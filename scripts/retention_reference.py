@@ -73,9 +73,9 @@ def simulate(folder, holds, rows, setup, step):
     folder.mkdir(parents=True, exist_ok=True)
     mask = sum(1 << row for row in rows)
     vvp = folder / "retention_top.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-s", "retention_top", "-P", f"retention_top.ROUNDS={len(holds)}",
+    run(["iverilog", "-g2012", "-Wall", "-I", str(BENCHES), "-s", "retention_top", "-P", f"retention_top.ROUNDS={len(holds)}",
          "-P", f"retention_top.READ_ROWS={mask}", "-o", str(vvp),
-         str(ROOT / "rtl" / "asaki_ctrl.sv"), str(BENCHES / "retention_driver.sv")], folder, folder / "build.log")
+         str(ROOT / "rtl" / "asaki_ctrl.sv"), str(BENCHES / "access_engine.sv"), str(BENCHES / "retention_top.sv")], folder, folder / "build.log")
     clock_text = include_text(holds, mask, step)
     (folder / "run.sp").write_text(deck_text(setup.header, setup.netlist, clock_text, setup.hb_code, vvp))
     seconds = run(["ngspice", "-b", "run.sp"], folder, folder / "run.log")

@@ -8,7 +8,8 @@ mkdir -p "$out"
 cd "$root"
 
 ctrl=rtl/asaki_ctrl.sv
-driver=benches/pattern_driver.sv
+engine=benches/access_engine.sv
+driver=benches/pattern_top.sv
 model=tests/rtl/array_model.sv
 bench_case=tests/rtl/bench_case.sv
 failed=0
@@ -17,7 +18,7 @@ failed=0
 simulate() {
     local name=$1 top=$2
     shift 2
-    if ! iverilog -g2012 -Wall -s "$top" -o "$out/$name.vvp" "$@" >"$out/$name.build.log" 2>&1; then
+    if ! iverilog -g2012 -Wall -I benches -s "$top" -o "$out/$name.vvp" "$@" >"$out/$name.build.log" 2>&1; then
         cat "$out/$name.build.log"
         return 1
     fi
@@ -70,7 +71,7 @@ count=$(figure ctrl failures)
 verdict $result "controller sequence (failures = ${count:-missing})"
 
 # pattern checker, checkerboard and then solid
-simulate pattern pattern_tb "$ctrl" "$driver" "$model" tests/rtl/pattern_tb.sv || true
+simulate pattern pattern_tb "$ctrl" "$engine" "$driver" "$model" tests/rtl/pattern_tb.sv || true
 count=$(figure pattern failures)
 [ "$count" = 0 ] && grep -q '^pattern: checkerboard' "$out/pattern.log" && result=pass || result=fail
 verdict $result "pattern checker, checkerboard (failures = ${count:-missing})"
@@ -109,8 +110,8 @@ count=$(figure ctrl_hold failures)
     && result=pass || result=fail
 verdict $result "planted: HOLD closing under the word line gives failures = ${count:-missing}, expected more than 0"
 
-planted planted_compare_x.patch "$driver" compare_x.sv &&
-simulate pattern_x pattern_tb "$ctrl" "$copy" "$model" tests/rtl/pattern_tb.sv || true
+planted planted_compare_x.patch "$engine" compare_x.sv &&
+simulate pattern_x pattern_tb "$ctrl" "$copy" "$driver" "$model" tests/rtl/pattern_tb.sv || true
 count=$(figure pattern_x failures)
 [ -n "$count" ] && [ "$count" -gt 0 ] && result=pass || result=fail
 verdict $result "planted: x and z compared as equal gives failures = ${count:-missing}, expected more than 0"
@@ -132,48 +133,48 @@ built=$(sed -n 's/^.*"ROUNDS" .*C4<\([01]*\)>;$/\1/p' "$out/build/rtl/retention_
 verdict $result "build of the six bench tops, the column, retention and access tops with MASK = 16'h0001, retention rounds as its deck's clock"
 
 # column top, column 0 compared
-simulate column column_tb "$ctrl" "$driver" "$model" "$bench_case" tests/rtl/column_tb.sv || true
+simulate column column_tb "$ctrl" "$engine" "$driver" "$model" "$bench_case" tests/rtl/column_tb.sv || true
 outcome column "column top"
 
 # window top, reset in cycle 2 of the write of 0x0000 to row 2
-simulate window window_tb "$ctrl" benches/window_driver.sv "$model" "$bench_case" tests/rtl/window_tb.sv || true
+simulate window window_tb "$ctrl" "$engine" benches/window_top.sv "$model" "$bench_case" tests/rtl/window_tb.sv || true
 outcome window "window top, rst_n low for three cycles"
 vvp -n "$out/window.vvp" +short >"$out/window_short.log" 2>&1 || true
 outcome window_short "window top, rst_n low inside one cycle"
 
 # retention top on a gated clock
-simulate retention retention_tb "$ctrl" benches/retention_driver.sv "$model" "$bench_case" tests/rtl/retention_tb.sv || true
+simulate retention retention_tb "$ctrl" "$engine" benches/retention_top.sv "$model" "$bench_case" tests/rtl/retention_tb.sv || true
 outcome retention "retention top, exact bursts"
 vvp -n "$out/retention.vvp" +extra >"$out/retention_extra.log" 2>&1 || true
 outcome retention_extra "retention top, 8 extra edges over the run"
 vvp -n "$out/retention.vvp" +reset_hold >"$out/retention_reset.log" 2>&1 || true
 outcome retention_reset "retention top, rst_n low over every stop, 8 extra edges in every burst"
-simulate retention_pair retention_pair_tb "$ctrl" benches/retention_driver.sv "$model" tests/rtl/retention_tb.sv || true
+simulate retention_pair retention_pair_tb "$ctrl" "$engine" benches/retention_top.sv "$model" tests/rtl/retention_tb.sv || true
 outcome retention_pair "retention top, two rows a round"
 
 # access top
-simulate access access_tb "$ctrl" benches/access_driver.sv "$model" "$bench_case" tests/rtl/access_tb.sv || true
+simulate access access_tb "$ctrl" "$engine" benches/access_top.sv "$model" "$bench_case" tests/rtl/access_tb.sv || true
 outcome access "access top"
 
 # disturb top, bit 0 of row 0 flipping after a set number of opposite writes
-simulate disturb disturb_tb "$ctrl" benches/disturb_driver.sv "$model" tests/rtl/disturb_tb.sv || true
+simulate disturb disturb_tb "$ctrl" "$engine" benches/disturb_top.sv "$model" tests/rtl/disturb_tb.sv || true
 outcome disturb "disturb top"
 
 # planted bugs in the bench tops
 planted planted_column_unmasked.patch "$driver" column_unmasked.sv &&
-simulate column_unmasked column_tb "$ctrl" "$copy" "$model" "$bench_case" tests/rtl/column_tb.sv || true
+simulate column_unmasked column_tb "$ctrl" "$engine" "$copy" "$model" "$bench_case" tests/rtl/column_tb.sv || true
 count=$(figure column_unmasked failures)
 [ "$count" = 4 ] && result=pass || result=fail
 verdict $result "planted: compare without the mask gives failures = ${count:-missing}, expected 4"
 
-planted planted_window_rewind.patch benches/window_driver.sv window_rewind.sv &&
-simulate window_rewind window_tb "$ctrl" "$copy" "$model" "$bench_case" tests/rtl/window_tb.sv || true
+planted planted_window_rewind.patch "$engine" window_rewind.sv &&
+simulate window_rewind window_tb "$ctrl" "$copy" benches/window_top.sv "$model" "$bench_case" tests/rtl/window_tb.sv || true
 count=$(figure window_rewind failures)
 [ -n "$count" ] && [ "$count" -gt 0 ] && result=pass || result=fail
 verdict $result "planted: window sequence rewound by rst_n gives failures = ${count:-missing}, expected more than 0"
 
-planted planted_retention_no_wait.patch benches/retention_driver.sv retention_no_wait.sv &&
-simulate retention_no_wait retention_tb "$ctrl" "$copy" "$model" "$bench_case" tests/rtl/retention_tb.sv || true
+planted planted_retention_no_wait.patch benches/retention_top.sv retention_no_wait.sv &&
+simulate retention_no_wait retention_tb "$ctrl" "$engine" "$copy" "$model" "$bench_case" tests/rtl/retention_tb.sv || true
 count=$(figure retention_no_wait failures)
 [ -n "$count" ] && [ "$count" -gt 0 ] && result=pass || result=fail
 verdict $result "planted: pairs without the idle wait give failures = ${count:-missing}, expected more than 0"

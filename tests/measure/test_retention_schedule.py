@@ -43,7 +43,7 @@ class Schedule(unittest.TestCase):
         self.assertEqual(committed, schedule.include_text(list(schedule.CI_HOLDS_US)))
 
     def test_bench_top_default_rounds_match(self):
-        driver = (ROOT / "benches" / "retention_driver.sv").read_text()
+        driver = (ROOT / "benches" / "retention_top.sv").read_text()
         rounds = int(re.search(r"parameter int\s+ROUNDS\s*=\s*(\d+)", driver)[1])
         self.assertEqual(rounds, len(schedule.CI_HOLDS_US))
 
