@@ -5,6 +5,7 @@
 xboost boost vneg vdd 0 wwl_boost
 xbuf wen hold pdis sae wen_a hold_a pdis_a sae_a vdd 0 line_buffers
 xladder hb2 hb1 hb0 hb vdd 0 hold_ladder
+xsaeload sae_a vdd 0 sae_load
 xcref vref 0 cap_cmim w=17u l=17u
 
 xwwl0 wwl_sel0 vneg wwl0 vdd 0 wwl_driver
@@ -93,3 +94,17 @@ rq12 q12 0 1k
 rq13 q13 0 1k
 rq14 q14 0 1k
 rq15 q15 0 1k
+
+* sense-enable gates of the 15 latches that the slice leaves out, so that SAE_A rises as late as in the macro
+* Each device is one latch's gate on SAE written 15 times, with its drain and source on the rail of its source.
+.subckt sae_load SAE VDD VSS
+XD1N VSS SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u m=15
+XD1P VDD SAE VDD VDD sg13_lv_pmos w=0.3u l=0.5u m=15
+XG1N VSS SAE VSS VSS sg13_lv_nmos w=2u l=0.13u m=15
+XG1P VDD SAE VDD VDD sg13_lv_pmos w=1u l=0.13u m=15
+XH1P VDD SAE VDD VDD sg13_lv_pmos w=1u l=0.13u m=15
+XH1N VSS SAE VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=15
+XP5 VDD SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u m=15
+XP6 VDD SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u m=15
+XEQ VDD SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u m=15
+.ends sae_load

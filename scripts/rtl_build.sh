@@ -36,3 +36,6 @@ build standby_top pattern_top -P "pattern_top.ACCESSES=16"
 
 # Disturb writes one row and then the opposite word to another row.
 build disturb_top disturb_top
+
+# The test-mode deck runs one test at WAIT = 1 with the stress hold.
+build test_mode_top test_mode_top
