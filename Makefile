@@ -32,7 +32,7 @@ $(eval problem := $(shell python3 scripts/check_var.py $(1) 2>&1))
 $(if $(problem),$(error $(problem)))
 endef
 
-ifneq ($(call uses,typ corners retention pex trip disturb ioff vneg holdbias crossings model hbsweep),)
+ifneq ($(call uses,typ corners retention pex trip disturb ioff vneg holdbias crossings model hbsweep hbrecovery standby),)
 $(call check,whole JOBS '$(JOBS)' 1 64)
 endif
 ifneq ($(call uses,typ),)
@@ -138,15 +138,36 @@ model: rtl $(DRAWN)
 	$(SIM) model --corner typ,slow,fast,sf,fs --samples 0 --out build/model
 
 bist:
-	@echo "not built yet: the retention test mode (pending rows asaki:spec:bist and asaki:spec:bist_short_hold)"; exit 1
+	bash scripts/bist.sh
+
+# HB after a stress hold of the test mode, which sets the wait before its first read
+.PHONY: hbrecovery
+hbrecovery:
+	$(SIM) hbrecovery --corner slow,fast --samples 0
 
 flow:
-	@echo "not built yet: the OpenROAD flow of the controller (pending rows asaki:spec:flow_*)"; exit 1
+	bash scripts/flow.sh build/flow
+	mkdir -p build/netlist
+	cp build/flow/asaki_ctrl.spice build/netlist/asaki_ctrl.spice
+
+# standby power of the macro with the routed controller at typ, slow and fast, for the datasheet (outside CI)
+.PHONY: standby
+standby: $(DRAWN)
+	@test -f build/netlist/asaki_ctrl.spice || { echo "make standby: no routed controller netlist; run make flow first"; exit 1; }
+	$(SIM) standby --corner typ,slow,fast --samples 0 --out build/standby
+
+# the datasheet's plots from the runs of make hbsweep and make model
+.PHONY: plots
+plots:
+	$(PYTHON_EXE) scripts/plot_hbsweep.py build/hbsweep doc/hbsweep.png
+	$(PYTHON_EXE) scripts/plot_margin.py build/model/spec/model/*/model_params.svh --out doc/margin_hold.png --source "make model (build/model)"
 
 test: rtl
 	bash scripts/rtl_test.sh
+	bash tests/rtl/bist_test.sh
 	python3 -m unittest discover -s tests/measure
 	python3 -m unittest discover -s tests/pex
+	python3 -m unittest discover -s tests/flow
 	python3 -m unittest discover -s tests/model
 	python3 tests/decode/test_decode.py
 	python3 tests/offset/test_offset_bench.py

@@ -215,3 +215,21 @@ Read check against the static trip point
 
 Model trip bisection without a decision
    After the local reference changed, the trip point at fast lay outside the model bench's bracket of 15 mV and the bisection found no decision. The bracket now widens three times over, up to 135 mV, before the bench stops.
+
+Sense enable timed with one latch
+   The column slice of the access, column, retention and window benches and of the model's read block drove SAE from the line buffer into its one latch, while in the macro the buffer drives 16. SAE therefore rose early, and read access at slow printed 6.51 ns. The slice now carries the sense-enable gates of the other 15 latches, and access at slow is 6.86 ns (access bench at slow, one run outside CI).
+
+Model bench stopped by a late decision
+   The trip block of the model bench ends its transient 2.6 ns after the second SAE edge. A sense-enable buffer written with 1.3 um devices (the planted fault ``sae_buffer_length``, run on a copy at slow) left the latch undecided there, so the bench stopped with an error instead of printing figures. The fault is caught by the read access row, and the bench's failure is kept as it is, since a bench that cannot measure must fail.
+
+Checkerboard function name
+   The controller's function that gives the checkerboard word was first called ``checker``, a SystemVerilog keyword, and did not parse. It is called ``checkerboard``.
+
+Static variable in the test-mode bench
+   In Icarus a variable declared with an initialiser inside an ``always`` block is static and set once, so the bench's row decode stuck at -1 after the first write. The variable is now declared first and then assigned.
+
+Model read taken a cycle early
+   The model's read port answers READ_DELAY_NS after its read input rises, while the controller selects the row on RWL_SEL a cycle later, after DOUT has been registered. The test-mode bench takes each latch output from the model's margin at the rising SAE, and compares the port's answer when it arrives.
+
+Requests after the end of a test
+   The test-mode bench sampled TM_DONE one edge late, before the edge's nonblocking updates, and its random requests then ran a normal access after the test ended. The random requests now stop at TM_DONE.

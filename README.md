@@ -24,28 +24,7 @@ asaki-hold is a 256-bit gain-cell eDRAM macro for the IHP SG13G2 process, built 
 
 ## Results
 
-All figures are from transistor-level ngspice runs, except the model's, which come from its Icarus runs. Every bench of `signoff/asaki.toml` simulates the drawn column and its latch as extracted by signoff's Magic run (wire capacitance, layout of `make column`) and reduced (see Drawn column), and the other blocks as schematics, with the word-line wire estimated in the array. Unless a command is named, a figure comes from the CI run of `.ci/run` on a clean clone of commit a4fa5b9 (`signoff run signoff/asaki.toml` and `signoff run signoff/column.toml`), and the corners are those of the locked limits.
-
-| row | limit | figure | corner | source |
-|---|---|---|---|---|
-| pattern at typical | 0 bit errors | 0 | typ | extracted column |
-| pattern at every corner | 0 bit errors | 0 at each corner (the deck caps its step at 250 ps, doc/failures.rst) | all five | extracted column |
-| pattern on one column with mismatch | 0 bit errors | 0 in each of 20 samples | typ | extracted column |
-| pattern on the drawn column (column_pattern) | 0 bit errors | 0 at typ, slow and fast, with zero DRC errors and an LVS match | typ, slow, fast | extracted, `signoff run signoff/column.toml` |
-| storage-node window | at least 0.3 V | 0.690 V at slow, 0.720 V at fs, 0.894 V at typ, 1.070 V at sf, 1.091 V at fast | all five | extracted column |
-| retention | at least 5 us | 1689 us, set by the stored zero in row 1, between reads at 1540 and 1910 us (hold ratio 1.24), no wrong read | fast | extracted column |
-| retention, 16 mismatch samples (256 cells) | at least 5 us | 1024 to 1513 us in 15 samples, every one set by a stored zero; in sample 15 row 4 crosses between the reads at 250 and 1000 us, so it prints the lower bound 250 us; no wrong read in any sample | fast | extracted column |
-| retention at typical (stretch) | at least 200 us | at least 1910 us (every cell right at the last read, a lower bound); 12286 us, set by a stored one, on the long-hold reference of the model bench | typ | extracted column |
-| retention at the other corners | none | 4228 us at sf, 55456 us at fs, 127027 us at slow (long-hold reference of the model bench, bracketed within 1.095) | sf, fs, slow | extracted column |
-| read access | at most 8 ns | 6.51 ns, margins 141.8 mV (one) and 139.9 mV (zero) | slow | extracted column |
-| sense offset sigma | at most 10 mV | 3.03 mV at slow, 3.27 at fs, 3.48 at typ, 4.47 at sf, 4.94 at fast (40 samples a corner); slowest decision 1.80 ns at slow | all five | extracted latch |
-| trip point in the array (project row) | within 10 mV | -3.34 mV at typ, -6.97 at slow, 6.00 at fast, 1.27 at sf, -2.35 at fs | all five | latch in the extracted column |
-| model agreement | within 25 % | 0.36 % at fast, 0.67 at sf, 0.63 at typ, 1.14 at fs, 1.17 at slow | all five | model against the extracted column |
-| standby power | at most 1.5 uW | 0.76 uW without the controller | typ | extracted column, array only |
-| largest VDD-VNEG (oxide) | at most 1.6 V | 1.58 V at sf, 1.57 V at fast, 1.44 V at typ, 1.30 V at slow and fs; 1.594 V at slow process, 1.32 V, -40 C | all five, and the crossings | extracted column; window bench in CI, crossings by `make crossings` (window, earlier local reference) |
-| write disturb (datasheet) | none | both data read right after at least 1500 opposite writes at fast and at sf (all 60 reads); 850 writes to the first wrong read of a stored zero at fast on the schematic of the first read path; refresh within 400 writes | fast, sf | extracted column before the netlist reduction and the present local reference, `make disturb` (outside CI, not rerun) |
-
-The area of the drawn column is 5000.2 um2 (`column.area_um2`, drawn layout), and the macro is estimated below. The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Rows still open are listed in `signoff/pending` with their reasons, and CI prints that list.
+The figures of the macro, each with its limit, corner, source (model, schematic or extracted) and the run that made it, are in the datasheet (`doc/datasheet.rst`), with plots of the read margin against hold time and of the HB code sweep. Every bench of `signoff/asaki.toml` simulates the drawn column and its latch as extracted by signoff's Magic run (wire capacitance, layout of `make column`) and reduced (see Drawn column), and the other blocks as schematics, with the word-line wire estimated in the array. The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Items still open are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Set-up
 
@@ -59,7 +38,7 @@ Run the tests of the logic, the bench top modules, the make variables and the be
 
     make test
 
-A bench target on a fresh clone first draws and extracts the column (`make column`), since every bench simulates it. `make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column (about 84 CPU-minutes, from the CI bench times below). `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold reads of one column; a corner given alone runs at its own supply and temperature, and HB left out runs the chosen code. `make column` draws the column into `build/gds/column.gds`, renders `doc/column_layout.png` and writes the reduced netlists of the column and the latch into `build/netlist/`, and `make pex` redraws it and runs the pattern at every corner and the retention benches at fast and typ, which simulate the extracted column in the array (about 58 CPU-minutes). `make model` runs the model bench at the five corners. `make hbsweep` runs the long-hold retention of codes 3 to 7 at fast, typ and slow (about 70 CPU-minutes). `make trip`, `make disturb`, `make ioff`, `make vneg`, `make holdbias` and `make crossings` run the design benches described below. Every target checks its variables when make reads the Makefile, so a value outside its range stops it before anything is built, and `JOBS` (default 2) sets the cores that a target uses. `make bist` and `make flow` stop with the name of the open item, since those parts are not built yet.
+A bench target on a fresh clone first draws and extracts the column (`make column`), since every bench simulates it. `make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column (about 84 CPU-minutes, from the CI bench times below). `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold reads of one column; a corner given alone runs at its own supply and temperature, and HB left out runs the chosen code. `make column` draws the column into `build/gds/column.gds`, renders `doc/column_layout.png` and writes the reduced netlists of the column and the latch into `build/netlist/`, and `make pex` redraws it and runs the pattern at every corner and the retention benches at fast and typ, which simulate the extracted column in the array (about 58 CPU-minutes). `make model` runs the model bench at the five corners. `make hbsweep` runs the long-hold retention of codes 3 to 7 at fast, typ and slow (about 70 CPU-minutes). `make trip`, `make disturb`, `make ioff`, `make vneg`, `make holdbias` and `make crossings` run the design benches described below. Every target checks its variables when make reads the Makefile, so a value outside its range stops it before anything is built, and `JOBS` (default 2) sets the cores that a target uses. `make bist` runs the test-mode bench in Icarus (about 17 CPU-s). `make flow` takes the controller through the OpenROAD flow and leaves its routed netlist in `build/netlist/asaki_ctrl.spice` (about 2.7 CPU-minutes), which `make standby` needs for the standby bench at typ, slow and fast. `make hbrecovery` runs the recovery of HB after a stress hold at slow and fast, and `make plots` redraws the datasheet's plots from the runs of `make hbsweep` and `make model`.
 
 One bench at one corner, without the mismatch samples of the rows that read it, is run as
 
@@ -83,11 +62,33 @@ In hold every WWL is at VDD, every RWL and RBL at ground, and every WBL at HB. T
 | WE, RE | in | write and read request, sampled on the rising edge (WE wins when both are high); a request made while BUSY is high is ignored |
 | ADDR[3:0] | in | row |
 | DIN[15:0], DOUT[15:0] | in, out | row data; DOUT is registered on the third rising edge after the one that samples RE |
-| BUSY | out | an access is in progress; the clock may stop only while it is low |
+| BUSY | out | an access or a retention test is in progress; the clock may stop only while it is low |
 | HB[2:0] | in, static | hold-bias tap, code 0 at 0.60 VDD to code 7 at 0.95 VDD in steps of 0.05 VDD; code 6 is the chosen one |
 | VREF | analog in | latch reference, one value for each supply level: 0.14 V at 1.08 V, 0.40 V at 1.2 V, 0.15 V at 1.32 V (`benches/vref_table.inc`) |
-| TM_EN, TM_STRESS, WAIT[7:0] | in | retention test mode, not built yet (tie low) |
-| TM_DONE, TM_FAILS[8:0], TM_FIRST[7:0] | out | test results, held at 0 until the test mode is built |
+| TM_EN | in | starts a retention test on a rising edge that samples it high while BUSY and TM_DONE are low |
+| TM_STRESS | in | stress hold in place of the hold, static from TM_EN to TM_DONE |
+| WAIT[7:0] | in | hold of WAIT x 1024 cycles, static from TM_EN to TM_DONE; 0 reads straight after the writes |
+| TM_DONE | out | the test has ended; falls on the first rising edge that samples TM_EN low |
+| TM_FAILS[8:0] | out | failing bits of the last test, 0 to 256 |
+| TM_FIRST[7:0] | out | {row, column} of the first failing bit, rows ascending and then columns ascending from DOUT[0]; 0 when TM_FAILS is 0 |
+
+### Retention test
+
+The retention test writes a checkerboard to the 16 rows (0xAAAA to even rows and 0x5555 to odd rows), holds, reads the rows back and counts the bits that differ from the checkerboard. Every write and read has the normal four-cycle timing, back to back, so the write and read phases take 64 cycles each. A test starts on a rising edge that samples TM_EN high while BUSY and TM_DONE are low. From that edge until TM_DONE rises, BUSY is high and WE and RE are ignored. TM_STRESS and WAIT must be static from TM_EN to TM_DONE, and are taken on the edge after the last write.
+
+| state | length (cycles) | array |
+|---|---|---|
+| write | 64 | 16 writes, rows 0 to 15 |
+| hold | WAIT x 1024 | every WBL at HB |
+| stress hold | WAIT x 1024 | HOLD open, WEN on, WDATA zero, every WWL at VDD, so every WBL is at ground |
+| recovery | 384, after a stress hold only | hold, while HB returns to its tap |
+| read | 64 | 16 reads, rows 0 to 15 |
+
+WAIT = 0 skips the hold. A stress hold is entered and left in the order of a write: the edge after the last write clears WDATA and opens HOLD, and WEN turns on at the next falling edge. At the end WEN turns off on a falling edge, and HOLD closes with it behind the line buffers. The first read starts WAIT x 1024 cycles plus 7.5 ns after HOLD closes at the end of the last write, and after a stress hold 1927.5 ns later than that.
+
+DOUT of each read is compared with the checkerboard on the edge that ends the read. TM_DONE rises on the edge that ends the last read, as BUSY falls, and falls on the first rising edge that samples TM_EN low. TM_FAILS and TM_FIRST are cleared when a test starts and keep their values until the next test or RST_N. RST_N in any state returns the array to hold without a clock edge and clears the results. If TM_EN is still high when RST_N rises, a new test starts.
+
+A tester runs the test at WAIT = 1, which is 5.12 us, the retention limit, and up to WAIT = 255, which is 1.31 ms. The test counts wrong reads, while retention ends at 60 mV of margin, so a margin screen runs it at the nominal VREF and again with VREF moved 60 mV up and 60 mV down. A stored zero that fails with VREF up, or a stored one that fails with VREF down, has less than 60 mV of margin. With TM_STRESS every WBL is at ground through the hold, so a stored one also leaks through its write device, and the hold becomes a leakage screen.
 
 ## Blocks
 
@@ -105,9 +106,9 @@ In hold every WWL is at VDD, every RWL and RBL at ground, and every WBL at HB. T
 | column | `circuits/column.sp` | 16 cells, write driver, predischarge and latch; drawn by `scripts/draw_column.py` |
 | array | `circuits/array.sp` | 16 columns, 32 row drivers, wwl_boost, hold_ladder, 430 fF MIM on VREF |
 | asaki_hold | `circuits/asaki_hold.sp` | the array with its line buffers |
-| controller | `rtl/asaki_ctrl.sv` | decode and access timing, 49 flip-flops |
+| controller | `rtl/asaki_ctrl.sv` | decode, access timing and the retention test mode, 94 flip-flops (99 once Yosys encodes the test states one-hot); 1057 cells once routed (`make flow`) |
 
-The controller joins the analog macro in every bench through ngspice's d_cosim with Icarus, with 100 ps bridge edges and 1 kOhm on every output. Its clock comes from a digital oscillator (`benches/ctrl_bridges.inc`), so that no clock edge costs the analog solver a time step, with a guard breakpoint 30 ps ahead of each edge. The frequency of both oscillators follows the deck's clock_on level. At VDD they run at 200 MHz, and in a hold the deck sets a level whose half period ends exactly on the first edge after the hold, so that neither runs an event there. A gated oscillator had cost about 0.7 CPU-s for each millisecond of hold. The routed netlist of the controller will replace it once the flow exists.
+The controller joins the analog macro in every bench through ngspice's d_cosim with Icarus, with 100 ps bridge edges and 1 kOhm on every output. Its clock comes from a digital oscillator (`benches/ctrl_bridges.inc`), so that no clock edge costs the analog solver a time step, with a guard breakpoint 30 ps ahead of each edge. The frequency of both oscillators follows the deck's clock_on level. At VDD they run at 200 MHz, and in a hold the deck sets a level whose half period ends exactly on the first edge after the hold, so that neither runs an event there. A gated oscillator had cost about 0.7 CPU-s for each millisecond of hold. The standby bench simulates the routed controller in the kit's standard cells instead (see Standby power).
 
 ## Design notes
 
@@ -234,6 +235,39 @@ The model treats a neighbour that holds the other datum as held still, uses the 
 | slow | 128513 | 127027 | 1.17 | stored one, row 8 | 5.92 | -7.35 | 11.91 |
 
 Every transistor reference bracketed its crossing within a hold ratio of 1.095, the model and the transistors agree on the cell and datum that end retention at every corner, and the bench refuses a reference that is only a bound. The read delay runs from the start of the read cycle to the latch's decision. The model's trip point comes from its own bisection with the other latches idle, within 1.1 mV of the trip table. The whole bench took 3.2 to 3.6 CPU-minutes a corner, of which the transistor reference, placed by the model's prediction, was 1.2 to 1.4.
+
+### Stress-hold recovery
+
+When HOLD closes after a stress hold, the 16 grounded bitlines share their charge with the ladder's 50 fF decoupler, so HB falls to between a quarter and a third of its tap and returns through the tap resistance. The design bench `hbrecovery` (`make hbrecovery`, `benches/hb_recovery.sp`) simulates the ladder with its decoupler, the line buffers and 16 write drivers, each loaded by 16 cells and the drawn WBL wire (schematic blocks, estimated wire), and times HB from the controller's HOLD after a 100 ns stress hold:
+
+| corner | tap (V) | lowest HB (V) | within 20 mV (us) | within 5 mV (us) |
+|---|---|---|---|---|
+| slow | 0.972 | 0.245 | 0.599 | 0.827 |
+| typ | 1.080 | 0.296 | 0.405 | 0.558 |
+| fast | 1.188 | 0.353 | 0.271 | 0.384 |
+| ss, 1.32 V, -40 C | 1.188 | 0.312 | 0.607 | 0.832 |
+| ff, wcs passives | 1.188 | 0.334 | 0.485 | 0.660 |
+| ss, bcs passives | 0.972 | 0.254 | 0.339 | 0.466 |
+| ff, -40 C | 1.188 | 0.349 | 0.331 | 0.454 |
+| ff, 1.08 V, 85 C | 0.972 | 0.285 | 0.268 | 0.380 |
+
+The resistor corner sets the recovery time. The first read waits 384 cycles (1.92 us), 2.3 times the slowest 5 mV figure. A 5.12 us stress hold at fast left the recovery unchanged (0.384 us). These runs were made once with `signoff sim` on the bench and on `benches/crossings.toml`, outside CI, and their folders were not kept. One transistor run of the whole macro at fast (`signoff sim signoff/asaki.toml testmode --corner fast --samples 0`, extracted column, outside CI, 19.6 CPU-minutes, folder not kept) ran the test at WAIT = 1 with the stress hold and gave TM_FAILS = 0, TM_FIRST = 0 and TM_DONE = 1, with HB at 1.1875 V at the first read against its tap of 1.1878 V and VDD-VNEG at most 1.561 V.
+
+### Test-mode bench
+
+`make bist` (command bench `bist`, `model/bist_tb.sv`) runs the controller around the real-number model in Icarus with the model's committed parameters for typ. The controller's lines drive the model: a write word line released with WEN on and HOLD open, after the boost has fired, stores WDATA in that row, and the model's stress input is high only while HOLD is open, WEN is on, WDATA is zero and no write word line is selected. Each latch output comes from the model's margin when SAE rises, and each case's expected count and first address come from those reads, never from the controller. The bench runs ten cases: WAIT 0, 1 and 255, each with and without TM_STRESS; WAIT 1 with the cell {6, 9} leaking 20000 times faster, with and without TM_STRESS, which must report one failing bit at 0x69; three cells forced to read the other way (3 bits, first 0x30); and every cell forced to read the other way (256 bits). In every case it also checks that BUSY stays high from the start edge to TM_DONE, that random requests on every falling edge are ignored, that each row is written once with the right word and read once, that HOLD and WEN are never on together, that the stress hold lasts exactly WAIT x 1024 cycles, that the first read after a stress hold comes at least 830 ns after HOLD closes, and that the short cell's margin is already below zero at half the wait. It prints `failures` and `short_hold_flagged`, and the script fails when the bench does not compile or ends without both lines. `benches/reset_tb.sv` pulls RST_N with the clock stopped in every test state and counts any output that is unknown or away from its hold value.
+
+### Controller flow
+
+`make flow` takes `rtl/asaki_ctrl.sv` through the stock OpenROAD-flow-scripts flow on sg13g2_stdcell (`scripts/flow.sh`, configuration in `flow/`) at the 5 ns clock. The flow repairs setup and hold at the kit's Liberty corners slow_1p08V_125C and fast_1p32V_m40C with a hold margin of 0.1 ns. The constraints (`flow/constraint.sdc`) derate every cell and net delay by 5 % early and late, give the ports 1 ns of each cycle and limit fanout to 8. RST_N keeps a setup bound but has no hold check, because its release passes the two-stage synchroniser. The clock tree gathers at most 8 sinks a buffer, since the Liberty's fanout limit binds it too.
+
+The routing tracks lie on the cells' own grid (0.48 um in x and 0.42 um in y on Metal1 to Metal5) and the global router's layer adjustment is 0.3, which cut the routing time to a third. Fill is sg13g2_fill_1 and sg13g2_fill_2 only, because decap cells would carry most of the controller's leakage. Pins are placed on the top and bottom edges, because a pin beside the ring's via stacks left a Metal3 spacing error that the router could not clear.
+
+`flow/sta.tcl` times the final database in one OpenROAD session for each corner, with that corner's Liberty alone, the SDC read afresh, the clock propagated and the wires extracted by OpenRCX and scaled 11 % up at slow and down at fast. `scripts/flow_figures.py` reads those reports and the router's violation and antenna reports strictly and prints the figures of the bench `flow`. The violations are the sum of routing, antenna, slew, capacitance and fanout violations and unrouted nets. `scripts/netlist_spice.py` writes the routed netlist as a subcircuit of the kit's standard cells, with its ports in the order of the RTL's module header, and leaves out the fill cells, which have no devices. The bench `flow` runs the same script into its own folder, so CI runs the flow twice. The worst setup path at slow is the recovery of the WEN flip-flop, which is clocked on the falling edge, from the synchroniser's release, so it has half a cycle, and the worst hold path at fast is the removal check of the same release.
+
+### Standby power
+
+Standby is the supply power of the macro with the clock stopped and BUSY low, taken as the mean current over 1 us from a transient. The bench `standby` (`scripts/standby_bench.py`) makes two runs at the corner. The array run (`benches/standby_array.sp`) writes the checkerboard through the controller in d_cosim, stops the clock once BUSY is low, and averages the array's supply current from 7 to 8 us, where HB has settled within 5 mV. The controller run (`benches/standby_controller.sp`) takes the routed netlist in the kit's standard-cell SPICE on its own supply, clocks it twice in reset and four times after, so that the synchroniser releases it, stops the clock, and averages its current from 0.4 to 1.4 us. The bench prints the two powers and their sum only when the array holds the checkerboard in the 32 storage nodes of columns 0 and 1 with BUSY low, and the controller sits idle (BUSY low, HOLD closed, PDIS on, no word line). The controller and the array meet only at static logic lines in standby, so the two runs add up. The controller's registers hold their reset values rather than the last write's, which in scratch runs (not kept) gave 4 to 6 % less controller leakage at slow and fast than the state after the write. The controller driving the array through the write in one run (`benches/standby_driven.sp`, bench `standby_driven`) took 42 CPU-minutes at typ and gave 0.960 uW at typ (array 0.757, controller 0.202), 0.403 uW at slow and 15.87 uW at fast (controller 11.39), outside CI, folders not kept. The controller alone through the same write took more than 6 CPU-minutes, which CI cannot carry twice (the planted ladder fault reruns the row).
 
 ### Crossings
 
