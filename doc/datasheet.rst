@@ -47,19 +47,31 @@ Ports
      - read data, registered on the third rising edge after the one that samples RE
    * - BUSY
      - out
-     - high while an access is in progress
+     - high while an access or a retention test is in progress; the clock may stop only while it is low
    * - HB[2:0]
      - in, static
      - hold-bias tap, code 0 at 0.60 VDD to code 7 at 0.95 VDD in steps of 0.05 VDD; code 6 is the one characterised
    * - VREF
      - analog in
      - latch reference: 0.14 V at 1.08 V, 0.40 V at 1.2 V, 0.15 V at 1.32 V (``benches/vref_table.inc``)
-   * - TM_EN, TM_STRESS, WAIT[7:0]
+   * - TM_EN
      - in
-     - retention test mode, not built yet (tie low)
-   * - TM_DONE, TM_FAILS[8:0], TM_FIRST[7:0]
+     - starts a retention test on a rising edge that samples it high while BUSY and TM_DONE are low
+   * - TM_STRESS
+     - in
+     - stress hold (every WBL at ground) in place of the hold, static from TM_EN to TM_DONE
+   * - WAIT[7:0]
+     - in
+     - hold of WAIT x 1024 cycles, static from TM_EN to TM_DONE; 0 reads straight after the writes
+   * - TM_DONE
      - out
-     - test results, held at 0 until the test mode is built
+     - the test has ended; falls on the first rising edge that samples TM_EN low
+   * - TM_FAILS[8:0]
+     - out
+     - failing bits of the last test, 0 to 256
+   * - TM_FIRST[7:0]
+     - out
+     - {row, column} of the first failing bit, rows ascending and then columns ascending; 0 when TM_FAILS is 0
 
 Timing
 ------
@@ -86,10 +98,12 @@ Timing
 
 Read access is measured from RWL at 50 % to a latch output within 10 % of its final level.
 
+A retention test writes the checkerboard to the 16 rows in 64 cycles, holds for WAIT x 1024 cycles (a stress hold with every WBL at ground when TM_STRESS is high, followed by 384 cycles for HB to return to its tap), reads the rows back in 64 cycles and raises TM_DONE. WAIT = 1 is 5.12 us, the retention limit, and WAIT = 255 is 1.31 ms. The test counts wrong reads, while retention ends at 60 mV of margin, so a margin screen runs it at the nominal VREF and with VREF moved 60 mV up and down. The README gives the states and their timing.
+
 Figures
 -------
 
-Every figure comes from a transistor-level ngspice run, except the model's, which come from Icarus runs of the real-number model. In the source column, extracted means that the drawn column and latch were simulated as extracted by Magic and reduced (``make column``), with the row drivers, boost, ladder and line buffers as schematics and the word-line wire estimated. CI means the run of ``.ci/run`` on a clean clone of commit a4fa5b9 (``signoff run signoff/asaki.toml`` and ``signoff run signoff/column.toml``). The limit is that of the locked specification row, where one applies.
+Every figure comes from a transistor-level ngspice run, except the model's, which come from Icarus runs of the real-number model. In the source column, extracted means that the drawn column and latch were simulated as extracted by Magic and reduced (``make column``), with the row drivers, boost, ladder and line buffers as schematics and the word-line wire estimated. CI means the run of ``.ci/run`` on a clean clone of commit 0bcf5e6 (``signoff run signoff/asaki.toml`` and ``signoff run signoff/column.toml``). The limit is that of the locked specification row, where one applies.
 
 .. list-table::
    :header-rows: 1
@@ -127,13 +141,13 @@ Every figure comes from a transistor-level ngspice run, except the model's, whic
      - CI, window bench
    * - retention
      - at least 5 us
-     - 1689 us, set by the stored zero in row 1 (reads at 1540 and 1910 us), no wrong read
+     - 1694 us, set by the stored zero in row 1 (reads at 1540 and 1910 us), no wrong read
      - fast
      - extracted
      - CI, retention bench
    * - retention, 16 mismatch samples
      - at least 5 us
-     - 1024 to 1513 us in 15 samples, each set by a stored zero; sample 15 crosses between the reads at 250 and 1000 us and prints 250 us; no wrong read
+     - 1125 to 1575 us in 14 samples, each set by a stored zero; in samples 5 and 6 row 7 crosses between the reads at 250 and 1000 us, so each prints the lower bound 250 us; no wrong read
      - fast
      - extracted
      - CI, retention bench
@@ -163,7 +177,7 @@ Every figure comes from a transistor-level ngspice run, except the model's, whic
      - ``make disturb`` on an earlier version
    * - read access
      - at most 8 ns
-     - 6.51 ns, margins 141.8 mV (one) and 139.9 mV (zero)
+     - 6.86 ns, margins 142.8 mV (one) and 147.5 mV (zero), every read right
      - slow
      - extracted
      - CI, access bench
@@ -193,40 +207,46 @@ Every figure comes from a transistor-level ngspice run, except the model's, whic
      - CI, window bench
    * - model retention against the transistors'
      - within 25 %
-     - 0.36 % at fast, 0.67 at sf, 0.63 at typ, 1.14 at fs, 1.17 at slow
+     - 0.07 % at fast, 1.03 at sf, 0.72 at typ, 1.40 at fs, 1.27 at slow
      - all five
      - model and extracted
      - CI, model bench
-   * - standby power without the controller
-     - at most 1.5 uW
-     - 0.76 uW
-     - typ
-     - extracted, array, ladder and line buffers
-     - CI, standby bench
-   * - standby power without the controller, other corners
-     - none
-     - 0.39 uW at slow, 0.50 at fs, 1.67 at sf, 4.48 at fast
-     - slow, fs, sf, fast
-     - extracted, array, ladder and line buffers
-     - ``signoff sim signoff/asaki.toml standby --corner CORNER --samples 0`` on the standby bench of commit 43ce6e2, outside CI
    * - standby power with the routed controller
      - at most 1.5 uW
-     - not measured yet
+     - 0.958 uW (array, ladder and line buffers 0.757, controller 0.200)
      - typ
-     - extracted
-     - final CI run
-   * - retention test mode
-     - 0 failures
-     - not measured yet
+     - extracted column, routed controller in the kit's standard cells
+     - CI, standby bench
+   * - standby power, other corners
+     - none
+     - without the controller 0.39 uW at slow, 0.50 at fs, 1.67 at sf, 4.48 at fast; with the controller driving the array 0.403 uW at slow and 15.87 uW at fast (controller 11.39 uW)
+     - slow, fs, sf, fast
+     - extracted column; routed controller in the kit's standard cells
+     - ``signoff sim`` of the array-only standby bench of commit 43ce6e2, and of ``standby_driven`` on the routed controller, outside CI
+   * - retention test mode around the model
+     - 0 mismatches; short-hold cell flagged
+     - 0 mismatches in 10 tests (WAIT 0, 1 and 255 with and without TM_STRESS, a short-hold cell at WAIT 1 with and without TM_STRESS, forced failures); the short-hold cell flagged in both of its tests
      - typ
-     - model
-     - final CI run
-   * - controller flow (violations, slack with a 5 % derate)
-     - none, at least 0 ns
-     - not measured yet
-     - slow, fast
-     - routed netlist
-     - final CI run
+     - model, committed parameters of typ
+     - CI, bist bench
+   * - retention test at WAIT = 1 with the stress hold, whole macro
+     - none
+     - no failing bit, TM_DONE raised, HB at 1.1875 V at the first read against its tap of 1.1878 V
+     - fast
+     - extracted column, controller in d_cosim
+     - ``signoff sim signoff/asaki.toml testmode --corner fast``, outside CI, 19.6 CPU-minutes
+   * - HB within 5 mV of its tap after a stress hold
+     - none (the test waits 1.92 us)
+     - 0.83 us at slow, 0.56 at typ, 0.38 at fast
+     - slow, typ, fast
+     - schematic ladder, drivers and cells
+     - ``make hbrecovery``, outside CI
+   * - controller flow
+     - no violation, slack at least 0 ns with a 5 % derate
+     - 0 violations; setup slack 0.146 ns at slow and 0.818 at fast, hold slack 0.311 ns at slow and 0.099 at fast; 1057 cells, 99 flip-flops, no decap cell
+     - slow and fast Liberty
+     - routed, OpenRCX wires
+     - CI, flow bench
    * - area of the drawn column
      - none
      - 5000.2 um2 (24.5 by 203.8 um), of which the latch takes 2759.8 um2 (22.8 by 121.0 um)
@@ -257,36 +277,36 @@ Retention ends when the read margin of the weakest cell, its RBL at SAE measured
      - error (%)
      - set by
    * - fast
-     - 1671.3
-     - 1665.4
-     - 0.36
+     - 1671.0
+     - 1672.1
+     - 0.07
      - stored zero, row 5
    * - sf
-     - 4200.3
-     - 4228.5
-     - 0.67
+     - 4202.4
+     - 4246.0
+     - 1.03
      - stored zero, row 5
    * - typ
-     - 12363
-     - 12286
-     - 0.63
+     - 12296
+     - 12208
+     - 0.72
      - stored one, row 8
    * - fs
-     - 56088
-     - 55456
-     - 1.14
+     - 56133
+     - 55361
+     - 1.40
      - stored one, row 8
    * - slow
-     - 128513
-     - 127027
-     - 1.17
+     - 128273
+     - 126666
+     - 1.27
      - stored one, row 8
 
-Every transistor crossing was bracketed within a hold ratio of 1.095. The retention bench's figure at fast (1689 us, stored zero in row 1) comes from 16 cells and reads 1.24 apart, and the long-hold figure (1665.4 us) from two cells and reads 1.095 apart.
+Every transistor crossing was bracketed within a hold ratio of 1.095. The retention bench's figure at fast (1694 us, stored zero in row 1) comes from 16 cells and reads 1.24 apart, and the long-hold figure (1672.1 us) from two cells and reads 1.095 apart.
 
 .. figure:: margin_hold.png
 
-   Read margin of the stored zero in row 5 and the stored one in row 8 against hold time, from the real-number model (model, not transistors) with the parameters that the model bench's block runs gave at each corner. The runs were ``signoff sim signoff/asaki.toml model --corner CORNER --samples 0`` outside CI on commit 43ce6e2, whose column and model bench are those of the CI run, and each gave the model and transistor retention of the table above. The dashed level is the 60 mV end margin. Generated by ``scripts/plot_margin.py``.
+   Read margin of the stored zero in row 5 and the stored one in row 8 against hold time, from the real-number model (model, not transistors) with the parameters that the model bench's block runs gave at each corner. The runs were ``signoff sim signoff/asaki.toml model --corner CORNER --samples 0`` outside CI on commit 43ce6e2, before the sense-enable gates of the other 15 latches joined the column slice, and the model's retention in the CI run of commit 0bcf5e6 lies within 0.6 % of theirs at every corner. The dashed level is the 60 mV end margin. Generated by ``scripts/plot_margin.py``.
 
 Refresh
 -------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below names the case that fails, the fix that was taken and the bench or run that now covers it. A covering run marked pending belongs to a part that is not built yet, and that part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn. Each finding below names the case that fails, the fix that was taken and the bench or run that now covers it. A finding whose fix is later work names its open item in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -40,13 +40,13 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
    * - R6
      - A stress force on the tristate driver's input never parks WBL at ground.
      - medium
-     - A stress-hold state in the controller with HOLD open and the drivers enabled on zero data. The write driver needs nothing more.
-     - pending: the test mode and its bist bench.
+     - A stress-hold state in the controller with HOLD open and the drivers enabled on zero data, entered and left in the order of a write. The write driver needs nothing more. The first read after it waits 384 cycles for HB, 2.3 times its slowest recovery to within 5 mV (0.83 us at slow and at ss, 1.32 V, -40 C).
+     - Rows ``bist`` and ``bist_short_hold`` (WAIT 0, 1 and 255 with and without TM_STRESS around the model, whose stress input follows HOLD, WEN and WDATA); ``tests/rtl/bist_test.sh`` with a planted stress hold that leaves data on the drivers; ``make hbrecovery``; one transistor run of the macro at fast, WAIT = 1 with the stress hold, outside CI (no failing bit, HB within 0.3 mV of its tap at the first read).
    * - R7
      - The controller's fill and leakage take standby to 1.64 uW, and a bench that runs the controller in Icarus draws nothing for it.
      - high
-     - Fill cells only in the flow, the routed controller in the standby bench, ladder budget 0.7 uA.
-     - pending: the standby bench measures the array alone until the flow gives a routed netlist.
+     - Fill cells only in the flow, the routed controller in the standby bench, ladder budget 0.7 uA. The flow places no decap cell, and the routed controller draws 0.20 uW at typ.
+     - Row ``standby`` with the routed controller in the kit's standard-cell SPICE (array and controller in two runs of the bench); the rows of the bench ``flow``; the planted fault ``ladder_complement_gate``.
    * - R8
      - A 3 um2 MIM breaks the 3 um pitch, and a 1.3 um2 MIM gives too little storage capacitance at bcs.
      - medium
@@ -144,5 +144,5 @@ The drawn column was reviewed by reading its netlists, layout and runs and by sc
    * - G6
      - No slip in the hold path fails a row, so a planted fault there proves nothing; the test mode counts wrong reads while retention ends at 60 mV; the stock fill puts decap cells in the controller.
      - medium
-     - The planted fault that moves the model aims at a row with little headroom (the trip row or read access); the model's leakage table covers WBL at HB, at ground and at VDD for the stress hold; the tester screens margin by moving VREF 60 mV each way; the flow names fill cells only.
-     - The faults, the test-mode bench and the flow, which are not built yet (``signoff/pending``).
+     - The planted fault that moves the model aims at read access, the row with the least headroom among the schematic blocks: the sense-enable buffer written with 1.3 um devices moves the model's SAE_NS from 5.14 to 8.21 ns at slow (read block of the model bench, by hand on a patched copy) and read access past 8 ns. The second circuit fault (the HB1 complement's pMOS gate on HB0) draws 73 uW in standby. The model's leakage table covers WBL at HB, at ground and at VDD for the stress hold, the tester screens margin by moving VREF 60 mV each way, and the flow names fill cells only. The RWL pull-up written at a tenth of its width was tried first and is caught by no row, since it only cuts the zero's margin from 140 to 110 mV at slow.
+     - The faults ``sae_buffer_length``, ``ladder_complement_gate`` and ``wait_short`` with the layout fault of ``signoff/column.toml`` in CI; the bench ``bist``; the bench ``flow``; the standby row.

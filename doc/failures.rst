@@ -219,8 +219,8 @@ Model trip bisection without a decision
 Sense enable timed with one latch
    The column slice of the access, column, retention and window benches and of the model's read block drove SAE from the line buffer into its one latch, while in the macro the buffer drives 16. SAE therefore rose early, and read access at slow printed 6.51 ns. The slice now carries the sense-enable gates of the other 15 latches, and access at slow is 6.86 ns (access bench at slow, one run outside CI).
 
-Model bench stopped by a late decision
-   The trip block of the model bench ends its transient 2.6 ns after the second SAE edge. A sense-enable buffer written with 1.3 um devices (the planted fault ``sae_buffer_length``, run on a copy at slow) left the latch undecided there, so the bench stopped with an error instead of printing figures. The fault is caught by the read access row, and the bench's failure is kept as it is, since a bench that cannot measure must fail.
+Model bench stopped by a late sense enable
+   The trip block of the model bench ends its transient 2.6 ns after the second SAE edge. With the sense-enable buffer written with 1.3 um devices (the planted fault ``sae_buffer_length``, on a patched copy at slow) SAE_A crossed half the supply too late for that window, its measure failed and the bench stopped before the read block, which alone moves SAE_NS from 5.14 to 8.21 ns when run by hand. The fault is caught by the read access row, and the bench's failure is kept as it is, since a bench that cannot measure must fail.
 
 Checkerboard function name
    The controller's function that gives the checkerboard word was first called ``checker``, a SystemVerilog keyword, and did not parse. It is called ``checkerboard``.

@@ -38,7 +38,7 @@ Run the tests of the logic, the bench top modules, the make variables and the be
 
     make test
 
-A bench target on a fresh clone first draws and extracts the column (`make column`), since every bench simulates it. `make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column (about 84 CPU-minutes, from the CI bench times below). `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold reads of one column; a corner given alone runs at its own supply and temperature, and HB left out runs the chosen code. `make column` draws the column into `build/gds/column.gds`, renders `doc/column_layout.png` and writes the reduced netlists of the column and the latch into `build/netlist/`, and `make pex` redraws it and runs the pattern at every corner and the retention benches at fast and typ, which simulate the extracted column in the array (about 58 CPU-minutes). `make model` runs the model bench at the five corners. `make hbsweep` runs the long-hold retention of codes 3 to 7 at fast, typ and slow (about 70 CPU-minutes). `make trip`, `make disturb`, `make ioff`, `make vneg`, `make holdbias` and `make crossings` run the design benches described below. Every target checks its variables when make reads the Makefile, so a value outside its range stops it before anything is built, and `JOBS` (default 2) sets the cores that a target uses. `make bist` runs the test-mode bench in Icarus (about 17 CPU-s). `make flow` takes the controller through the OpenROAD flow and leaves its routed netlist in `build/netlist/asaki_ctrl.spice` (about 2.7 CPU-minutes), which `make standby` needs for the standby bench at typ, slow and fast. `make hbrecovery` runs the recovery of HB after a stress hold at slow and fast, and `make plots` redraws the datasheet's plots from the runs of `make hbsweep` and `make model`.
+A bench target on a fresh clone first draws and extracts the column (`make column`), since every bench simulates it. `make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column (about 74 CPU-minutes, from the CI bench times below). `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold reads of one column; a corner given alone runs at its own supply and temperature, and HB left out runs the chosen code. `make column` draws the column into `build/gds/column.gds`, renders `doc/column_layout.png` and writes the reduced netlists of the column and the latch into `build/netlist/`, and `make pex` redraws it and runs the pattern at every corner and the retention benches at fast and typ, which simulate the extracted column in the array (about 51 CPU-minutes). `make model` runs the model bench at the five corners. `make hbsweep` runs the long-hold retention of codes 3 to 7 at fast, typ and slow (about 70 CPU-minutes). `make trip`, `make disturb`, `make ioff`, `make vneg`, `make holdbias` and `make crossings` run the design benches described below. Every target checks its variables when make reads the Makefile, so a value outside its range stops it before anything is built, and `JOBS` (default 2) sets the cores that a target uses. `make bist` runs the test-mode bench in Icarus (about 17 CPU-s). `make flow` takes the controller through the OpenROAD flow and leaves its routed netlist in `build/netlist/asaki_ctrl.spice` (about 2.7 CPU-minutes), which `make standby` needs for the standby bench at typ, slow and fast. `make hbrecovery` runs the recovery of HB after a stress hold at slow and fast, and `make plots` redraws the datasheet's plots from the runs of `make hbsweep` and `make model`.
 
 One bench at one corner, without the mismatch samples of the rows that read it, is run as
 
@@ -129,15 +129,7 @@ In hold two leaks set retention, and HB trades one against the other. A stored z
 
 The retention bench writes zeros to rows 0 to 7 and ones to rows 8 to 15 of one column and reads all sixteen cells in every round. Its rounds come at 250, 1000, 1240, 1540 and 1910 us of hold (`benches/retention_clock.inc`, written by `scripts/retention_schedule.py`), so that the nominal crossing at fast lies between two reads within a hold ratio of 1.25. Between rounds the bench clock and its guard oscillator are stopped, not gated, so a hold costs only the analog steps of the held column. A cell's retention ends where its margin from the latch's trip point falls below 60 mV, interpolated in log time only between two reads within a hold ratio of 1.25, or at a wrong read before that. Where the bracket is wider, the bench prints the last hold at which every cell still read right with 60 mV as a lower bound (`retention_bound = 1`). The figure is the earliest cell, and `retention_row` and `retention_datum` name the row and the stored value that set it. The project row `retention_bracketed` fails when the nominal figure at fast is only a bound.
 
-Retention at the cold corners ends after tens of milliseconds, where a read of all sixteen cells every 1.25 in hold time would cost hours. The long-hold bench `retention_long` (`scripts/retention_reference.py`, outside CI) reads two cells, the zero in row 5 and the one in row 8, which set retention in the sixteen-cell runs. It reads them at a hold ratio of 2 from 1 us to 1 s, and then again in a second run at a ratio of 1.092 around the first crossing, with its time step capped at 0.1 % of that bracket. A cap of 10 us everywhere moves the figure at typ by 0.02 % (12334.9 against 12337 us), while caps of 74 us and 1 ms in the fine run give 12200 and 11771 us (`retention_long` at typ on an earlier drawing of the local reference, runs not kept). The model bench uses the same bench as its transistor reference, with the fine reads placed first around the model's prediction; a crossing outside them sends it back to the coarse pass. Figures of code 6 at the five corners from the model bench of the CI run (extracted column, one pass each, every crossing bracketed within a hold ratio of 1.095, no wrong read):
-
-| corner | retention (us) | set by |
-|---|---|---|
-| fast | 1665 | stored zero, row 5 |
-| sf | 4228 | stored zero, row 5 |
-| typ | 12286 | stored one, row 8 |
-| fs | 55456 | stored one, row 8 |
-| slow | 127027 | stored one, row 8 |
+Retention at the cold corners ends after tens of milliseconds, where a read of all sixteen cells every 1.25 in hold time would cost hours. The long-hold bench `retention_long` (`scripts/retention_reference.py`, outside CI) reads two cells, the zero in row 5 and the one in row 8, which set retention in the sixteen-cell runs. It reads them at a hold ratio of 2 from 1 us to 1 s, and then again in a second run at a ratio of 1.092 around the first crossing, with its time step capped at 0.1 % of that bracket. A cap of 10 us everywhere moves the figure at typ by 0.02 % (12334.9 against 12337 us), while caps of 74 us and 1 ms in the fine run give 12200 and 11771 us (`retention_long` at typ on an earlier drawing of the local reference, runs not kept). The model bench uses the same bench as its transistor reference, with the fine reads placed first around the model's prediction; a crossing outside them sends it back to the coarse pass. The figures of code 6 at the five corners, from the model bench of the CI run, are in the datasheet's Retention table.
 
 The code was chosen by `make hbsweep`, which runs the long-hold bench for codes 3 to 7 at fast, typ and slow and prints the retention of each code and corner (`scripts/retention_sweep.py`). One code serves every corner, so the chosen code is the one whose worst corner holds longest. Every crossing below is bracketed within a hold ratio of 1.092, and in each run the other cell still read right at 1 s:
 
@@ -185,15 +177,7 @@ The latch is a two-stage StrongARM. A pMOS input pair (6/0.3 um, 1.8 um2 of gate
 
 The input pair kicks both inputs up by about 0.45 V while it integrates, and RBL floats during a read. VREF is therefore sampled onto a local node that matches the read bitline, through a 0.3/0.13 um switch that opens as SAE rises and closes only after the tail has been emptied, with a half-size dummy on RBL. The kick stays common mode, the other latches' kicks never reach this latch's decision, and the 430 fF VREF bus moves under 1 mV. RBL is mostly wire (22.7 fF of its 33.8 fF at typ, 11.7 fF of it inside the latch), while a MIM moves 10 % with the capacitor corner. The local node therefore carries a 2.7 by 2.7 um MIM and a drawn Metal2 to Metal5 comb of 2 by 2 um, which with the switch and the node's own wire give it 32.9 fF at typ, 33.9 fF at slow and 31.9 fF at fast against RBL's 34.0, 34.2 and 33.6 fF (small-signal, extracted column, scratch AC runs that were not kept). With the MIM alone matched at typ, the trip point spread 15 mV from slow to fast (trip bench on the extracted column with the earlier 3.35 um MIM). The schematic latch cannot carry the comb, since an ideal capacitor fails LVS, so the schematic alone is off balance (+53 mV at typ on the offset bench's network, a scratch run that was not kept), and every bench simulates the extracted latch.
 
-The trip point is RBL minus VREF at the victim's decision boundary with the other 15 latches reading ones, zeros and alternating. The trip bench bisects the latch of the extracted column as every macro bench simulates it, with its RBL preset through a kit switch that reaches the column's inner net by its flattened name, within a bracket of 15 mV and seven halvings. The other 15 latches sit on stand-in bitlines, because on extracted columns they moved the trip point by 0.0002 mV at typ (one scratch run, not kept) for 75 % more CPU. The values are kept in `benches/trip_table.inc`, and CI checks them in the project row `trip`. `make trip` adds a run with the other latches idle and prints the shift that they cause. The offset bench bisects RBL against the sampled reference on a floating RBL of the column's capacitance, preset through a kit switch and released before SAE. A trial still between the rails 2.5 ns after SAE lies inside the latch's metastable window (about 0.1 mV at slow), and both bisections end on it. The drawn latch decides more slowly than its schematic, because of the wire on its inner nodes (open item `latch_decision`). Figures from the CI run (trip bench one run a corner, the latch in the extracted column; offset bench 40 samples a corner on the extracted latch, with sigma as signoff takes it, over n - 1, and the decision of the slowest sample):
-
-| corner | trip point, worst background (mV) | offset sigma, 40 samples (mV) | decision of the slowest sample (ns) |
-|---|---|---|---|
-| typ | -3.34 | 3.48 | 1.41 |
-| slow | -6.97 | 3.03 | 1.80 |
-| fast | 6.00 | 4.94 | 0.95 |
-| sf | 1.27 | 4.47 | 1.08 |
-| fs | -2.35 | 3.27 | 1.47 |
+The trip point is RBL minus VREF at the victim's decision boundary with the other 15 latches reading ones, zeros and alternating. The trip bench bisects the latch of the extracted column as every macro bench simulates it, with its RBL preset through a kit switch that reaches the column's inner net by its flattened name, within a bracket of 15 mV and seven halvings. The other 15 latches sit on stand-in bitlines, because on extracted columns they moved the trip point by 0.0002 mV at typ (one scratch run, not kept) for 75 % more CPU. The values are kept in `benches/trip_table.inc`, and CI checks them in the project row `trip`. `make trip` adds a run with the other latches idle and prints the shift that they cause. The offset bench bisects RBL against the sampled reference on a floating RBL of the column's capacitance, preset through a kit switch and released before SAE. A trial still between the rails 2.5 ns after SAE lies inside the latch's metastable window (about 0.1 mV at slow), and both bisections end on it. The drawn latch decides more slowly than its schematic, because of the wire on its inner nodes (open item `latch_decision`). The trip points, the offset sigma over 40 samples (taken over n - 1, as signoff takes it) and the decision of the slowest sample at each corner are in the datasheet.
 
 The shift that the other 15 latches cause (`make trip`) was 0.2 to 0.9 mV on the earlier local reference and has not been run on the present one.
 
@@ -224,17 +208,17 @@ The drawn column's figures are lower bounds from one nominal run a corner, witho
 
 `model/asaki_model.sv` is a timed real-number SystemVerilog model of the 256 cells for Icarus, written as its equations: each storage node decays as dV/dt = I(V)/C_SN(V), with I(V) tabled for WBL at HB, at ground and at VDD, a write leaves the level that the write block run gives for the old level, and a read compares RBL(V) at SAE with VREF plus the trip point and answers after the read delay. `model/README.md` gives the equations, ports and parameters. The parameters sit in one include, `model_params.svh`, which the command bench `model` writes at each corner from its own block runs on the column as the macro benches simulate it (`benches/model/`): the leakage tables, C_SN and HB; sixteen reads of preset storage nodes through the row driver, predischarge and line buffers, the written levels and the WBL coupling; and a bisection of the latch on the column's RBL with its decision time. The committed `model/model_params.svh` is the include of a run at typ, so that the model compiles on its own. The bench then runs the model's retention in Icarus, runs the long-hold transistor reference at the same corner, and prints `model.retention_error_pct`, judged by the locked row `model_agreement`. The model finds retention by the bench's rule, the 60 mV crossing of the margin of the zero in row 5 and the one in row 8, interpolated in log time between reads 2 % apart.
 
-The model treats a neighbour that holds the other datum as held still, uses the leakage of one row for every row, decides at the static trip point, and leaves out the small disturbance of each read on the storage nodes. The transistor latch integrates an RBL that is still rising after SAE, so near the threshold it can decide the other way by a few tens of millivolts: at typ a stored one read wrong with 34.7 mV of margin left, after its 60 mV crossing (a `retention_long` run at typ on an earlier drawing of the local reference, not kept). Figures from the CI run (`signoff run signoff/asaki.toml`, model against the extracted column):
+The model treats a neighbour that holds the other datum as held still, uses the leakage of one row for every row, decides at the static trip point, and leaves out the small disturbance of each read on the storage nodes. The transistor latch integrates an RBL that is still rising after SAE, so near the threshold it can decide the other way by a few tens of millivolts: at typ a stored one read wrong with 34.7 mV of margin left, after its 60 mV crossing (a `retention_long` run at typ on an earlier drawing of the local reference, not kept). Parameters from the CI run (`signoff run signoff/asaki.toml`, block runs on the extracted column):
 
-| corner | model (us) | transistors (us) | error (%) | set by | C_SN (fF) | trip point in the block run (mV) | read delay (ns) |
-|---|---|---|---|---|---|---|---|
-| fast | 1671.3 | 1665.4 | 0.36 | stored zero, row 5 | 5.32 | 5.55 | 11.00 |
-| sf | 4200.3 | 4228.5 | 0.67 | stored zero, row 5 | 5.62 | 0.23 | 11.15 |
-| typ | 12363 | 12286 | 0.63 | stored one, row 8 | 5.62 | -3.59 | 11.48 |
-| fs | 56088 | 55456 | 1.14 | stored one, row 8 | 5.63 | -3.40 | 11.59 |
-| slow | 128513 | 127027 | 1.17 | stored one, row 8 | 5.92 | -7.35 | 11.91 |
+| corner | C_SN (fF) | trip point in the block run (mV) | read delay (ns) |
+|---|---|---|---|
+| fast | 5.32 | 6.61 | 11.15 |
+| sf | 5.62 | 1.64 | 11.34 |
+| typ | 5.62 | -3.35 | 11.69 |
+| fs | 5.63 | -1.99 | 11.86 |
+| slow | 5.92 | -6.53 | 12.24 |
 
-Every transistor reference bracketed its crossing within a hold ratio of 1.095, the model and the transistors agree on the cell and datum that end retention at every corner, and the bench refuses a reference that is only a bound. The read delay runs from the start of the read cycle to the latch's decision. The model's trip point comes from its own bisection with the other latches idle, within 1.1 mV of the trip table. The whole bench took 3.2 to 3.6 CPU-minutes a corner, of which the transistor reference, placed by the model's prediction, was 1.2 to 1.4.
+The model's retention and its agreement with the transistors at each corner are in the datasheet. Every transistor reference bracketed its crossing within a hold ratio of 1.095, the model and the transistors agree on the cell and datum that end retention at every corner, and the bench refuses a reference that is only a bound. The read delay runs from the start of the read cycle to the latch's decision. The model's trip point comes from its own bisection with the other latches idle, within 0.7 mV of the trip table. The whole bench took 3.0 to 3.3 CPU-minutes a corner in the CI run.
 
 ### Stress-hold recovery
 
@@ -271,7 +255,7 @@ Standby is the supply power of the macro with the clock stopped and BUSY low, ta
 
 ### Crossings
 
-The design benches were run once at the crossings that the specification's ranges allow, outside CI (corners in `benches/crossings.toml`, drawn column and latch extracted and reduced). The window, retention, access, trip and offset figures below come from `signoff sim benches/crossings.toml BENCH` on commit f881705, the same benches that `make crossings` runs, with ten offset samples a crossing. The hold-bias and VNEG figures come from the schematic blocks, which have not changed since `make crossings` ran them on an earlier version:
+The design benches were run once at the crossings that the specification's ranges allow, outside CI (corners in `benches/crossings.toml`, drawn column and latch extracted and reduced). The window, retention, access, trip and offset figures below come from `signoff sim benches/crossings.toml BENCH` on commit f881705, the same benches that `make crossings` runs, with ten offset samples a crossing. They ran before the column slice carried the sense-enable gates of the other 15 latches, which made access at slow 0.35 ns longer, and were not run again. The hold-bias and VNEG figures come from the schematic blocks, which have not changed since `make crossings` ran them on an earlier version:
 
 | crossing | process, supply, temperature, passives | window (V) | retention (us) | read access (ns), margins one and zero (mV) | trip point, worst background (mV) | offset sigma, 10 samples (mV) | HB error after a burst (mV) | VDD-VNEG, worst data (V) |
 |---|---|---|---|---|---|---|---|---|
@@ -285,23 +269,23 @@ Every window and trip figure lies within its row, every access read right, and n
 
 ## Bench times
 
-The whole of `.ci/run` on a clean clone of commit a4fa5b9, with an empty HOME and timed with `/usr/bin/time`, took 11,265 s of user and 52 s of system time, 188.6 CPU-minutes, and 27 minutes of wall time on 8 cores, against the plan's 200 CPU-minutes. The CPU time of each ngspice run (one thread each) comes from the run itself: `scripts/bench_times.py shim` put a wrapper first on PATH that ran every ngspice under `/usr/bin/time` and logged its user and system time, and `scripts/bench_times.py report` summed them by bench:
+The whole of `.ci/run` on a clean clone of commit 0bcf5e6, with an empty HOME and timed with `/usr/bin/time`, took 10,654 s of user and 51 s of system time, 178.4 CPU-minutes, and 33 minutes of wall time on 8 cores, against the plan's 200 CPU-minutes. The CPU time of each ngspice run (one thread each) comes from the run itself: `scripts/bench_times.py shim` put a wrapper first on PATH that ran every ngspice under `/usr/bin/time` and logged its user and system time, and `scripts/bench_times.py report` summed them by bench:
 
-| bench | what it runs | runs in CI | CPU of one run | CPU in CI (min) |
-|---|---|---|---|---|
-| pattern | whole macro with 16 extracted columns, 64 accesses, step cap 250 ps | 5 | 10.1 to 10.9 min | 53.1 |
-| retention | one extracted column, 16 writes and five rounds of 16 reads, clock stopped in the holds | 18 | 2.0 to 2.4 min | 39.6 |
-| column | one extracted column, 32 row drivers, 64 accesses | 20 | 1.4 to 1.7 min | 30.9 |
-| trip | the latch in the extracted column and 15 latches on stand-in bitlines, three bisections | 5 | 3.4 to 3.7 min | 17.5 |
-| model | block runs on the column and the two-cell long-hold reference, five ngspice runs a corner | 25 | 15 to 83 s | 17.2 |
-| offset | one extracted latch, bisection of up to 12 steps | 200 | 2 to 6 s | 14.1 |
-| window | one extracted column with neighbour cells on the written rows | 5 | 61 to 68 s | 5.4 |
-| column (drawn), `signoff/column.toml` | reduced netlist of the column at typ, slow and fast | 3 | 94 to 98 s | 4.8 |
-| standby | whole macro, 16 writes, 8 us | 1 | 3.2 min | 3.2 |
-| access | one extracted column, 21 accesses | 1 | 40 s | 0.7 |
-| tests | ngspice runs of `make test` | 21 | under 2 s | 0.4 |
+| bench | what it runs | runs in CI | CPU in CI (min) |
+|---|---|---|---|
+| pattern | whole macro with 16 extracted columns, 64 accesses, step cap 250 ps | 5 | 46.9 |
+| retention | one extracted column, 16 writes and five rounds of 16 reads, clock stopped in the holds | 18 | 34.7 |
+| column | one extracted column, 32 row drivers, 64 accesses | 20 | 27.1 |
+| model | block runs on the column and the two-cell long-hold reference, five ngspice runs a corner | 25 | 15.6 |
+| trip | the latch in the extracted column and 15 latches on stand-in bitlines, three bisections | 5 | 13.1 |
+| offset | one extracted latch, bisection of up to 12 steps | 200 | 12.1 |
+| standby | the array run and the routed controller's run at typ | 2 | 5.8 |
+| window | one extracted column with neighbour cells on the written rows | 5 | 4.1 |
+| column (drawn), `signoff/column.toml` | reduced netlist of the column at typ, slow and fast | 3 | 3.6 |
+| access | one extracted column, 21 accesses | 1 | 0.6 |
+| other | the ngspice runs of `make test` and of the planted faults, in copies of the project | 28 | 5.8 |
 
-The ngspice runs take 186.9 CPU-minutes of the 188.6, and the drawing, extraction, DRC, LVS, Icarus runs and Python of CI the rest. A 2-core machine would therefore take about 95 minutes of CI's 120. The figures of earlier versions came from sampling the process table every 2 s under load and overstated the runs; a run of `.ci/run` at 4b88d54 timed the same way took 196 CPU-minutes. The PSP model's evaluation is about three quarters of a macro run (a `perf` profile of the pattern run at slow, not kept), so the time follows the number of devices and time steps. The model bench adds 17 CPU-minutes, and the retention bench reads five rounds where it read four. The simulated column has 101 devices against its schematic's 86 (the latch 56 against 41), because its matched devices are drawn as separate fingers, and merging those into `m` widened the mismatch (doc/failures.rst).
+The ngspice runs take 169.4 CPU-minutes of the 178.4. The rest is the drawing, extraction, DRC and LVS of the column, the controller's flow (twice, about 2.7 CPU-minutes each), the Icarus runs and the Python of CI. A 2-core machine would therefore take about 90 minutes of CI's 120. The timed run of commit a4fa5b9 took 188.6 CPU-minutes, with 10 to 12 % more in each of the benches that did not change, for a reason not found, so a bench time here is good to about 10 %. The PSP model's evaluation is about three quarters of a macro run (a `perf` profile of the pattern run at slow, not kept), so the time follows the number of devices and time steps. The simulated column has 101 devices against its schematic's 86 (the latch 56 against 41), because its matched devices are drawn as separate fingers, and merging those into `m` widened the mismatch (doc/failures.rst).
 
 ## Directory
 
@@ -309,9 +293,10 @@ The ngspice runs take 186.9 CPU-minutes of the 188.6, and the drawing, extractio
 |---|---|
 | `circuits/` | one SPICE subcircuit a block |
 | `rtl/` | the controller |
-| `model/` | the real-number model, its retention testbench and the committed include of a run at typ |
-| `benches/` | ngspice decks, their includes, the SystemVerilog bench tops run through d_cosim, the model's block decks (`benches/model/`) and the configuration of the crossings |
-| `scripts/` | drawing of the column and its figure, reduction of its extracted netlist, build of the bench tops, RTL test runner, post-processing of the window and retention figures, the retention schedule, long-hold reference and code sweep, the model bench, checks of the make variables, and the timer of the bench runs |
-| `tests/` | Icarus tests of the controller, the bench tops and the model, tests of the offset and trip bisections, of the post-processing and retention rule, of the model's tables and fits, of the decoded error counts, of the netlist reduction, of the bench timer and of the make variables; `tests/cases/` holds the planted layout fault and the test cells of the netlist reduction and the model bench |
+| `flow/` | configuration, constraints and timing script of the controller's OpenROAD flow |
+| `model/` | the real-number model, its retention and test-mode testbenches and the committed include of a run at typ |
+| `benches/` | ngspice decks and their includes, the SystemVerilog bench tops run through d_cosim with their shared access engine (`benches/access_engine.sv`), the model's block decks (`benches/model/`) and the configuration of the crossings |
+| `scripts/` | drawing of the column and its figure, reduction of its extracted netlist, build of the bench tops, RTL test runner, post-processing of the window and retention figures, the retention schedule, long-hold reference and code sweep, the model bench, the test-mode bench, the flow with its report reader and netlist writer, the standby bench, the datasheet's plots, checks of the make variables, and the timer of the bench runs |
+| `tests/` | Icarus tests of the controller, the bench tops and the model, tests of the offset and trip bisections, of the post-processing and retention rule, of the model's tables and fits, of the decoded error counts, of the netlist reduction, of the bench timer, of the make variables, of the flow's report reader and netlist writer, and of the standby bench's reader; `tests/cases/` holds the planted layout, circuit and logic faults and the test inputs of the netlist reduction, the model bench and the flow |
 | `signoff/` | the sign-off configurations of the macro and of the drawn column, the copies of the locked limits and the list of open items |
-| `doc/` | the design review table, the notes on design failures and the layout figure (generated by `make column`) |
+| `doc/` | the datasheet and its plots (generated by `make plots`), the design review table, the notes on design failures and the layout figure (generated by `make column`) |
