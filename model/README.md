@@ -35,6 +35,8 @@ READ_DELAY_NS is the time from the start of a read to RWL at 50 %, plus one cycl
 
 `retention_tb.sv` writes zeros to rows 0 to 7 and ones to rows 8 to 15, as the transistor retention bench does, and reads row 5 and row 8 at hold times 2 % apart from 1 us to 1 s. It prints the retention of the zero and of the one and the earlier of the two (`model_retention_us`), with a flag for a cell that still read right at 1 s, whose figure is then only a lower bound.
 
+`bist_tb.sv` runs the controller's retention test mode around the model with the committed parameters of typ (`make bist`, the bench `bist`). The controller's lines drive the model's write, read and stress inputs, and each latch output is taken from `margin(index)` when SAE rises, because the read port answers before the controller selects the row. The cases and checks are in the README under Test-mode bench.
+
 ## Parameters
 
 | name | block run | meaning |
