@@ -74,6 +74,9 @@ rq15 q15 0 1k
 .control
 set num_threads=1
 save i(vctrl) v(busy) v(hold) v(pdis) v(wwl_sel0)
+* At sf the default reltol stopped the run on a flip-flop node at a clock edge with a time step too small,
+* and a smaller maximum step did not help, so this run tightens reltol.
+option reltol=1e-4
 tran 1n 1.4u 0 20n
 
 * mean supply power over the last microsecond, long after the clock has stopped

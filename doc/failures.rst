@@ -233,3 +233,6 @@ Model read taken a cycle early
 
 Requests after the end of a test
    The test-mode bench sampled TM_DONE one edge late, before the edge's nonblocking updates, and its random requests then ran a normal access after the test ended. The random requests now stop at TM_DONE.
+
+Standby controller run stopped at sf
+   The routed controller's standby run stopped at sf with a time step too small on an internal node of a flip-flop at the fourth clock edge, while slow, fs, typ and fast ran through. A maximum step of 2 ns in place of 20 ns stopped at the same point. With reltol at 1e-4 the run goes through and gives 3.44 uW for the controller at sf (scratch runs on the deck of the bench, not kept), so the controller's run now sets reltol to 1e-4.
