@@ -150,11 +150,11 @@ flow:
 	mkdir -p build/netlist
 	cp build/flow/asaki_ctrl.spice build/netlist/asaki_ctrl.spice
 
-# standby power of the macro with the routed controller at typ, slow and fast, for the datasheet (outside CI)
+# standby power of the macro with the routed controller at the five corners, for the datasheet (outside CI)
 .PHONY: standby
 standby: $(DRAWN)
 	@test -f build/netlist/asaki_ctrl.spice || { echo "make standby: no routed controller netlist; run make flow first"; exit 1; }
-	$(SIM) standby --corner typ,slow,fast --samples 0 --out build/standby
+	$(SIM) standby --corner typ,slow,fast,sf,fs --samples 0 --out build/standby
 
 # the datasheet's plots from the runs of make hbsweep and make model
 .PHONY: plots

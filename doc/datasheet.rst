@@ -217,12 +217,12 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - typ
      - extracted column, routed controller in the kit's standard cells
      - CI, standby bench
-   * - standby power, other corners
-     - none
-     - without the controller 0.39 uW at slow, 0.50 at fs, 1.67 at sf, 4.48 at fast; with the controller driving the array 0.403 uW at slow and 15.87 uW at fast (controller 11.39 uW)
-     - slow, fs, sf, fast
-     - extracted column; routed controller in the kit's standard cells
-     - ``signoff sim`` of the array-only standby bench of commit 43ce6e2, and of ``standby_driven`` on the routed controller, outside CI
+   * - standby power, every corner
+     - none (the limit applies at typ)
+     - macro 0.403 uW at slow (array 0.393, controller 0.009), 0.539 at fs (0.496, 0.043), 0.958 at typ (0.757, 0.200), 5.11 at sf (1.671, 3.441), 15.59 at fast (4.478, 11.11)
+     - all five
+     - extracted column, routed controller in the kit's standard cells
+     - ``make standby`` at the five corners (``signoff sim`` of the standby bench on commit 91203cb), outside CI
    * - retention test mode around the model
      - 0 mismatches; short-hold cell flagged
      - 0 mismatches in 10 tests (WAIT 0, 1 and 255 with and without TM_STRESS, a short-hold cell at WAIT 1 with and without TM_STRESS, forced failures); the short-hold cell flagged in both of its tests
@@ -260,7 +260,7 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - estimate, not drawn
      - sixteen drawn columns
 
-The standby limit applies at typ only. At fast the ladder draws 0.99 uA (1.31 uW at 1.32 V), and the rest is the off current of the other blocks at 85 C. The areas are measured and bind nothing. Figures at the crossings of the specification's ranges (process, supply and temperature ends together) are given in the README under Crossings.
+The standby limit applies at typ only. At fast the ladder draws 0.99 uA (1.31 uW at 1.32 V), the rest of the array's share is the off current of the other blocks at 85 C, and the controller's own leakage of 11.1 uW is most of the macro's standby. The controller's run holds it idle after reset, whose registers leaked 4 to 6 % less than after a write in scratch runs at slow and fast (not kept). The areas are measured and bind nothing. Figures at the crossings of the specification's ranges (process, supply and temperature ends together) are given in the README under Crossings.
 
 Retention
 ---------

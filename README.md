@@ -38,7 +38,7 @@ Run the tests of the logic, the bench top modules, the make variables and the be
 
     make test
 
-A bench target on a fresh clone first draws and extracts the column (`make column`), since every bench simulates it. `make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column (about 74 CPU-minutes, from the CI bench times below). `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold reads of one column; a corner given alone runs at its own supply and temperature, and HB left out runs the chosen code. `make column` draws the column into `build/gds/column.gds`, renders `doc/column_layout.png` and writes the reduced netlists of the column and the latch into `build/netlist/`, and `make pex` redraws it and runs the pattern at every corner and the retention benches at fast and typ, which simulate the extracted column in the array (about 51 CPU-minutes). `make model` runs the model bench at the five corners. `make hbsweep` runs the long-hold retention of codes 3 to 7 at fast, typ and slow (about 70 CPU-minutes). `make trip`, `make disturb`, `make ioff`, `make vneg`, `make holdbias` and `make crossings` run the design benches described below. Every target checks its variables when make reads the Makefile, so a value outside its range stops it before anything is built, and `JOBS` (default 2) sets the cores that a target uses. `make bist` runs the test-mode bench in Icarus (about 17 CPU-s). `make flow` takes the controller through the OpenROAD flow and leaves its routed netlist in `build/netlist/asaki_ctrl.spice` (about 2.7 CPU-minutes), which `make standby` needs for the standby bench at typ, slow and fast. `make hbrecovery` runs the recovery of HB after a stress hold at slow and fast, and `make plots` redraws the datasheet's plots from the runs of `make hbsweep` and `make model`.
+A bench target on a fresh clone first draws and extracts the column (`make column`), since every bench simulates it. `make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column (about 74 CPU-minutes, from the CI bench times below). `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold reads of one column; a corner given alone runs at its own supply and temperature, and HB left out runs the chosen code. `make column` draws the column into `build/gds/column.gds`, renders `doc/column_layout.png` and writes the reduced netlists of the column and the latch into `build/netlist/`, and `make pex` redraws it and runs the pattern at every corner and the retention benches at fast and typ, which simulate the extracted column in the array (about 51 CPU-minutes). `make model` runs the model bench at the five corners. `make hbsweep` runs the long-hold retention of codes 3 to 7 at fast, typ and slow (about 70 CPU-minutes). `make trip`, `make disturb`, `make ioff`, `make vneg`, `make holdbias` and `make crossings` run the design benches described below. Every target checks its variables when make reads the Makefile, so a value outside its range stops it before anything is built, and `JOBS` (default 2) sets the cores that a target uses. `make bist` runs the test-mode bench in Icarus (about 17 CPU-s). `make flow` takes the controller through the OpenROAD flow and leaves its routed netlist in `build/netlist/asaki_ctrl.spice` (about 2.7 CPU-minutes), which `make standby` needs for the standby bench at the five corners. `make hbrecovery` runs the recovery of HB after a stress hold at slow and fast, and `make plots` redraws the datasheet's plots from the runs of `make hbsweep` and `make model`.
 
 One bench at one corner, without the mismatch samples of the rows that read it, is run as
 
