@@ -269,23 +269,23 @@ Every window and trip figure lies within its row, every access read right, and n
 
 ## Bench times
 
-The whole of `.ci/run` on a clean clone of commit 0bcf5e6, with an empty HOME and timed with `/usr/bin/time`, took 10,654 s of user and 51 s of system time, 178.4 CPU-minutes, and 33 minutes of wall time on 8 cores, against the plan's 200 CPU-minutes. The CPU time of each ngspice run (one thread each) comes from the run itself: `scripts/bench_times.py shim` put a wrapper first on PATH that ran every ngspice under `/usr/bin/time` and logged its user and system time, and `scripts/bench_times.py report` summed them by bench:
+The whole of `.ci/run` on a clean clone of commit 91203cb, with an empty HOME and timed with `/usr/bin/time`, took 10,828 s of user and 54 s of system time, 181.4 CPU-minutes, and 37 minutes of wall time on 8 cores, five standby runs outside CI sharing the machine for its first 13 minutes, against the plan's 200 CPU-minutes. The CPU time of each ngspice run (one thread each) comes from the run itself: `scripts/bench_times.py shim` put a wrapper first on PATH that ran every ngspice under `/usr/bin/time` and logged its user and system time, and `scripts/bench_times.py report` summed them by bench:
 
 | bench | what it runs | runs in CI | CPU in CI (min) |
 |---|---|---|---|
-| pattern | whole macro with 16 extracted columns, 64 accesses, step cap 250 ps | 5 | 46.9 |
-| retention | one extracted column, 16 writes and five rounds of 16 reads, clock stopped in the holds | 18 | 34.7 |
-| column | one extracted column, 32 row drivers, 64 accesses | 20 | 27.1 |
-| model | block runs on the column and the two-cell long-hold reference, five ngspice runs a corner | 25 | 15.6 |
-| trip | the latch in the extracted column and 15 latches on stand-in bitlines, three bisections | 5 | 13.1 |
-| offset | one extracted latch, bisection of up to 12 steps | 200 | 12.1 |
-| standby | the array run and the routed controller's run at typ | 2 | 5.8 |
-| window | one extracted column with neighbour cells on the written rows | 5 | 4.1 |
-| column (drawn), `signoff/column.toml` | reduced netlist of the column at typ, slow and fast | 3 | 3.6 |
-| access | one extracted column, 21 accesses | 1 | 0.6 |
-| other | the ngspice runs of `make test` and of the planted faults, in copies of the project | 28 | 5.8 |
+| pattern | whole macro with 16 extracted columns, 64 accesses, step cap 250 ps | 5 | 46.3 |
+| retention | one extracted column, 16 writes and five rounds of 16 reads, clock stopped in the holds | 18 | 33.9 |
+| column | one extracted column, 32 row drivers, 64 accesses | 20 | 26.6 |
+| model | block runs on the column and the two-cell long-hold reference, five ngspice runs a corner | 25 | 14.6 |
+| trip | the latch in the extracted column and 15 latches on stand-in bitlines, three bisections | 5 | 13.9 |
+| offset | one extracted latch, bisection of up to 12 steps | 200 | 12.0 |
+| standby | the array run and the routed controller's run at typ | 2 | 7.8 |
+| window | one extracted column with neighbour cells on the written rows | 5 | 4.4 |
+| column (drawn), `signoff/column.toml` | reduced netlist of the column at typ, slow and fast | 3 | 4.5 |
+| access | one extracted column, 21 accesses | 1 | 0.5 |
+| other | the ngspice runs of `make test` and of the planted faults, in copies of the project | 28 | 8.4 |
 
-The ngspice runs take 169.4 CPU-minutes of the 178.4. The rest is the drawing, extraction, DRC and LVS of the column, the controller's flow (twice, about 2.7 CPU-minutes each), the Icarus runs and the Python of CI. A 2-core machine would therefore take about 90 minutes of CI's 120. The timed run of commit a4fa5b9 took 188.6 CPU-minutes, with 10 to 12 % more in each of the benches that did not change, for a reason not found, so a bench time here is good to about 10 %. The PSP model's evaluation is about three quarters of a macro run (a `perf` profile of the pattern run at slow, not kept), so the time follows the number of devices and time steps. The simulated column has 101 devices against its schematic's 86 (the latch 56 against 41), because its matched devices are drawn as separate fingers, and merging those into `m` widened the mismatch (doc/failures.rst).
+The ngspice runs take 172.8 CPU-minutes of the 181.4. The rest is the drawing, extraction, DRC and LVS of the column, the controller's flow (twice, about 2.7 CPU-minutes each), the Icarus runs and the Python of CI. A 2-core machine would therefore take about 90 minutes of CI's 120. The same run on commit 0bcf5e6, before the controller's standby run tightened reltol, took 178.4 CPU-minutes, and the timed run of commit a4fa5b9 took 188.6 with 10 to 12 % more in each of the benches that did not change, for a reason not found, so a bench time here is good to about 10 %. The PSP model's evaluation is about three quarters of a macro run (a `perf` profile of the pattern run at slow, not kept), so the time follows the number of devices and time steps. The simulated column has 101 devices against its schematic's 86 (the latch 56 against 41), because its matched devices are drawn as separate fingers, and merging those into `m` widened the mismatch (doc/failures.rst).
 
 ## Directory
 
