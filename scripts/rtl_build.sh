@@ -28,6 +28,7 @@ rounds=$(sed -n 's/^\.csparam retention_rounds=\([0-9][0-9]*\)$/\1/p' "$root/ben
 [ -n "$rounds" ] || { echo "no retention_rounds in benches/retention_clock.inc" >&2; exit 1; }
 build retention_top retention_top -P "retention_top.ROUNDS=$rounds"
 build access_top access_top -P "access_top.MASK=16'h0001"
+build victim_top victim_top -P "victim_top.MASK=16'h0001"
 
 build window_top window_top
 

@@ -120,17 +120,17 @@ verdict $result "planted: x and z compared as equal gives failures = ${count:-mi
 result=pass
 BUILD_DIR=$out/build bash scripts/rtl_build.sh >"$out/build.log" 2>&1 || result=fail
 for top in pattern_top:pattern_top column_top:pattern_top window_top:window_top \
-    retention_top:retention_top access_top:access_top disturb_top:disturb_top test_mode_top:test_mode_top; do
+    retention_top:retention_top access_top:access_top victim_top:victim_top disturb_top:disturb_top test_mode_top:test_mode_top; do
     vvp_file=$out/build/rtl/${top%%:*}.vvp
     [ -f "$vvp_file" ] && [ "$(root_scope "$vvp_file")" = "${top##*:}" ] || result=fail
 done
-for top in column_top retention_top access_top; do
+for top in column_top retention_top access_top victim_top; do
     grep -q '"MASK" .*C4<0000000000000001>;$' "$out/build/rtl/$top.vvp" 2>/dev/null || result=fail
 done
 rounds=$(sed -n 's/^\.csparam retention_rounds=\([0-9][0-9]*\)$/\1/p' benches/retention_clock.inc)
 built=$(sed -n 's/^.*"ROUNDS" .*C4<\([01]*\)>;$/\1/p' "$out/build/rtl/retention_top.vvp" 2>/dev/null)
 [ -n "$rounds" ] && [ -n "$built" ] && [ "$((2#$built))" = "$rounds" ] || result=fail
-verdict $result "build of the seven bench tops, the column, retention and access tops with MASK = 16'h0001, retention rounds as its deck's clock"
+verdict $result "build of the eight bench tops, the column, retention, access and victim tops with MASK = 16'h0001, retention rounds as its deck's clock"
 
 # column top, column 0 compared
 simulate column column_tb "$ctrl" "$engine" "$driver" "$model" "$bench_case" tests/rtl/column_tb.sv || true
@@ -155,6 +155,10 @@ outcome retention_pair "retention top, two rows a round"
 # access top
 simulate access access_tb "$ctrl" "$engine" benches/access_top.sv "$model" "$bench_case" tests/rtl/access_tb.sv || true
 outcome access "access top"
+
+# victim top
+simulate victim victim_tb "$ctrl" "$engine" benches/victim_top.sv "$model" "$bench_case" tests/rtl/victim_tb.sv || true
+outcome victim "victim top"
 
 # disturb top, bit 0 of row 0 flipping after a set number of opposite writes
 simulate disturb disturb_tb "$ctrl" "$engine" benches/disturb_top.sv "$model" tests/rtl/disturb_tb.sv || true
