@@ -72,7 +72,7 @@ typ: $(DRAWN)
 	bash scripts/rtl_build.sh
 
 corners: rtl $(DRAWN)
-	$(SIM) pattern --corner typ,slow,fast,sf,fs --samples 0
+	$(SIM) pattern --corner typ,slow,fast,sf,fs,ss_bcs --samples 0
 	$(SIM) column --corner typ --samples $(SEEDS)
 
 retention: $(DRAWN)
@@ -80,7 +80,7 @@ retention: $(DRAWN)
 	$(SIM) retention --corner $(call corner_of,$(CORNER)) --samples 0 --at vdd=$(VDD) --at temp=$(T) $(if $(HB),--at hb_code=$(HB))
 
 trip: $(DRAWN)
-	$(SIM) trip --corner typ,slow,fast,sf,fs --samples 0 --at idle_case=1
+	$(SIM) trip --corner typ,slow,fast,sf,fs,ss_bcs --samples 0 --at idle_case=1
 
 disturb: rtl $(DRAWN)
 	$(SIM) disturb --corner fast,sf --samples 0 --at data=0,1
@@ -88,9 +88,10 @@ disturb: rtl $(DRAWN)
 ioff: $(DRAWN)
 	$(SIM) ioff --corner fast --samples 0
 
+# the negative rail at every supply step and at both temperature ends, and the second kick's mismatch at the cold corners
 vneg: $(DRAWN)
-	$(SIM) vneg --corner slow --samples 0 --at vdd=1.08,1.32 --at temp=-40,85 --at data=0,1
-	$(SIM) vneg --corner fast,sf,fs --samples 0 --at vdd=1.32 --at temp=-40,85 --at data=0,1
+	$(SIM) vneg --corner typ,slow,fast,sf,fs --samples 0 --at vdd=1.08,1.14,1.2,1.26,1.32 --at temp=-40,27,85 --at data=0,1 --out build/vneg
+	$(SIM) vneg --corner slow,fs --samples 20 --at vdd=1.08,1.2,1.26,1.32 --at data=1 --out build/vneg_mismatch
 
 holdbias: $(DRAWN)
 	$(SIM) holdbias --corner typ,slow,fast,sf,fs --samples 0 --at code=0,1,2,3,4,5,6,7
@@ -101,14 +102,16 @@ hbsweep: rtl $(DRAWN)
 	$(SIM) retention_long --corner fast,typ,slow --samples 0 --at hb_code=3,4,5,6,7 --out build/hbsweep
 	python3 scripts/retention_sweep.py build/hbsweep
 
+# A crossing can miss a row that is judged at the corners (a retention bound, for one), so every bench runs on.
 crossings: rtl $(DRAWN)
-	$(CROSS) window --samples 0 --out build/crossings/window
-	$(CROSS) retention --samples 0 --out build/crossings/retention
-	$(CROSS) access --samples 0 --out build/crossings/access
-	$(CROSS) trip --samples 0 --at idle_case=1 --out build/crossings/trip
-	$(CROSS) offset --samples 10 --out build/crossings/offset
-	$(CROSS) holdbias --samples 0 --at code=0,1,2,3,4,5,6,7 --out build/crossings/holdbias
-	$(CROSS) vneg --samples 0 --at data=0,1 --out build/crossings/vneg
+	-$(CROSS) window --samples 0 --out build/crossings/window
+	-$(CROSS) retention --samples 0 --out build/crossings/retention
+	-$(CROSS) access --samples 0 --out build/crossings/access
+	-$(CROSS) victim --samples 0 --out build/crossings/victim
+	-$(CROSS) trip --samples 0 --at idle_case=1 --out build/crossings/trip
+	-$(CROSS) offset --samples 10 --out build/crossings/offset
+	-$(CROSS) holdbias --samples 0 --at code=0,1,2,3,4,5,6,7 --out build/crossings/holdbias
+	-$(CROSS) vneg --samples 0 --at data=0,1 --out build/crossings/vneg
 
 KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -131,11 +134,11 @@ $(DRAWN):
 # the pattern and retention benches with the drawn column extracted and placed in the array, as the
 # configuration lists it with its layout
 pex: column rtl
-	$(SIM) pattern --corner typ,slow,fast,sf,fs --samples 0 --out build/pex/pattern
+	$(SIM) pattern --corner typ,slow,fast,sf,fs,ss_bcs --samples 0 --out build/pex/pattern
 	$(SIM) retention --corner fast,typ --samples 0 --out build/pex/retention
 
 model: rtl $(DRAWN)
-	$(SIM) model --corner typ,slow,fast,sf,fs --samples 0 --out build/model
+	$(SIM) model --corner typ,slow,fast,sf,fs,ss_bcs --samples 0 --out build/model
 
 bist:
 	bash scripts/bist.sh

@@ -43,7 +43,7 @@ RIDLE idles idle 1k
 XBUF wen hold idle idle wen_a hold_a pdis_a sae_a vdd 0 line_buffers
 
 * ladder and the hold-bias wire across 16 columns
-XLADDER code2 code1 code0 hb vddl 0 hold_ladder
+XLADDER code2 code1 code0 hb tap vddl 0 hold_ladder
 XCHB hb 0 cparasitic c=7.2f
 
 * bitline of one column: 16 cells and the drawn wire

@@ -28,9 +28,7 @@ set num_threads=1
 save v(xmacro.xarray.vneg)
 + v(errors0) v(errors1) v(errors2) v(errors3) v(errors4) v(errors5) v(errors6) v(errors7) v(errors8) v(errors9)
 + v(reads0) v(reads1) v(reads2) v(reads3) v(reads4) v(reads5) v(done)
-* Cap the step at 250 ps (about 16 % more steps): with 500 ps the run at slow stopped on a time step too small while the eight
-* odd-column latches reset together after the 63rd access (doc/failures.rst).
-tran 500p 1340n 0 250p
+tran 500p 1340n
 
 .include decode.inc
 

@@ -25,23 +25,11 @@ save v(rwl2) v(rwl14) v(sae_a) v(xcolumn.rbl) v(xcolumn.xc2.sn) v(xcolumn.xc14.s
 + v(reads0) v(reads1) v(reads2) v(reads3) v(reads4) v(reads5) v(done)
 tran 500p 590n
 
-* read margins at sae against the latch's trip point, positive when the read is right
-let vtrip = vdd_level/2
-meas tran t_rwl_zero when v(rwl14)=vtrip rise=1
-meas tran t_rwl_one when v(rwl2)=vtrip rise=1
-meas tran rbl_zero find v(xcolumn.rbl) when v(sae_a)=vtrip rise=1 td=$&t_rwl_zero
-meas tran rbl_one find v(xcolumn.rbl) when v(sae_a)=vtrip rise=1 td=$&t_rwl_one
+.include victim_margin.inc
+
+* storage nodes of the two victims as their read word lines rise
 meas tran sn_zero find v(xcolumn.xc14.sn) at=$&t_rwl_zero
 meas tran sn_one find v(xcolumn.xc2.sn) at=$&t_rwl_one
-let margin_zero_mv = 1000*(rbl_zero - vref_cs) - trip_cs
-let margin_one_mv = 1000*(vref_cs - rbl_one) + trip_cs
-let margin_mv = margin_zero_mv
-if margin_one_mv lt margin_zero_mv
-  let margin_mv = margin_one_mv
-end
-print margin_zero_mv
-print margin_one_mv
-print margin_mv
 
 .include decode.inc
 let errors = counted + (2 - reads) + 512*(1 - done)

@@ -15,8 +15,8 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
    * - R1
      - A kick of k times VDD that is large enough for V0 at 1.08 V takes VNEG to about -0.43 V at 1.32 V, so the written row's MW and the word line drivers see 1.75 V against the 1.65 V gate rating.
      - high
-     - The kick capacitor is sized for 0.21 VDD, the fixed VNEG capacitor is a MIM like the kick capacitor so that the ratio does not move with the capacitance corner, and two clamp diodes to ground (an nMOS and a pMOS in its own well) hold VNEG at the fast corners. V0 at slow is traded for it (about 0.37 V against the 0.35 V budget).
-     - ``oxide_v`` printed by the pattern, window and retention benches at every corner; ``vneg`` bench at the crossings (``make vneg``), 1.593 V at its worst (slow process, 1.32 V, -40 C).
+     - The first kick is about 0.2 VDD, the fixed VNEG capacitor is a MIM like the kick capacitor so that the ratio does not move with the capacitance corner, and two clamp diodes to ground (an nMOS and a pMOS in its own well) hold VNEG at the fast corners. A second kick adds to it only at low supply and cold (H1).
+     - ``oxide_v`` printed by the pattern, window and retention benches at every corner; ``vneg`` bench at the five corners and every supply step (``make vneg``).
    * - R2
      - The 16 MW gates load VNEG about 21 fF more for a written one than for a zero, so one kick ratio cannot serve both 0x0000 and 0xFFFF words at sf and fs.
      - medium
@@ -134,7 +134,7 @@ The drawn column was reviewed by reading its netlists, layout and runs and by sc
    * - G4
      - At typ, fs and slow the last read at 3 ms came before retention ended, so the model had nothing to agree with at three corners, and VREF 0.07 V at 1.08 V left a stored one at slow 11 mV above the end of retention.
      - high
-     - A long-hold bench reads a zero and a one until both cross, coarse and then within a hold ratio of 1.092, with the bench clock and its guard oscillator stopped in the holds and the step capped at 0.1 % of the bracket. VREF is 0.14, 0.40 and 0.15 V at 1.08, 1.2 and 1.32 V, from the access margins on the extracted column.
+     - A long-hold bench reads a zero and a one until both cross, coarse and then within a hold ratio of 1.092, with the bench clock and its guard oscillator stopped in the holds and the step capped at 0.1 % of the bracket. VREF is 0.15 V at every supply (H1).
      - Row ``model_agreement`` at the five corners, whose transistor reference is this bench; ``make hbsweep``.
    * - G5
      - The latch takes 55 % of the column's area and its inner wire sets the 1.75 ns decision at slow.
@@ -146,3 +146,20 @@ The drawn column was reviewed by reading its netlists, layout and runs and by sc
      - medium
      - The planted fault that moves the model aims at read access, the row with the least headroom among the schematic blocks: the sense-enable buffer written with 1.3 um devices moves the model's SAE_NS from 5.14 to 8.21 ns at slow (read block of the model bench, by hand on a patched copy) and read access past 8 ns. The second circuit fault (the HB1 complement's pMOS gate on HB0) draws 73 uW in standby. The model's leakage table covers WBL at HB, at ground and at VDD for the stress hold, the tester screens margin by moving VREF 60 mV each way, and the flow names fill cells only. The RWL pull-up written at a tenth of its width was tried first and is caught by no row, since it only cuts the zero's margin from 140 to 110 mV at slow.
      - The faults ``sae_buffer_length``, ``ladder_complement_gate`` and ``wait_short`` with the layout fault of ``signoff/column.toml`` in CI; the bench ``bist``; the bench ``flow``; the standby row.
+
+A zero written over a one was found weak at slow after the corners were closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - Slow, 1.08 V: a zero written over a one, then both neighbours written to one, read as a one.
+     - high
+     - Second kick ramps VNEG until VDD-VNEG tracks 2.5 pMOS thresholds; VREF 0.15 V.
+     - Victim bench, every corner; ss_bcs corner.

@@ -236,3 +236,12 @@ Requests after the end of a test
 
 Standby controller run stopped at sf
    The routed controller's standby run stopped at sf with a time step too small on an internal node of a flip-flop at the fourth clock edge, while slow, fs, typ and fast ran through. A maximum step of 2 ns in place of 20 ns stopped at the same point. With reltol at 1e-4 the run goes through and gives 3.44 uW for the controller at sf (scratch runs on the deck of the bench, not kept), so the controller's run now sets reltol to 1e-4.
+
+Zero written over a one and lifted by both neighbours at slow
+   At 1.08 V and -40 C a zero written over a one stopped at 0.39 V before the word line rose, the word line's return lifted it 42 mV and each neighbouring row written to one lifted it another 38 to 49 mV, so it stood at 0.53 V when read. The read device is near its threshold there, RBL reached 58 mV at SAE, and the zero read as a one (victim bench at slow, 75 mV under the trip point; 102 mV under at ss with bcs passives, where the whole macro read 120 of 512 bits wrong). The first kick is a fixed share of VDD, and that share is set by the 1.6 V oxide limit at 1.32 V and -40 C, so at 1.08 V VDD-VNEG was only 1.30 V. Scratch runs of the victim bench at slow put the levers in order: a VNEG 50 mV deeper gave 86 mV of margin and 90 mV deeper 190 mV, a MIM twice as large or an MW twice as wide about 80 mV each, a boost 2.5 ns longer 32 mV, and an MR twice as wide nothing, because the read word line lifts the zero as much as the wider device gains. A passive kick cannot be deeper at 1.08 V than at 1.32 V, so a second kick was added that ramps VNEG until VDD-VNEG reaches a level that tracks the pMOS threshold instead of the supply. Its comparator went through five versions. Two pMOS diodes under VDD and an nMOS comparator gave a level that rose 0.45 V for each volt of supply, 120 mV lower at fs than at slow, and a mismatch sigma of 22 mV with small diodes. A keeper copied from an nMOS at a replica threshold cancelled the comparator's nMOS but drew 19 uA in hold. A reference of pMOS diodes riding on VNEG, and an nMOS comparator standing on a pMOS diode, could not follow VNEG within the boost. The kept version compares 0.4 of VDD-VNEG, taken by a MIM divider precharged from the ladder's 0.6 VDD tap, with one pMOS threshold, which needs no static current and is flat over the supply. VREF, 0.40 V between 1.14 and 1.26 V, left the same zero 129 mV at slow and 1.14 V, and is now 0.15 V at every supply.
+
+Convergence stop at the end of the second kick
+   In one slow mismatch sample of the column bench the transient stopped with a time step too small as BOOST fell, while the comparator's 16 um switch and the second kick's return were driven from the first kick's delay chain. A 250 ps step cap or a slightly different sizing ran through, which only moves the stop. The second kick's controls now come from a buffer of their own on BOOST, the first kick's chain keeps its old load and timing, and 16 mismatch samples at slow and 16 at fs run through with every bit right.
+
+Pattern step cap removed
+   With the second kick the whole-macro pattern bench runs through at all six corners without the 250 ps step cap that the stop at slow described above had needed, with 13 to 18 % fewer time points (``signoff sim`` of the pattern bench at the six corners, outside CI). The cap was removed to pay for the pattern at ss_bcs in the CI budget. The stop itself was never explained.
