@@ -90,8 +90,8 @@ ioff: $(DRAWN)
 
 # the negative rail at every supply step and at both temperature ends, and the second kick's mismatch at the cold corners
 vneg: $(DRAWN)
-	$(SIM) vneg --corner typ,slow,fast,sf,fs --samples 0 --at vdd=1.08,1.14,1.2,1.26,1.32 --at temp=-40,27,85 --at data=0,1 --out build/vneg
-	$(SIM) vneg --corner slow,fs --samples 20 --at vdd=1.08,1.2,1.26,1.32 --at data=1 --out build/vneg_mismatch
+	$(SIM) vneg --corner typ,slow,fast,sf,fs,ss_bcs --samples 0 --at vdd=1.08,1.14,1.2,1.26,1.32 --at temp=-40,27,85 --at data=0,1 --out build/vneg
+	$(SIM) vneg --corner slow,fs,ss_bcs --samples 20 --at vdd=1.08,1.2,1.26,1.32 --at data=1 --out build/vneg_mismatch
 
 holdbias: $(DRAWN)
 	$(SIM) holdbias --corner typ,slow,fast,sf,fs --samples 0 --at code=0,1,2,3,4,5,6,7

@@ -33,12 +33,12 @@ XNB2 BD BDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; half the pmos
 * While boosted the divider holds x at vdd - 0.4 (vdd - vneg), so the comparator turns on at a level that tracks
 * the cell's pmos threshold and not the supply. That level lies above the first kick only at low supply and cold,
 * where the write and read devices need more, and below it at high supply and hot, where no second kick is added.
-XCDA X VNEG cap_cmim w=7.7u l=7.7u                 ; about 0.4 of the divider, mim against mim at every cap corner
+XCDA X VNEG cap_cmim w=6.8u l=6.8u                 ; about 0.4 of the divider, mim against mim at every cap corner
 XCDB X VDD cap_cmim w=8.4u l=8.4u                  ; the rest of the divider with the comparator's gate
 XPDN X BDB TAP VSS sg13_lv_nmos w=0.3u l=0.13u     ; divider precharged to the ladder's 0.6 vdd tap outside boost
 XPDP X BD TAP VDD sg13_lv_pmos w=0.3u l=0.13u      ; as XPDN
-XPCS CS BDB VDD VDD sg13_lv_pmos w=16u l=0.13u     ; comparator on only while boosted, drops little
-XPCP STOP X CS VDD sg13_lv_pmos w=16u l=0.26u      ; comparator, wide so it outruns the ramp near its threshold
+XPCP CS X VDD VDD sg13_lv_pmos w=16u l=0.26u       ; comparator, wide so it outruns the ramp near its threshold
+XPCS STOP BDB CS VDD sg13_lv_pmos w=16u l=0.13u    ; comparator on only while boosted, drops little
 XNSK STOP VDD VSS VSS sg13_lv_nmos w=0.15u l=1u    ; a few ua, against which the comparator stops the ramp
 XPGI GO STOP VDD VDD sg13_lv_pmos w=0.3u l=0.13u   ; go = not stop
 XNGI GO STOP VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; go = not stop
@@ -52,8 +52,8 @@ XPE3 EN KE2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u    ; ramp enable
 XNE3 EN KE2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u   ; ramp enable
 
 * go drives the ramp directly, so the ramp slows as vneg nears the comparator's level
-XNRD KICK2 GO RD VSS sg13_lv_nmos w=1u l=0.13u     ; ramp driver, about 0.15 v/ns on vneg at slow
-XNRE RD EN VSS VSS sg13_lv_nmos w=1u l=0.13u       ; as XNRD
+XNRE KICK2 EN RD VSS sg13_lv_nmos w=1u l=0.13u     ; ramp enable
+XNRD RD GO VSS VSS sg13_lv_nmos w=1u l=0.13u       ; ramp driver, about 0.15 v/ns on vneg at slow
 XPRD KICK2 BD VDD VDD sg13_lv_pmos w=1u l=0.13u    ; second kick back to vdd after boost
 XCK2 VNEG KICK2 cap_cmim w=14u l=14u               ; second kick, room for 0.3 v more at 1.08 v
 

@@ -245,3 +245,6 @@ Convergence stop at the end of the second kick
 
 Pattern step cap removed
    With the second kick the whole-macro pattern bench runs through at all six corners without the 250 ps step cap that the stop at slow described above had needed, with 13 to 18 % fewer time points (``signoff sim`` of the pattern bench at the six corners, outside CI). The cap was removed to pay for the pattern at ss_bcs in the CI budget. The stop itself was never explained.
+
+Operating point lost with the second kick
+   At ss with bcs passives and -20 C the victim bench's operating point failed, through gmin and source stepping and then the transient operating point, where the circuit without the second kick converged. Outside boost two nodes of the second kick floated between off devices: the comparator's source under its switch, and the ramp driver's source above its enable. The switch now sits in the comparator's drain and the enable above the driver, so that both nodes reach a rail in hold, and the run converges. The comparator then stopped about 50 mV lower, and the divider's VNEG side was cut from 7.7 to 6.8 um to bring it back.
