@@ -46,6 +46,11 @@ XBUF wen hold idle idle wen_a hold_a pdis_a sae_a vdd 0 line_buffers
 XLADDER code2 code1 code0 hb tap vddl 0 hold_ladder
 XCHB hb 0 cparasitic c=7.2f
 
+* the idle boost: the second kick's divider hangs on the ladder's 0.6 VDD tap, as in the array
+VBOOST boosts 0 0
+RBOOST boosts boost 1k
+XBOOST boost tap vneg vdd 0 wwl_boost
+
 * bitline of one column: 16 cells and the drawn wire
 .subckt bitline_load WBL WWL RWL VDD VSS
 X0 WWL RWL WBL VSS VDD VSS gc_cell

@@ -8,7 +8,7 @@ Operation
 
 Every access takes four cycles of the 5 ns clock, counted from the rising edge that samples the request.
 
-A write stores one row. HOLD opens at the first rising edge, and the write drivers put the data on the 16 WBLs half a cycle later. The selected write word line (WWL) falls to ground in cycle 1 and to the negative rail VNEG in cycle 2, when the boost kicks that rail below ground, so that the pMOS write device passes a strong zero. The word line returns to VDD at the start of cycle 3, and half a cycle later the drivers release the bitlines and HOLD reconnects them to HB.
+A write stores one row. HOLD opens at the first rising edge, and the write drivers put the data on the 16 WBLs half a cycle later. The selected write word line (WWL) falls to ground in cycle 1 and to the negative rail VNEG in cycle 2, when the boost kicks that rail below ground, so that the pMOS write device passes a strong zero. At low supply and cold a second kick takes VNEG further, until VDD-VNEG reaches a level that follows the pMOS threshold, about 1.45 V at slow. At typical, hot or high supply the first kick already lies beyond that level, and the second adds nothing. The word line returns to VDD at the start of cycle 3, and half a cycle later the drivers release the bitlines and HOLD reconnects them to HB.
 
 A read predischarges every read bitline (RBL) to ground, releases it, and raises the selected read word line (RWL) one cycle later. A cell that holds a zero turns MR on and charges RBL, and a cell that holds a one leaves RBL near ground. Each latch samples VREF onto a local capacitor that matches its RBL while SAE is low. One cycle after RWL rises, SAE fires the 16 latches, and DOUT is registered from the latch outputs at the start of cycle 3.
 
@@ -53,7 +53,7 @@ Ports
      - hold-bias tap, code 0 at 0.60 VDD to code 7 at 0.95 VDD in steps of 0.05 VDD; code 6 is the one characterised
    * - VREF
      - analog in
-     - latch reference: 0.14 V at 1.08 V, 0.40 V at 1.2 V, 0.15 V at 1.32 V (``benches/vref_table.inc``)
+     - latch reference, 0.15 V at every supply from 1.08 to 1.32 V (``benches/vref_table.inc``)
    * - TM_EN
      - in
      - starts a retention test on a rising edge that samples it high while BUSY and TM_DONE are low
@@ -103,7 +103,7 @@ A retention test writes the checkerboard to the 16 rows in 64 cycles, holds for 
 Figures
 -------
 
-Every figure comes from a transistor-level ngspice run, except the model's and the test mode's, which come from Icarus runs of the real-number model and the controller, and the controller flow's, which come from OpenROAD's timing of the routed block. In the source column, extracted means that the drawn column and latch were simulated as extracted by Magic and reduced (``make column``), with the row drivers, boost, ladder and line buffers as schematics and the word-line wire estimated. CI means the run of ``.ci/run`` on a clean clone of commit 0bcf5e6 (``signoff run signoff/asaki.toml`` and ``signoff run signoff/column.toml``), whose figures the run on commit 91203cb gave again. The limit is that of the locked specification row, where one applies.
+Every figure comes from a transistor-level ngspice run, except the model's and the test mode's, which come from Icarus runs of the real-number model and the controller, and the controller flow's, which come from OpenROAD's timing of the routed block. In the source column, extracted means that the drawn column and latch were simulated as extracted by Magic and reduced (``make column``), with the row drivers, boost, ladder and line buffers as schematics and the word-line wire estimated. CI means the run of ``.ci/run`` on a clean clone of commit 5df3cf4 (``signoff run signoff/asaki.toml`` and ``signoff run signoff/column.toml``). The six corners are typ, slow, fast, sf, fs and ss_bcs, which is slow (ss, 1.08 V, -40 C) with bcs resistors, capacitors and HBTs. The limit is that of the locked specification row where one applies, and a project row's where it says so.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +118,7 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
    * - bit errors, checkerboard and inverse on 256 bits
      - 0
      - 0 at each corner
-     - all five
+     - all six
      - extracted
      - CI, pattern bench
    * - bit errors on one column with mismatch
@@ -135,19 +135,19 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - CI, ``signoff/column.toml``
    * - storage-node window
      - at least 0.3 V
-     - 0.690 V at slow, 0.720 at fs, 0.894 at typ, 1.070 at sf, 1.091 at fast
-     - all five
+     - 0.779 V at slow, 0.779 at fs, 0.799 at ss_bcs, 0.884 at typ, 1.062 at sf, 1.085 at fast; at slow the lowest zero, 0.380 V, is a write cut by reset in its boost cycle
+     - all six
      - extracted
      - CI, window bench
    * - retention
      - at least 5 us
-     - 1694 us, set by the stored zero in row 1 (reads at 1540 and 1910 us), no wrong read
+     - 1679 us, set by the stored zero in row 3 (reads at 1540 and 1910 us), no wrong read
      - fast
      - extracted
      - CI, retention bench
    * - retention, 16 mismatch samples
      - at least 5 us
-     - 1125 to 1575 us in 14 samples, each set by a stored zero; in samples 5 and 6 row 7 crosses between the reads at 250 and 1000 us, so each prints the lower bound 250 us; no wrong read
+     - 1063 to 1433 us, each set by a stored zero and bracketed by reads 1.24 apart; no wrong read
      - fast
      - extracted
      - CI, retention bench
@@ -160,7 +160,7 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
    * - retention, long hold
      - none
      - see Retention below
-     - all five
+     - all six
      - extracted and model
      - CI, model bench
    * - opposite writes to other rows before a wrong read
@@ -168,7 +168,7 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - at least 1500 for a stored zero and a stored one (all 60 reads right)
      - fast, sf
      - extracted, Magic's netlist before the reduction
-     - ``make disturb``, outside CI, not rerun
+     - ``make disturb``, outside CI, before the negative rail's second kick (which adds nothing at fast and sf), not rerun
    * - the same, first read path only
      - none
      - 850 for a stored zero (right after 825)
@@ -177,52 +177,70 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - ``make disturb`` on an earlier version
    * - read access
      - at most 8 ns
-     - 6.86 ns, margins 142.8 mV (one) and 147.5 mV (zero), every read right
+     - 6.86 ns, margins 152.5 mV (one) and 543.6 mV (a zero written over a one, read before any other row is written), every read right
      - slow
      - extracted
      - CI, access bench
+   * - wrong reads of a zero written over a one and of a one written over a zero, each read after both neighbouring rows were written the other way
+     - 0 (project row)
+     - 0 at each corner
+     - all six
+     - extracted
+     - CI, victim bench
+   * - read margins of those two reads
+     - at least 60 mV (project row)
+     - zero 255 mV at slow, 248 at ss_bcs, 354 at fs, 639 at fast, 651 at typ, 677 at sf; one 131 to 142 mV
+     - all six
+     - extracted
+     - CI, victim bench
    * - sense offset sigma, 40 samples a corner
      - at most 10 mV
-     - 3.03 mV at slow, 3.27 at fs, 3.48 at typ, 4.47 at sf, 4.94 at fast
-     - all five
+     - 3.01 mV at slow, 3.26 at fs, 3.80 at typ, 4.47 at sf, 4.94 at fast
+     - typ, slow, fast, sf, fs
      - extracted latch
      - CI, offset bench
    * - slowest latch decision, 20 mV in
      - none
-     - 0.95 ns at fast, 1.08 at sf, 1.41 at typ, 1.47 at fs, 1.80 at slow
-     - all five
+     - 0.95 ns at fast, 1.08 at sf, 1.23 at typ, 1.48 at fs, 1.81 at slow
+     - typ, slow, fast, sf, fs
      - extracted latch
      - CI, offset bench
    * - trip point in the array, worst background
      - within 10 mV
-     - -3.34 mV at typ, -6.97 at slow, 6.00 at fast, 1.27 at sf, -2.35 at fs
-     - all five
+     - -0.95 mV at typ, -7.16 at slow, 6.00 at fast, 1.27 at sf, -2.56 at fs, 0.30 at ss_bcs
+     - all six
      - latch in the extracted column
      - CI, trip bench
    * - largest VDD-VNEG (oxide)
      - at most 1.6 V
-     - 1.58 V at sf, 1.57 at fast, 1.44 at typ, 1.30 at slow and fs
-     - all five
+     - 1.57 V at sf, 1.56 at fast, 1.46 at ss_bcs, 1.44 at slow, 1.43 at typ, 1.38 at fs
+     - all six
      - extracted
      - CI, window bench
+   * - largest VDD-VNEG over supply and temperature
+     - at most 1.6 V
+     - 1.581 V (ss, 1.32 V, -40 C); 1.580 V in 20 mismatch samples at ss, fs and ss_bcs
+     - the five processes and ss_bcs, each supply step from 1.08 to 1.32 V, -40, 27 and 85 C
+     - schematic boost, ladder, row driver and 16 cells
+     - ``make vneg``, outside CI, folders not kept
    * - model retention against the transistors'
      - within 25 %
-     - 0.07 % at fast, 1.03 at sf, 0.72 at typ, 1.40 at fs, 1.27 at slow
-     - all five
+     - 0.05 % at fast, 0.99 at sf, 1.56 at typ, 1.35 at fs, 1.24 at slow, 1.20 at ss_bcs
+     - all six
      - model and extracted
      - CI, model bench
    * - standby power with the routed controller
      - at most 1.5 uW
-     - 0.958 uW (array, ladder and line buffers 0.757, controller 0.200)
+     - 0.959 uW (array, ladder and line buffers 0.758, controller 0.200)
      - typ
      - extracted column, routed controller in the kit's standard cells
      - CI, standby bench
    * - standby power, every corner
      - none (the limit applies at typ)
-     - macro 0.403 uW at slow (array 0.393, controller 0.009), 0.539 at fs (0.496, 0.043), 0.958 at typ (0.757, 0.200), 5.11 at sf (1.671, 3.441), 15.59 at fast (4.478, 11.11)
-     - all five
+     - macro 0.403 uW at slow, 0.540 at fs, 0.959 at typ (array 0.758, controller 0.200), 5.14 at sf (1.696, 3.441), 15.66 at fast (4.553, 11.11)
+     - typ, slow, fast, sf, fs
      - extracted column, routed controller in the kit's standard cells
-     - ``make standby`` at the five corners (``signoff sim`` of the standby bench on commit 91203cb), outside CI
+     - ``make standby`` (``signoff sim`` of the standby bench at the five corners), outside CI on the present circuit, folders not kept
    * - retention test mode around the model
      - 0 mismatches; short-hold cell flagged
      - 0 mismatches in 10 tests (WAIT 0, 1 and 255 with and without TM_STRESS, a short-hold cell at WAIT 1 with and without TM_STRESS, forced failures); the short-hold cell flagged in both of its tests
@@ -234,13 +252,13 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - no failing bit, TM_DONE raised, HB at 1.1875 V at the first read against its tap of 1.1878 V
      - fast
      - extracted column, controller in d_cosim
-     - ``signoff sim signoff/asaki.toml testmode --corner fast``, outside CI, 19.6 CPU-minutes
+     - ``signoff sim signoff/asaki.toml testmode --corner fast``, outside CI, 19.6 CPU-minutes, before the negative rail's second kick (which adds nothing at fast), not rerun
    * - HB within 5 mV of its tap after a stress hold
      - none (the test waits 1.92 us)
-     - 0.83 us at slow, 0.56 at typ, 0.38 at fast
+     - 1.02 us at slow, 0.68 at typ, 0.47 at fast after a 100 ns stress hold; 1.03 us at slow and 0.47 at fast after 5.12 us
      - slow, typ, fast
-     - schematic ladder, drivers and cells
-     - ``make hbrecovery``, outside CI
+     - schematic ladder, idle boost, drivers and cells
+     - ``make hbrecovery`` and ``signoff sim`` of the same bench at typ and with a 5.12 us stress hold, outside CI, folders not kept
    * - controller flow
      - no violation, slack at least 0 ns with a 5 % derate
      - 0 violations; setup slack 0.146 ns at slow and 0.818 at fast, hold slack 0.311 ns at slow and 0.099 at fast; 1057 cells, 99 flip-flops, no decap cell
@@ -265,7 +283,7 @@ The standby limit applies at typ only. At fast the ladder draws 0.99 uA (1.31 uW
 Retention
 ---------
 
-Retention ends when the read margin of the weakest cell, its RBL at SAE measured from the latch's trip point, falls below 60 mV, six times the 10 mV offset limit, or at its first wrong read. At fast and sf the stored zero ends it, leaking up through MW towards HB. At typ and at the cold corners the stored one ends it, leaking down through MR's gate once MW no longer feeds it from HB. The long-hold figures below come from the model bench of the CI run, which writes a zero in row 5 and a one in row 8 and reads both until they cross, in the model and on the transistors.
+Retention ends when the read margin of the weakest cell, its RBL at SAE measured from the latch's trip point, falls below 60 mV, six times the 10 mV offset limit, or at its first wrong read. At fast and sf the stored zero ends it, leaking up through MW towards HB. At typ and at the cold corners the stored one ends it, leaking down through MR's gate once MW no longer feeds it from HB. The long-hold figures below come from the model bench of the CI run at the six corners, which writes a zero in row 5 and a one in row 8 and reads both until they cross, in the model and on the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -277,36 +295,41 @@ Retention ends when the read margin of the weakest cell, its RBL at SAE measured
      - error (%)
      - set by
    * - fast
-     - 1671.0
-     - 1672.1
-     - 0.07
+     - 1655.7
+     - 1656.5
+     - 0.05
      - stored zero, row 5
    * - sf
-     - 4202.4
-     - 4246.0
-     - 1.03
+     - 4163.9
+     - 4205.4
+     - 0.99
      - stored zero, row 5
    * - typ
-     - 12296
-     - 12208
-     - 0.72
+     - 8829.6
+     - 8693.9
+     - 1.56
      - stored one, row 8
    * - fs
-     - 56133
-     - 55361
-     - 1.40
+     - 57220
+     - 56457
+     - 1.35
      - stored one, row 8
    * - slow
-     - 128273
-     - 126666
-     - 1.27
+     - 131145
+     - 129541
+     - 1.24
+     - stored one, row 8
+   * - ss_bcs
+     - 122375
+     - 120921
+     - 1.20
      - stored one, row 8
 
-Every transistor crossing was bracketed within a hold ratio of 1.095. The retention bench's figure at fast (1694 us, stored zero in row 1) comes from 16 cells and reads 1.24 apart, and the long-hold figure (1672.1 us) from two cells and reads 1.095 apart.
+Every transistor crossing was bracketed within a hold ratio of 1.095. The retention bench's figure at fast (1679 us, stored zero in row 3) comes from 16 cells and reads 1.24 apart, and the long-hold figure (1656.5 us) from two cells and reads 1.095 apart.
 
 .. figure:: margin_hold.png
 
-   Read margin of the stored zero in row 5 and the stored one in row 8 against hold time, from the real-number model (model, not transistors) with the parameters that the model bench's block runs gave at each corner. The runs were ``signoff sim signoff/asaki.toml model --corner CORNER --samples 0`` outside CI on commit 43ce6e2, before the sense-enable gates of the other 15 latches joined the column slice, and the model's retention in the CI run of commit 0bcf5e6 lies within 0.6 % of theirs at every corner. The dashed level is the 60 mV end margin. Generated by ``scripts/plot_margin.py``.
+   Read margin of the stored zero in row 5 and the stored one in row 8 against hold time at fast, sf, typ, fs and slow, from the real-number model (model, not transistors) with the parameters that the model bench's block runs gave at each corner in the CI run of commit 5df3cf4, the run of the table above. The dashed level is the 60 mV end margin. Generated by ``scripts/plot_margin.py``.
 
 Refresh
 -------
@@ -320,7 +343,7 @@ HB is chosen once, as the code whose worst corner holds longest, from the long-h
 
 .. figure:: hbsweep.png
 
-   Long-hold retention against HB code at fast, typ and slow, from the transistor runs of ``make hbsweep`` (``signoff sim`` of the ``retention_long`` bench, extracted column). The sweep ran on an earlier drawing of the latch's local reference, whose trip points lay within 4 mV of the present ones, and only code 6 was rerun on the present column, within 1 % of these figures. Generated by ``scripts/plot_hbsweep.py`` from ``build/hbsweep``.
+   Long-hold retention against HB code at fast, typ and slow, from the transistor runs of ``make hbsweep`` (``signoff sim`` of the ``retention_long`` bench, extracted column) outside CI on the circuit of commit a3f341f, which is the present one, with VREF at 0.15 V; the README's sweep table comes from the same run, whose folders were not kept. Generated by ``scripts/plot_hbsweep.py`` from ``build/hbsweep``.
 
 Layout
 ------

@@ -16,12 +16,12 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
      - A kick of k times VDD that is large enough for V0 at 1.08 V takes VNEG to about -0.43 V at 1.32 V, so the written row's MW and the word line drivers see 1.75 V against the 1.65 V gate rating.
      - high
      - The first kick is about 0.2 VDD, the fixed VNEG capacitor is a MIM like the kick capacitor so that the ratio does not move with the capacitance corner, and two clamp diodes to ground (an nMOS and a pMOS in its own well) hold VNEG at the fast corners. A second kick adds to it only at low supply and cold (H1).
-     - ``oxide_v`` printed by the pattern, window and retention benches at every corner; ``vneg`` bench at the five corners and every supply step (``make vneg``).
+     - ``oxide_v`` printed by the pattern, window and retention benches at every corner; ``vneg`` bench at the five processes and ss with bcs passives, every supply step and -40, 27 and 85 C (``make vneg``).
    * - R2
      - The 16 MW gates load VNEG about 21 fF more for a written one than for a zero, so one kick ratio cannot serve both 0x0000 and 0xFFFF words at sf and fs.
      - medium
-     - A fixed 340 fF MIM on VNEG, and the kick capacitor also a MIM. VNEG moves 2.8 to 4.7 mV (1.1 to 1.9 %) between 0x0000 and 0xFFFF words, inside the 2 % budget.
-     - ``vneg`` bench with both words at the five processes and both supply ends (``make vneg``); window bench with 0x0000, 0xFFFF and 0xAAAA words at every corner.
+     - A fixed 340 fF MIM on VNEG, and the kick capacitor also a MIM. VNEG moves at most 4.1 mV (1.8 %) between 0x0000 and 0xFFFF words, inside the 2 % budget.
+     - ``vneg`` bench with both words at the six corners and every supply step (``make vneg``); window bench with 0x0000, 0xFFFF and 0xAAAA words at every corner.
    * - R3
      - WEN off and HOLD on at the edge that releases the word line move WBL to HB while MW still conducts, and a reset in cycle 2 does the same.
      - high
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
      - Kickback of 16 latches on a VREF node of a few fF moves it by 0.15 to 0.28 V during the decision.
      - high
      - A 430 fF MIM decoupler on VREF inside the array, and each latch samples VREF onto a local capacitor through a switch that opens as SAE rises, so no kick reaches the bus during a decision. The bus moves 0.46 to 0.74 mV.
-     - ``trip`` bench, all 16 latches on the bus at the five corners; ``vref_shift_mv`` printed by the column and access benches.
+     - ``trip`` bench, all 16 latches on the bus at the six corners; ``vref_shift_mv`` printed by the column and access benches.
    * - R5
      - A clock stopped in the middle of a read leaves RWL high and RBL released, and in a write leaves WBL off HB.
      - medium
@@ -40,7 +40,7 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
    * - R6
      - A stress force on the tristate driver's input never parks WBL at ground.
      - medium
-     - A stress-hold state in the controller with HOLD open and the drivers enabled on zero data, entered and left in the order of a write. The write driver needs nothing more. The first read after it waits 384 cycles for HB, 2.3 times its slowest recovery to within 5 mV (0.83 us at slow and at ss, 1.32 V, -40 C).
+     - A stress-hold state in the controller with HOLD open and the drivers enabled on zero data, entered and left in the order of a write. The write driver needs nothing more. The first read after it waits 384 cycles for HB, 1.8 times its slowest recovery to within 5 mV (1.05 us at ss, 1.32 V, -40 C, 1.02 us at slow).
      - Rows ``bist`` and ``bist_short_hold`` (WAIT 0, 1 and 255 with and without TM_STRESS around the model, whose stress input follows HOLD, WEN and WDATA); ``tests/rtl/bist_test.sh`` with a planted stress hold that leaves data on the drivers; ``make hbrecovery``; one transistor run of the macro at fast, WAIT = 1 with the stress hold, outside CI (no failing bit, HB within 0.3 mV of its tap at the first read).
    * - R7
      - The controller's fill and leakage take standby to 1.64 uW, and a bench that runs the controller in Icarus draws nothing for it.
@@ -93,7 +93,7 @@ The first cut was reviewed by reading its netlists and runs. None of these findi
      - In the array the first latch's trip point lay 62 mV below VREF at fast with the other 15 latches reading ones, and the one-latch offset bench showed the opposite sign.
      - high
      - The latch samples VREF onto a local capacitor that matches RBL, through a switch that opens as SAE rises, so its kick is common mode. Every read margin is taken from VREF plus the trip point at that corner (``benches/trip_table.inc``), and the offset bench has the array's input network.
-     - Project row ``trip`` at the five corners (within 5 mV); row ``sense_offset`` with the floating RBL and the sampled reference.
+     - Project row ``trip`` at the six corners (within 10 mV); row ``sense_offset`` with the floating RBL and the sampled reference.
    * - F3
      - The retention bench read each cell once and interpolated between different cells, so a sample's figure came from 2 to 4 of its 16 cells.
      - medium
@@ -103,7 +103,7 @@ The first cut was reviewed by reading its netlists and runs. None of these findi
      - The sense latch had no cross-coupled pMOS pair and its losing branch conducted while SAE was high.
      - high
      - A two-stage StrongARM: a pMOS input pair integrates into two nodes, which drive an nMOS-input regenerating stage with both cross-coupled pairs and reset switches. No current flows after the decision. The input pair and the regenerating stage's input devices are sized so that sigma stayed under 5 mV on the schematic. Drawn and extracted, the latch carries 11 to 14 fF of wire on its inner nodes, and its decision takes 1.75 ns at slow (CI, slowest of 40 offset samples) against the 1.5 ns aim (open item ``latch_decision``).
-     - Row ``sense_offset`` at the five corners (40 samples each); row ``read_access`` at slow.
+     - Row ``sense_offset`` at the six corners (40 samples each); row ``read_access`` at slow.
 
 The drawn column was reviewed by reading its netlists, layout and runs and by scratch runs of single benches. None of these findings broke a binding row, but G1 to G4 made printed figures untrue or left the model nothing to agree with.
 
@@ -125,7 +125,7 @@ The drawn column was reviewed by reading its netlists, layout and runs and by sc
      - The trip bench bisected the latch on a stand-in bitline. On the drawn column the latch tripped at -11.1 mV at slow, outside the row, and a local MIM matched against wire could not follow the capacitor corner.
      - high
      - The trip bench bisects the latch of the extracted column as the macro benches simulate it, its RBL preset through a kit switch on the inner net, within 15 mV and seven halvings. The local node carries a 2.7 um MIM and a drawn comb, so that it moves with the corners as RBL's wire does. The other latches stay on stand-in bitlines, which moved the trip point by 0.0002 mV at typ against extracted columns.
-     - Project row ``trip`` at the five corners in CI; ``benches/trip_table.inc`` from the same bench.
+     - Project row ``trip`` at the six corners in CI; ``benches/trip_table.inc`` from the same bench.
    * - G3
      - At fast the zero's margin collapsed between 1.5 and 2 ms, and reads at 1 and 3 ms interpolated in log time printed 2315 us against 1664 us, 39 % long.
      - high
@@ -135,7 +135,7 @@ The drawn column was reviewed by reading its netlists, layout and runs and by sc
      - At typ, fs and slow the last read at 3 ms came before retention ended, so the model had nothing to agree with at three corners, and VREF 0.07 V at 1.08 V left a stored one at slow 11 mV above the end of retention.
      - high
      - A long-hold bench reads a zero and a one until both cross, coarse and then within a hold ratio of 1.092, with the bench clock and its guard oscillator stopped in the holds and the step capped at 0.1 % of the bracket. VREF is 0.15 V at every supply (H1).
-     - Row ``model_agreement`` at the five corners, whose transistor reference is this bench; ``make hbsweep``.
+     - Row ``model_agreement`` at the six corners, whose transistor reference is this bench; ``make hbsweep``.
    * - G5
      - The latch takes 55 % of the column's area and its inner wire sets the 1.75 ns decision at slow.
      - medium

@@ -248,3 +248,6 @@ Pattern step cap removed
 
 Operating point lost with the second kick
    At ss with bcs passives and -20 C the victim bench's operating point failed, through gmin and source stepping and then the transient operating point, where the circuit without the second kick converged. Outside boost two nodes of the second kick floated between off devices: the comparator's source under its switch, and the ramp driver's source above its enable. The switch now sits in the comparator's drain and the enable above the driver, so that both nodes reach a rail in hold, and the run converges. The comparator then stopped about 50 mV lower, and the divider's VNEG side was cut from 7.7 to 6.8 um to bring it back.
+
+Recovery bench without the second kick's divider
+   The hold-bias recovery bench simulated the ladder alone, so the divider that the second kick hangs on the 0.6 VDD tap was missing from it, and it gave 0.83 us to within 5 mV at slow. With the idle boost on the tap the bench gives 1.02 us at slow and 1.05 us at ss, 1.32 V, -40 C, still within the test mode's 1.92 us wait. The bench now carries the boost.

@@ -38,7 +38,7 @@ Run the tests of the logic, the bench top modules, the make variables and the be
 
     make test
 
-A bench target on a fresh clone first draws and extracts the column (`make column`), since every bench simulates it. `make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column (about 74 CPU-minutes, from the CI bench times below). `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold reads of one column; a corner given alone runs at its own supply and temperature, and HB left out runs the chosen code. `make column` draws the column into `build/gds/column.gds`, renders `doc/column_layout.png` and writes the reduced netlists of the column and the latch into `build/netlist/`, and `make pex` redraws it and runs the pattern at every corner and the retention benches at fast and typ, which simulate the extracted column in the array (about 51 CPU-minutes). `make model` runs the model bench at the five corners. `make hbsweep` runs the long-hold retention of codes 3 to 7 at fast, typ and slow (about 70 CPU-minutes). `make trip`, `make disturb`, `make ioff`, `make vneg`, `make holdbias` and `make crossings` run the design benches described below. Every target checks its variables when make reads the Makefile, so a value outside its range stops it before anything is built, and `JOBS` (default 2) sets the cores that a target uses. `make bist` runs the test-mode bench in Icarus (about 17 CPU-s). `make flow` takes the controller through the OpenROAD flow and leaves its routed netlist in `build/netlist/asaki_ctrl.spice` (about 2.7 CPU-minutes), which `make standby` needs for the standby bench at the five corners. `make hbrecovery` runs the recovery of HB after a stress hold at slow and fast, and `make plots` redraws the datasheet's plots from the runs of `make hbsweep` and `make model`.
+A bench target on a fresh clone first draws and extracts the column (`make column`), since every bench simulates it. `make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column (about 74 CPU-minutes, from the CI bench times below). `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold reads of one column; a corner given alone runs at its own supply and temperature, and HB left out runs the chosen code. `make column` draws the column into `build/gds/column.gds`, renders `doc/column_layout.png` and writes the reduced netlists of the column and the latch into `build/netlist/`, and `make pex` redraws it and runs the pattern at every corner and the retention benches at fast and typ, which simulate the extracted column in the array (about 51 CPU-minutes). `make model` runs the model bench at the six corners. `make hbsweep` runs the long-hold retention of codes 3 to 7 at fast, typ and slow (about 70 CPU-minutes). `make trip`, `make disturb`, `make ioff`, `make vneg`, `make holdbias` and `make crossings` run the design benches described below. Every target checks its variables when make reads the Makefile, so a value outside its range stops it before anything is built, and `JOBS` (default 2) sets the cores that a target uses. `make bist` runs the test-mode bench in Icarus (about 17 CPU-s). `make flow` takes the controller through the OpenROAD flow and leaves its routed netlist in `build/netlist/asaki_ctrl.spice` (about 2.7 CPU-minutes), which `make standby` needs for the standby bench at the five corners. `make hbrecovery` runs the recovery of HB after a stress hold at slow and fast, and `make plots` redraws the datasheet's plots from the runs of `make hbsweep` and `make model`.
 
 One bench at one corner, without the mismatch samples of the rows that read it, is run as
 
@@ -64,7 +64,7 @@ In hold every WWL is at VDD, every RWL and RBL at ground, and every WBL at HB. T
 | DIN[15:0], DOUT[15:0] | in, out | row data; DOUT is registered on the third rising edge after the one that samples RE |
 | BUSY | out | an access or a retention test is in progress; the clock may stop only while it is low |
 | HB[2:0] | in, static | hold-bias tap, code 0 at 0.60 VDD to code 7 at 0.95 VDD in steps of 0.05 VDD; code 6 is the chosen one |
-| VREF | analog in | latch reference, one value for each supply level: 0.14 V at 1.08 V, 0.40 V at 1.2 V, 0.15 V at 1.32 V (`benches/vref_table.inc`) |
+| VREF | analog in | latch reference, 0.15 V at every supply from 1.08 to 1.32 V (`benches/vref_table.inc`) |
 | TM_EN | in | starts a retention test on a rising edge that samples it high while BUSY and TM_DONE are low |
 | TM_STRESS | in | stress hold in place of the hold, static from TM_EN to TM_DONE |
 | WAIT[7:0] | in | hold of WAIT x 1024 cycles, static from TM_EN to TM_DONE; 0 reads straight after the writes |
@@ -96,10 +96,10 @@ A tester runs the test at WAIT = 1, which is 5.12 us, the retention limit, and u
 |---|---|---|
 | gc_cell | `circuits/gc_cell.sp` | MW pMOS 0.15/0.5 um, MR pMOS 0.5/0.13 um, CS cap_cmim 1.4 x 1.4 um (bottom plate on SN) |
 | wwl_driver | `circuits/wwl_driver.sp` | input inverter, level shifter to the VNEG rail, last stage on VDD and VNEG |
-| wwl_boost | `circuits/wwl_boost.sp` | 116 fF MIM kick capacitor and its five-stage driver, 340 fF fixed MIM on VNEG, reset switch whose gate follows VNEG, clamp diodes to ground |
+| wwl_boost | `circuits/wwl_boost.sp` | first kick (122 fF MIM and its five-stage driver), 340 fF fixed MIM on VNEG, second kick (294 fF MIM) ramped until a comparator on a MIM divider of VDD-VNEG stops it, reset switch whose gate follows VNEG, clamp diodes to ground |
 | rwl_driver | `circuits/rwl_driver.sp` | two inverters, 6 um pull-up |
 | write_driver | `circuits/write_driver.sp` | tristate inverter and a long-channel transmission gate to HB |
-| hold_ladder | `circuits/hold_ladder.sp` | 20 rhigh units, eight taps, three-level long-channel tree on HB[2:0], 50 fF decoupler |
+| hold_ladder | `circuits/hold_ladder.sp` | 20 rhigh units, eight taps, three-level long-channel tree on HB[2:0], 50 fF decoupler; the 0.6 VDD tap also precharges the second kick's divider |
 | rbl_predischarge | `circuits/rbl_predischarge.sp` | nMOS 0.3/0.13 um |
 | sense_latch | `circuits/sense_latch.sp` | two-stage StrongARM: VREF sampled onto a 2.7 x 2.7 um local MIM and a drawn comb, pMOS input pair 6/0.3 um integrating into two nodes, nMOS-input regenerating stage (cross-coupled 4/0.3 and 2/0.3 um) with reset switches and an equaliser, NOR SR output latch |
 | line_buffers | `circuits/line_buffers.sp` | buffers of WEN, HOLD, PDIS and SAE; WEN falls and HOLD closes late |
@@ -129,19 +129,19 @@ In hold two leaks set retention, and HB trades one against the other. A stored z
 
 The retention bench writes zeros to rows 0 to 7 and ones to rows 8 to 15 of one column and reads all sixteen cells in every round. Its rounds come at 250, 1000, 1240, 1540 and 1910 us of hold (`benches/retention_clock.inc`, written by `scripts/retention_schedule.py`), so that the nominal crossing at fast lies between two reads within a hold ratio of 1.25. Between rounds the bench clock and its guard oscillator are stopped, not gated, so a hold costs only the analog steps of the held column. A cell's retention ends where its margin from the latch's trip point falls below 60 mV, interpolated in log time only between two reads within a hold ratio of 1.25, or at a wrong read before that. Where the bracket is wider, the bench prints the last hold at which every cell still read right with 60 mV as a lower bound (`retention_bound = 1`). The figure is the earliest cell, and `retention_row` and `retention_datum` name the row and the stored value that set it. The project row `retention_bracketed` fails when the nominal figure at fast is only a bound.
 
-Retention at the cold corners ends after tens of milliseconds, where a read of all sixteen cells every 1.25 in hold time would cost hours. The long-hold bench `retention_long` (`scripts/retention_reference.py`, outside CI) reads two cells, the zero in row 5 and the one in row 8, which set retention in the sixteen-cell runs. It reads them at a hold ratio of 2 from 1 us to 1 s, and then again in a second run at a ratio of 1.092 around the first crossing, with its time step capped at 0.1 % of that bracket. A cap of 10 us everywhere moves the figure at typ by 0.02 % (12334.9 against 12337 us), while caps of 74 us and 1 ms in the fine run give 12200 and 11771 us (`retention_long` at typ on an earlier drawing of the local reference, runs not kept). The model bench uses the same bench as its transistor reference, with the fine reads placed first around the model's prediction; a crossing outside them sends it back to the coarse pass. The figures of code 6 at the five corners, from the model bench of the CI run, are in the datasheet's Retention table.
+Retention at the cold corners ends after tens of milliseconds, where a read of all sixteen cells every 1.25 in hold time would cost hours. The long-hold bench `retention_long` (`scripts/retention_reference.py`, outside CI) reads two cells, the zero in row 5 and the one in row 8, which set retention in the sixteen-cell runs. It reads them at a hold ratio of 2 from 1 us to 1 s, and then again in a second run at a ratio of 1.092 around the first crossing, with its time step capped at 0.1 % of that bracket. A cap of 10 us everywhere moved the figure at typ by 0.02 %, while caps of 74 us and 1 ms in the fine run moved it by 1.1 and 4.6 % (`retention_long` at typ on an earlier drawing of the local reference, with VREF at 0.40 V, runs not kept). The model bench uses the same bench as its transistor reference, with the fine reads placed first around the model's prediction; a crossing outside them sends it back to the coarse pass. The figures of code 6 at the six corners, from the model bench of the CI run, are in the datasheet's Retention table.
 
 The code was chosen by `make hbsweep`, which runs the long-hold bench for codes 3 to 7 at fast, typ and slow and prints the retention of each code and corner (`scripts/retention_sweep.py`). One code serves every corner, so the chosen code is the one whose worst corner holds longest. Every crossing below is bracketed within a hold ratio of 1.092, and in each run the other cell still read right at 1 s:
 
 | HB code (tap) | fast (us) | typ (us) | slow (us) | worst (us) |
 |---|---|---|---|---|
-| 3 (0.75 VDD) | 571, one | 11720, one | 127197, one | 571 |
-| 4 (0.80 VDD) | 582, one | 11717, one | 127725, one | 582 |
-| 5 (0.85 VDD) | 684, one | 11786, one | 127706, one | 684 |
-| 6 (0.90 VDD) | 1671, zero | 12330, one | 128157, one | 1671 |
-| 7 (0.95 VDD) | 211, zero | 21196, one | 128588, one | 211 |
+| 3 (0.75 VDD) | 577, one | 8352, one | 128771, one | 577 |
+| 4 (0.80 VDD) | 589, one | 8356, one | 129122, one | 589 |
+| 5 (0.85 VDD) | 693, one | 8397, one | 129527, one | 693 |
+| 6 (0.90 VDD) | 1656, zero | 8710, one | 129788, one | 1656 |
+| 7 (0.95 VDD) | 209, zero | 12855, one | 130306, one | 209 |
 
-Codes 3 to 5 lose the stored one at fast within a millisecond, because it settles near HB and turns MR on when RWL rises, and code 7 loses the zero at fast within 211 us. Code 6 holds longest at its worst corner and is the chosen code (`benches/vref_table.inc`). The sweep ran on an earlier drawing of the local reference, whose trip points lay within 4 mV of the present ones, and its output was not kept beyond this table. Code 6 on the present column (the five-corner table above) lies within 1 % of the sweep's figures, and the other codes were not rerun.
+Codes 3 to 5 lose the stored one at fast within a millisecond, because it settles near HB and turns MR on when RWL rises, and code 7 loses the zero at fast within 209 us. Code 6 holds longest at its worst corner and is the chosen code (`benches/vref_table.inc`). The sweep ran outside CI on the circuit of commit a3f341f, which is the present one, with VREF at 0.15 V, and its output was not kept beyond this table and the datasheet's plot. At typ the stored one sets retention for every code, at more than 40 times the stretch row's 200 us.
 
 ### Hold-bias ladder
 
@@ -158,18 +158,22 @@ The stress hold of the test mode needs nothing more from the driver: HOLD open a
 
 ### Negative word line
 
-The kick is 0.21 VDD with the kick and fixed capacitors both MIM, so the ratio does not move with the MIM corner. Two diodes to ground hold VNEG at the hot corners. The design bench `vneg` (`make vneg`, schematic, one write pulse on a row of 16 cells holding zeros or ones) gives these levels, worst over the two data words:
+The first kick is about 0.2 VDD, with the kick and fixed capacitors both MIM, so the ratio does not move with the MIM corner, and two diodes to ground hold VNEG at the hot corners. A kick that is a fixed share of VDD is bound by the oxide at 1.32 V and -40 C and is too small at 1.08 V, so a second kick ramps VNEG further until a pMOS comparator, whose gate sits on a MIM divider of VDD-VNEG precharged from the ladder's 0.6 VDD tap, stops it at about 2.5 pMOS thresholds of VDD-VNEG. At low supply and cold that level lies beyond the first kick; at typical, hot or high supply it does not, and the second kick adds nothing.
 
-| process, supply, temperature | VNEG (V) | VDD-VNEG (V) | change between 0x0000 and 0xFFFF |
-|---|---|---|---|
-| ss, 1.32 V, -40 C | -0.273 | 1.593 | 4.3 mV (1.6 %) |
-| sf, 1.32 V, -40 C | -0.268 | 1.588 | 4.6 mV (1.7 %) |
-| fs, 1.32 V, -40 C | -0.266 | 1.586 | 4.5 mV (1.7 %) |
-| ff, 1.32 V, -40 C | -0.258 | 1.578 | 4.7 mV (1.8 %) |
-| ff, 1.32 V, 85 C | -0.251 | 1.571 | 2.8 mV (1.1 %) |
-| ss, 1.08 V, -40 C | -0.224 | 1.304 | 3.6 mV (1.6 %) |
+The design bench `vneg` (`make vneg`, schematic, one write pulse on a row of 16 cells holding zeros or ones) gives VDD-VNEG, worst of the two data words:
 
-The word line falls to 10 % within 0.34 ns in every case. The price is V0 at slow, 0.42 V for a zero written over a zero and 0.46 V in a write cut by reset against the 0.35 V budget (window bench, extracted column), which still leaves a window of 0.69 V. A zero written over a one ends at 0.43 V at slow, where it still brings RBL to 0.27 V by the time SAE rises (access bench at slow), so it reads right with the reference of the low supply.
+| process, temperature | 1.08 V | 1.14 V | 1.2 V | 1.26 V | 1.32 V |
+|---|---|---|---|---|---|
+| ss, -40 C | 1.448 | 1.468 | 1.492 | 1.526 | 1.581 |
+| ss, bcs passives, -40 C | 1.462 | 1.480 | 1.498 | 1.524 | 1.572 |
+| fs, -40 C | 1.414 | 1.428 | 1.452 | 1.503 | 1.574 |
+| tt, -40 C | 1.346 | 1.379 | 1.432 | 1.503 | 1.574 |
+| ss, 27 C | 1.353 | 1.387 | 1.439 | 1.509 | 1.579 |
+| tt, 27 C | 1.290 | 1.360 | 1.431 | 1.502 | 1.572 |
+| sf, 85 C | 1.287 | 1.357 | 1.427 | 1.498 | 1.567 |
+| ff, 85 C | 1.280 | 1.350 | 1.420 | 1.490 | 1.559 |
+
+The run covered the five processes and ss with bcs passives at -40, 27 and 85 C, and no case exceeds 1.581 V. In 20 mismatch samples at ss, fs and ss with bcs passives (-40 C, at 1.08, 1.2, 1.26 and 1.32 V) the largest is 1.580 V and the sigma at most 11 mV. VNEG moves at most 4.1 mV (1.8 %) between 0x0000 and 0xFFFF words, and the word line falls to 10 % within 0.34 ns in every case. A zero written over a one ends at 0.31 V at slow before its neighbours are written (window bench in CI), and stands at 0.42 V once both neighbouring rows have been written to one, where it keeps 255 mV of read margin (victim bench in CI). A write cut by reset in its boost cycle ends at 0.38 V (open item `budget_v0_slow`). The comparator's level comes from the ladder's 0.6 VDD tap, which sags with HB for about a microsecond after HOLD reconnects grounded bitlines, and a write in that time gets the first kick alone; a zero written over a one then and lifted by both neighbours reads as a one at slow (open item `second_kick_after_hold`).
 
 ### Sense latch
 
@@ -179,9 +183,7 @@ The input pair kicks both inputs up by about 0.45 V while it integrates, and RBL
 
 The trip point is RBL minus VREF at the victim's decision boundary with the other 15 latches reading ones, zeros and alternating. The trip bench bisects the latch of the extracted column as every macro bench simulates it, with its RBL preset through a kit switch that reaches the column's inner net by its flattened name, within a bracket of 15 mV and seven halvings. The other 15 latches sit on stand-in bitlines, because on extracted columns they moved the trip point by 0.0002 mV at typ (one scratch run, not kept) for 75 % more CPU. The values are kept in `benches/trip_table.inc`, and CI checks them in the project row `trip`. `make trip` adds a run with the other latches idle and prints the shift that they cause. The offset bench bisects RBL against the sampled reference on a floating RBL of the column's capacitance, preset through a kit switch and released before SAE. A trial still between the rails 2.5 ns after SAE lies inside the latch's metastable window (about 0.1 mV at slow), and both bisections end on it. The drawn latch decides more slowly than its schematic, because of the wire on its inner nodes (open item `latch_decision`). The trip points, the offset sigma over 40 samples (taken over n - 1, as signoff takes it) and the decision of the slowest sample at each corner are in the datasheet.
 
-The shift that the other 15 latches cause (`make trip`) was 0.2 to 0.9 mV on the earlier local reference and has not been run on the present one.
-
-The read margins and VREF at each supply level come from the access bench, a zero written over a one (the lowest zero) and a stored one, with the trip point of the table. VREF does not move RBL, so a margin moves one for one with it (in access runs at slow with `--at vref_level`, kept only in their run folders, 0.12, 0.14 and 0.16 V gave the one 125.6, 145.6 and 165.6 mV and the zero 154.8, 134.8 and 114.8 mV). At 1.08 V a fresh zero brings RBL to 0.27 V at slow and 0.50 V at fs, and VREF is 0.14 V, leaning towards the zero because at the cold corners the stored one sets retention. At 1.2 V a zero reaches 0.82 V at typ, and VREF is 0.40 V, in the middle, where the stored one that sets retention at typ gains most. At 1.32 V VREF stays at 0.15 V, because at fast and sf the stored zero sets retention and write disturb, while the one keeps about 160 mV through the hold.
+VREF is one value, 0.15 V, at every supply from 1.08 to 1.32 V, set low because a stored one leaves RBL within about 20 mV of ground at SAE at every corner and supply, while the weakest zero, one written over a one whose two neighbouring rows are then written to one (the victim bench), lifts RBL far higher once the second kick has written it. A one therefore keeps 128 to 145 mV of margin wherever it is read, and the victim zero keeps more than that at every corner and supply run. The victim bench at the six corners and at 1.08, 1.14, 1.2, 1.26 and 1.32 V (`signoff sim signoff/asaki.toml victim --at vdd=...`, outside CI, run folders not kept) read every victim right, with the zero's margin at least 248 mV at 1.08 V, 285 mV at 1.14 V, 385 mV at 1.2 V, 482 mV at 1.26 V and 639 mV at 1.32 V, and the one's at least 128 mV. At 1.08 V the second kick weakens as the pMOS threshold falls with temperature, and the zero's margin is smallest near room temperature: 160 mV at ss and 125 mV at ss with bcs passives at 27 C, against 236 and 204 mV at -20 C (the same bench with `--at temp=...`, outside CI, not kept), and in 20 mismatch samples at 27 C it falls to 54 and 28 mV (open item `victim_room_temperature`). VREF does not move RBL, so a margin moves one for one with it.
 
 ### Write disturb and refresh
 
@@ -194,7 +196,7 @@ During back-to-back writes to other rows WBL sits at the data rail. WEN drives W
 | fast, schematic of the first read path with the estimated bitline | 850 writes to the first wrong read (right after 825) | no figure |
 | sf, schematic of the first read path with the estimated bitline | right after at least 850 | right after at least 850 |
 
-The drawn column's figures are lower bounds from one nominal run a corner, without mismatch, on Magic's netlist as it is (before the reduction described under Drawn column). Every row must be rewritten within 400 writes to other rows of the macro, half of the lowest figure measured in any version (850 at fast on the schematic), and within the hold retention. At 20 ns a write, 400 writes are 8 us of continuous writing.
+The drawn column's figures are lower bounds from one nominal run a corner, without mismatch, on Magic's netlist as it is (before the reduction described under Drawn column). They ran before the negative rail's second kick, which adds nothing at fast and sf, and were not run again. Every row must be rewritten within 400 writes to other rows of the macro, half of the lowest figure measured in any version (850 at fast on the schematic), and within the hold retention. At 20 ns a write, 400 writes are 8 us of continuous writing.
 
 ### Drawn column
 
@@ -214,28 +216,29 @@ The model treats a neighbour that holds the other datum as held still, uses the 
 |---|---|---|---|
 | fast | 5.32 | 6.61 | 11.15 |
 | sf | 5.62 | 1.64 | 11.34 |
-| typ | 5.62 | -3.35 | 11.69 |
-| fs | 5.63 | -1.99 | 11.86 |
-| slow | 5.92 | -6.53 | 12.24 |
+| typ | 5.62 | -0.51 | 11.52 |
+| fs | 5.63 | -2.18 | 11.87 |
+| slow | 5.92 | -6.72 | 12.25 |
+| ss_bcs | 5.33 | 1.04 | 12.27 |
 
-The model's retention and its agreement with the transistors at each corner are in the datasheet. Every transistor reference bracketed its crossing within a hold ratio of 1.095, the model and the transistors agree on the cell and datum that end retention at every corner, and the bench refuses a reference that is only a bound. The read delay runs from the start of the read cycle to the latch's decision. The model's trip point comes from its own bisection with the other latches idle, within 0.7 mV of the trip table. The whole bench took 3.0 to 3.3 CPU-minutes a corner in the CI run.
+The model's retention and its agreement with the transistors at each corner are in the datasheet. Every transistor reference bracketed its crossing within a hold ratio of 1.095, the model and the transistors agree on the cell and datum that end retention at every corner, and the bench refuses a reference that is only a bound. The read delay runs from the start of the read cycle to the latch's decision. The model's trip point comes from its own bisection with the other latches idle, within 0.7 mV of the trip table. The whole bench took 3.3 to 3.6 CPU-minutes a corner in the CI run.
 
 ### Stress-hold recovery
 
-When HOLD closes after a stress hold, the 16 grounded bitlines share their charge with the ladder's 50 fF decoupler, so HB falls to between a quarter and a third of its tap and returns through the tap resistance. The design bench `hbrecovery` (`make hbrecovery`, `benches/hb_recovery.sp`) simulates the ladder with its decoupler, the line buffers and 16 write drivers, each loaded by 16 cells and the drawn WBL wire (schematic blocks, estimated wire), and times HB from the controller's HOLD after a 100 ns stress hold:
+When HOLD closes after a stress hold, the 16 grounded bitlines share their charge with the ladder's 50 fF decoupler, so HB falls to between a quarter and a third of its tap and returns through the tap resistance. The design bench `hbrecovery` (`make hbrecovery`, `benches/hb_recovery.sp`) simulates the ladder with its decoupler, the idle boost whose second-kick divider hangs on the ladder's 0.6 VDD tap, the line buffers and 16 write drivers, each loaded by 16 cells and the drawn WBL wire (schematic blocks, estimated wire), and times HB from the controller's HOLD after a 100 ns stress hold:
 
 | corner | tap (V) | lowest HB (V) | within 20 mV (us) | within 5 mV (us) |
 |---|---|---|---|---|
-| slow | 0.972 | 0.245 | 0.599 | 0.827 |
-| typ | 1.080 | 0.296 | 0.405 | 0.558 |
-| fast | 1.188 | 0.353 | 0.271 | 0.384 |
-| ss, 1.32 V, -40 C | 1.188 | 0.312 | 0.607 | 0.832 |
-| ff, wcs passives | 1.188 | 0.334 | 0.485 | 0.660 |
-| ss, bcs passives | 0.972 | 0.254 | 0.339 | 0.466 |
-| ff, -40 C | 1.188 | 0.349 | 0.331 | 0.454 |
-| ff, 1.08 V, 85 C | 0.972 | 0.285 | 0.268 | 0.380 |
+| slow | 0.972 | 0.244 | 0.636 | 1.024 |
+| typ | 1.080 | 0.296 | 0.451 | 0.684 |
+| fast | 1.188 | 0.354 | 0.304 | 0.465 |
+| ss, 1.32 V, -40 C | 1.188 | 0.311 | 0.692 | 1.049 |
+| ff, wcs passives | 1.188 | 0.334 | 0.548 | 0.816 |
+| ss, bcs passives | 0.972 | 0.254 | 0.351 | 0.554 |
+| ff, -40 C | 1.188 | 0.349 | 0.373 | 0.566 |
+| ff, 1.08 V, 85 C | 0.972 | 0.285 | 0.293 | 0.446 |
 
-The resistor corner sets the recovery time. The first read waits 384 cycles (1.92 us), 2.3 times the slowest 5 mV figure. A 5.12 us stress hold at fast left the recovery unchanged (0.384 us). These runs were made once with `signoff sim` on the bench and on `benches/crossings.toml`, outside CI, and their folders were not kept. One transistor run of the whole macro at fast (`signoff sim signoff/asaki.toml testmode --corner fast --samples 0`, extracted column, outside CI, 19.6 CPU-minutes, folder not kept) ran the test at WAIT = 1 with the stress hold and gave TM_FAILS = 0, TM_FIRST = 0 and TM_DONE = 1, with HB at 1.1875 V at the first read against its tap of 1.1878 V and VDD-VNEG at most 1.561 V.
+The resistor corner and the divider's 175 fF or so on the string's 0.6 VDD tap set the recovery time. The first read waits 384 cycles (1.92 us), 1.8 times the slowest 5 mV figure. A 5.12 us stress hold gave 1.029 us at slow and 0.466 us at fast. These runs were made once with `signoff sim` on the bench and on `benches/crossings.toml`, outside CI, on the present circuit, and their folders were not kept. One transistor run of the whole macro at fast (`signoff sim signoff/asaki.toml testmode --corner fast --samples 0`, extracted column, outside CI, 19.6 CPU-minutes, folder not kept) ran the test at WAIT = 1 with the stress hold and gave TM_FAILS = 0, TM_FIRST = 0 and TM_DONE = 1, with HB at 1.1875 V at the first read against its tap of 1.1878 V and VDD-VNEG at most 1.561 V. That run came before the negative rail's second kick, which adds nothing at fast, and was not run again.
 
 ### Test-mode bench
 
@@ -251,21 +254,21 @@ The routing tracks lie on the cells' own grid (0.48 um in x and 0.42 um in y on 
 
 ### Standby power
 
-Standby is the supply power of the macro with the clock stopped and BUSY low, taken as the mean current over 1 us from a transient. The bench `standby` (`scripts/standby_bench.py`) makes two runs at the corner. The array run (`benches/standby_array.sp`) writes the checkerboard through the controller in d_cosim, stops the clock once BUSY is low, and averages the array's supply current from 7 to 8 us, where HB has settled within 5 mV. The controller run (`benches/standby_controller.sp`) takes the routed netlist in the kit's standard-cell SPICE on its own supply, clocks it twice in reset and four times after, so that the synchroniser releases it, stops the clock, and averages its current from 0.4 to 1.4 us. The bench prints the two powers and their sum only when the array holds the checkerboard in the 32 storage nodes of columns 0 and 1 with BUSY low, and the controller sits idle (BUSY low, HOLD closed, PDIS on, no word line). The controller and the array meet only at static logic lines in standby, so the two runs add up. The controller's registers hold their reset values rather than the last write's, which in scratch runs (not kept) gave 4 to 6 % less controller leakage at slow and fast than the state after the write. The controller driving the array through the write in one run (`benches/standby_driven.sp`, bench `standby_driven`) took 42 CPU-minutes at typ and gave 0.960 uW at typ (array 0.757, controller 0.202), 0.403 uW at slow and 15.87 uW at fast (controller 11.39), outside CI, folders not kept. The controller alone through the same write took more than 6 CPU-minutes, which CI cannot carry twice (the planted ladder fault reruns the row).
+Standby is the supply power of the macro with the clock stopped and BUSY low, taken as the mean current over 1 us from a transient. The bench `standby` (`scripts/standby_bench.py`) makes two runs at the corner. The array run (`benches/standby_array.sp`) writes the checkerboard through the controller in d_cosim, stops the clock once BUSY is low, and averages the array's supply current from 7 to 8 us, where HB has settled within 5 mV. The controller run (`benches/standby_controller.sp`) takes the routed netlist in the kit's standard-cell SPICE on its own supply, clocks it twice in reset and four times after, so that the synchroniser releases it, stops the clock, and averages its current from 0.4 to 1.4 us. The bench prints the two powers and their sum only when the array holds the checkerboard in the 32 storage nodes of columns 0 and 1 with BUSY low, and the controller sits idle (BUSY low, HOLD closed, PDIS on, no word line). The controller and the array meet only at static logic lines in standby, so the two runs add up. The controller's registers hold their reset values rather than the last write's, which in scratch runs (not kept) gave 4 to 6 % less controller leakage at slow and fast than the state after the write. The controller driving the array through the write in one run (`benches/standby_driven.sp`, bench `standby_driven`) took 42 CPU-minutes at typ and gave 0.960 uW at typ (array 0.757, controller 0.202), 0.403 uW at slow and 15.87 uW at fast (controller 11.39), outside CI, on a version before the negative rail's second kick, folders not kept. The controller alone through the same write took more than 6 CPU-minutes, which CI cannot carry twice (the planted ladder fault reruns the row).
 
 ### Crossings
 
-The design benches were run once at the crossings that the specification's ranges allow, outside CI (corners in `benches/crossings.toml`, drawn column and latch extracted and reduced). The window, retention, access, trip and offset figures below come from `signoff sim benches/crossings.toml BENCH` on commit f881705, the same benches that `make crossings` runs, with ten offset samples a crossing. They ran before the column slice carried the sense-enable gates of the other 15 latches, which made access at slow 0.35 ns longer, and were not run again. The hold-bias and VNEG figures come from the schematic blocks, which have not changed since `make crossings` ran them on an earlier version:
+The design benches were run once at the crossings that the specification's ranges allow, outside CI on the present circuit, with `make crossings` (corners in `benches/crossings.toml` and ss_bcs, drawn column and latch extracted and reduced, ten offset samples a crossing, run folders not kept). The crossing of passives against transistors at slow, ss_bcs, is also a corner of `signoff/asaki.toml`, so CI runs there every row that runs at all corners, the pattern among them, which read all 512 bits right in the CI run:
 
-| crossing | process, supply, temperature, passives | window (V) | retention (us) | read access (ns), margins one and zero (mV) | trip point, worst background (mV) | offset sigma, 10 samples (mV) | HB error after a burst (mV) | VDD-VNEG, worst data (V) |
-|---|---|---|---|---|---|---|---|---|
-| ss_hv_cold | ss, 1.32 V, -40 C, wcs | 0.954 | at least 1910 | 5.93, 155 and 851 | -6.23 | 3.13 | 4.0 | 1.594 |
-| ff_lv_hot | ff, 1.08 V, 85 C, bcs | 0.849 | at least 250 | 6.13, 156 and 564 | 4.29 | 3.73 | 0.1 | 1.291 |
-| ff_cold | ff, 1.32 V, -40 C, bcs | 1.083 | at least 1910 | 5.69, 168 and 720 | 3.67 | 3.66 | 0.2 | 1.580 |
-| ss_bcs | ss, 1.08 V, -40 C, bcs | 0.691 | at least 1910 | 6.51, 142 and 100 | 0.51 | 2.54 | 0.2 | 1.294 |
-| ff_wcs | ff, 1.32 V, 85 C, wcs | 1.094 | 1888, stored zero in row 5 | 5.80, 170 and 643 | -1.81 | 4.33 | 1.6 | 1.582 |
+| crossing | process, supply, temperature, passives | window (V) | retention (us) | read access (ns), margins one and zero (mV) | victim margins zero and one (mV) | trip point, worst background (mV) | offset sigma, 10 samples (mV) | HB error after a burst (mV) | VDD-VNEG, worst data (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hv_cold | ss, 1.32 V, -40 C, wcs | 0.944 | at least 1910 | 6.14, 156 and 848 | 820 and 129 | -6.23 | 3.13 | 4.0 | 1.581 |
+| ff_lv_hot | ff, 1.08 V, 85 C, bcs | 0.842 | at least 250 | 6.29, 167 and 557 | 543 and 144 | 4.31 | 3.71 | 0.1 | 1.280 |
+| ff_cold | ff, 1.32 V, -40 C, bcs | 1.072 | at least 1910 | 5.84, 169 and 720 | 704 and 142 | 3.67 | 3.66 | 0.2 | 1.566 |
+| ss_bcs | ss, 1.08 V, -40 C, bcs | 0.799 | at least 1910 | 6.86, 160 and 560 | 248 and 138 | 0.30 | 2.51 | 0.2 | 1.462 |
+| ff_wcs | ff, 1.32 V, 85 C, wcs | 1.086 | 1880, stored zero in row 5 | 5.95, 171 and 648 | 638 and 143 | -1.81 | 4.33 | 1.6 | 1.569 |
 
-Every window and trip figure lies within its row, every access read right, and no retention read was wrong. The retention schedule is set for the fast corner, so four crossings print lower bounds: at ff, 1.08 V and 85 C a stored zero crosses between the reads at 250 and 1000 us, where the low supply gives its read device less drive, and the other three hold every cell to the last read at 1910 us. The shift that the other latches cause was 0.2 to 0.9 mV at the crossings on the earlier local reference and was not run again.
+Every window, trip and victim figure lies within its row, every access and victim read came back right, and no retention read was wrong. The retention schedule is set for the fast corner, so four crossings print lower bounds: at ff, 1.08 V and 85 C a stored zero crosses between the reads at 250 and 1000 us, where the low supply gives its read device less drive, and the other three hold every cell to the last read at 1910 us. The other latches shift the trip point by 0.25 to 0.97 mV at the crossings (the trip bench's idle case); at the six corners of the configuration that case was not run on the present circuit. The HB error is the worst over the eight codes.
 
 ## Bench times
 

@@ -14,7 +14,7 @@ C_SN is the node's own capacitance with its neighbours in the column moving alon
 
 A write sets each cell of the row to the level that a write through the word-line driver, the boost and the write driver leaves while WBL still holds the data, interpolated between writes over a low level, over one near where a cell rests in hold and over a high one, because a zero written over a one is left 0.3 V higher at fast than one written over a zero, and not in proportion to the level in between. The step of each written cell reaches the cells above and below it through C_COUPLING, so a zero written beside a fresh zero pulls it down by about 40 mV at fast. Every step of a column's WBL (to its data at the start of a write, back to HB after it, to ground for a stress hold) moves each storage node on it by WBL_COUPLING times the step, about 1 % of it. A cell that has never been written sits where its hold current is zero.
 
-A read takes RBL(V) when SAE fires from a table of reads through the row driver, the predischarge and the line buffers on the column, and reads a one where RBL is below VREF plus the trip point. The margin is RBL minus that threshold for a zero and the threshold minus RBL for a one. The transistor latch integrates an RBL that is still rising after SAE, so near the threshold it can decide the other way by some tens of millivolts of RBL (the bench prints the largest such read of its block run as `read_against_trip_mv`, -19.6 mV at typ, and a stored one at typ read wrong with 34.7 mV of margin left, after its 60 mV crossing, in a long-hold run on an earlier drawing of the local reference). The 60 mV end of retention keeps clear of it. Retention ends where the margin falls below END_MARGIN (60 mV, six times the specification's 10 mV offset limit), interpolated in log time between the two reads that bracket it, and the figure is the earlier of a stored zero and a stored one.
+A read takes RBL(V) when SAE fires from a table of reads through the row driver, the predischarge and the line buffers on the column, and reads a one where RBL is below VREF plus the trip point. The margin is RBL minus that threshold for a zero and the threshold minus RBL for a one. The transistor latch integrates an RBL that is still rising after SAE, so near the threshold it can decide the other way by some tens of millivolts of RBL (the bench prints the largest such read of its block run as `read_against_trip_mv`, 0 at typ and -2.1 mV at fs in the CI run, and a stored one at typ read wrong with 34.7 mV of margin left, after its 60 mV crossing, in a long-hold run on an earlier drawing of the local reference). The 60 mV end of retention keeps clear of it. Retention ends where the margin falls below END_MARGIN (60 mV, six times the specification's 10 mV offset limit), interpolated in log time between the two reads that bracket it, and the figure is the earlier of a stored zero and a stored one.
 
 ## Ports
 
