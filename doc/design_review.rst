@@ -102,7 +102,7 @@ The first cut was reviewed by reading its netlists and runs. None of these findi
    * - F4
      - The sense latch had no cross-coupled pMOS pair and its losing branch conducted while SAE was high.
      - high
-     - A two-stage StrongARM: a pMOS input pair integrates into two nodes, which drive an nMOS-input regenerating stage with both cross-coupled pairs and reset switches. No current flows after the decision. The input pair and the regenerating stage's input devices are sized so that sigma stayed under 5 mV on the schematic. Drawn and extracted, the latch carries 11 to 14 fF of wire on its inner nodes, and its decision takes 1.75 ns at slow (CI, slowest of 40 offset samples) against the 1.5 ns aim (open item ``latch_decision``).
+     - A two-stage StrongARM: a pMOS input pair integrates into two nodes, which drive an nMOS-input regenerating stage with both cross-coupled pairs and reset switches. No current flows after the decision. The input pair and the regenerating stage's input devices are sized so that sigma stayed under 5 mV on the schematic. Drawn and extracted, the latch carries 11 to 14 fF of wire on its inner nodes, and its decision takes 1.81 ns at slow (CI, slowest of 40 offset samples) against the 1.5 ns aim (open item ``latch_decision``).
      - Row ``sense_offset`` at the six corners (40 samples each); row ``read_access`` at slow.
 
 The drawn column was reviewed by reading its netlists, layout and runs and by scratch runs of single benches. None of these findings broke a binding row, but G1 to G4 made printed figures untrue or left the model nothing to agree with.
@@ -137,7 +137,7 @@ The drawn column was reviewed by reading its netlists, layout and runs and by sc
      - A long-hold bench reads a zero and a one until both cross, coarse and then within a hold ratio of 1.092, with the bench clock and its guard oscillator stopped in the holds and the step capped at 0.1 % of the bracket. VREF is 0.15 V at every supply (H1).
      - Row ``model_agreement`` at the six corners, whose transistor reference is this bench; ``make hbsweep``.
    * - G5
-     - The latch takes 55 % of the column's area and its inner wire sets the 1.75 ns decision at slow.
+     - The latch takes 55 % of the column's area and its inner wire sets the 1.81 ns decision at slow.
      - medium
      - A compact latch placed by explicit coordinates in two banks, in a redraw once the specification is built.
      - Open items ``latch_decision`` and ``column_pitch``.
