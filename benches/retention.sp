@@ -26,6 +26,10 @@ save v(xcolumn.rbl) v(vref) v(sae_a) v(q0) v(vneg)
 + v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
 + v(errors0) v(errors1) v(errors2) v(errors3) v(errors4) v(errors5) v(errors6) v(errors7) v(errors8) v(errors9)
 + v(reads0) v(reads1) v(reads2) v(reads3) v(reads4) v(reads5) v(done)
+* Integrate with gear here: the trapezoidal rule, which the configuration sets, stopped mismatch sample 15 at
+* fast with a time step too small 350 ns into the read round after a hold on 10 us steps, and gear damps what
+* the long steps leave behind.
+option method=gear
 tran 1n $&retention_stop 0 $&retention_step
 .include retention_reads.inc
 .endc

@@ -253,4 +253,5 @@ Recovery bench without the second kick's divider
    The hold-bias recovery bench simulated the ladder alone, so the divider that the second kick hangs on the 0.6 VDD tap was missing from it, and it gave 0.83 us to within 5 mV at slow. With the idle boost on the tap the bench gives 1.02 us at slow and 1.05 us at ss, 1.32 V, -40 C, still within the test mode's 1.92 us wait. The bench now carries the boost.
 
 CI over its CPU budget with the second kick
-   With the second kick, the ss_bcs corner and the victim bench, the whole of ``.ci/run`` on a clean clone of commit a44c761, alone on the machine, took 214.4 CPU-minutes against 200. The second kick alone added about 11 % of Newton iterations to every bench that writes the array (the column bench at typ, with and without it, scratch runs not kept). The benches integrated with gear. The trapezoidal rule meets the same truncation tolerance with fewer steps, and scratch runs of the CI decks with it, not kept, read every bit right and gave, against gear: pattern at slow 409 against 583 CPU-s (VDD-VNEG 1.427 against 1.434 V), at ss_bcs 405 against 588 s; retention at fast 1679.4 us both, 86 against 126 s; window at slow 0.7784 against 0.7787 V, 40 against 56 s; victim at slow zero margin 248.8 against 254.7 mV and one 132.0 against 131.0 mV, 32 against 44 s; trip at slow -7.159 against -7.162 mV and one offset sample at slow 2.151 against 2.124 mV, at the same cost. Every configuration now integrates with the trapezoidal rule.
+   With the second kick, the ss_bcs corner and the victim bench, the whole of ``.ci/run`` on a clean clone of commit a44c761, alone on the machine, took 214.4 CPU-minutes against 200. The second kick added 7 % of Newton iterations to the column bench at typ (one sample, against the same run with the first kick's boost alone, scratch runs not kept). The benches integrated with gear. The trapezoidal rule meets the same truncation tolerance with fewer steps, and scratch runs of the CI decks with it, not kept, read every bit right and gave, against gear: pattern at slow 409 against 583 CPU-s (VDD-VNEG 1.427 against 1.434 V), at ss_bcs 405 against 588 s; retention at fast 1679.4 us both, 86 against 126 s; window at slow 0.7784 against 0.7787 V, 40 against 56 s; victim at slow zero margin 248.8 against 254.7 mV and one 132.0 against 131.0 mV, 32 against 44 s; trip at slow -7.159 against -7.162 mV and one offset sample at slow 2.151 against 2.124 mV, at the same cost. Every configuration now integrates with the trapezoidal rule.
+   With the trapezoidal rule, retention mismatch sample 15 at fast stopped with a time step too small at 1240.35 us, 350 ns into the read round that follows a hold on 10 us steps (CI run of 4c857c3, 162 CPU-minutes in all). The trapezoidal rule does not damp the stiff parts of the circuit that the long steps leave behind, and gear does, so the retention bench integrates with gear (``option method=gear`` in its control section), as it did before, and every other bench with the trapezoidal rule. The long-hold reference of the model bench ran through with the trapezoidal rule at all six corners in that run.
