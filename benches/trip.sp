@@ -139,6 +139,9 @@ CQ15 q15 0 5f
 
 .control
 set num_threads=1
+* Integrate with gear here: at fast the trapezoidal rule, which the configuration sets, put the trip point
+* at 7.47 mV and gear at 6.00 mV, against 5.5 mV with either at reltol 1e-4, and trip_table.inc comes from gear.
+option method=gear
 let supply = 0
 let reference = 0
 let low = 0

@@ -103,7 +103,7 @@ A retention test writes the checkerboard to the 16 rows in 64 cycles, holds for 
 Figures
 -------
 
-Every figure comes from a transistor-level ngspice run, except the model's and the test mode's, which come from Icarus runs of the real-number model and the controller, and the controller flow's, which come from OpenROAD's timing of the routed block. In the source column, extracted means that the drawn column and latch were simulated as extracted by Magic and reduced (``make column``), with the row drivers, boost, ladder and line buffers as schematics and the word-line wire estimated. CI means the run of ``.ci/run`` on a clean clone of commit 5df3cf4 (``signoff run signoff/asaki.toml`` and ``signoff run signoff/column.toml``). The six corners are typ, slow, fast, sf, fs and ss_bcs, which is slow (ss, 1.08 V, -40 C) with bcs resistors, capacitors and HBTs. The limit is that of the locked specification row where one applies, and a project row's where it says so. The CI run integrates with the trapezoidal rule, and the runs outside CI integrated with gear, which moved no figure of the CI decks by more than 6 mV.
+Every figure comes from a transistor-level ngspice run, except the model's and the test mode's, which come from Icarus runs of the real-number model and the controller, and the controller flow's, which come from OpenROAD's timing of the routed block. In the source column, extracted means that the drawn column and latch were simulated as extracted by Magic and reduced (``make column``), with the row drivers, boost, ladder and line buffers as schematics and the word-line wire estimated. CI means the run of ``.ci/run`` on a clean clone of commit 5df3cf4 (``signoff run signoff/asaki.toml`` and ``signoff run signoff/column.toml``). The six corners are typ, slow, fast, sf, fs and ss_bcs, which is slow (ss, 1.08 V, -40 C) with bcs resistors, capacitors and HBTs. The limit is that of the locked specification row where one applies, and a project row's where it says so. The CI run integrates with the trapezoidal rule, except in the retention and trip benches, which set gear. The runs outside CI integrated with gear throughout, which put the figures of the benches that write the array up to 20 mV away from the trapezoidal rule's (the victim zero's margin at ss_bcs, 248 against 228 mV; doc/failures.rst).
 
 .. list-table::
    :header-rows: 1

@@ -24,7 +24,7 @@ asaki-hold is a 256-bit gain-cell eDRAM macro for the IHP SG13G2 process, built 
 
 ## Results
 
-The figures of the macro, each with its limit, corner, source (model, schematic or extracted) and the run that made it, are in the datasheet (`doc/datasheet.rst`), with plots of the read margin against hold time and of the HB code sweep. Every bench of `signoff/asaki.toml` simulates the drawn column and its latch as extracted by signoff's Magic run (wire capacitance, layout of `make column`) and reduced (see Drawn column), and the other blocks as schematics, with the word-line wire estimated in the array. Both configurations integrate with the trapezoidal rule. The design runs outside CI that this README and the datasheet name integrated with gear, before that change, which moved no figure of the CI decks by more than 6 mV (doc/failures.rst). The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Items still open are listed in `signoff/pending` with their reasons, and CI prints that list.
+The figures of the macro, each with its limit, corner, source (model, schematic or extracted) and the run that made it, are in the datasheet (`doc/datasheet.rst`), with plots of the read margin against hold time and of the HB code sweep. Every bench of `signoff/asaki.toml` simulates the drawn column and its latch as extracted by signoff's Magic run (wire capacitance, layout of `make column`) and reduced (see Drawn column), and the other blocks as schematics, with the word-line wire estimated in the array. Both configurations integrate with the trapezoidal rule, except the retention and trip benches, which set gear. The design runs outside CI that this README and the datasheet name integrated with gear throughout, before that change, which moved the CI figures of the benches that write the array by up to 20 mV (the victim zero's margin at ss_bcs, where gear had been high; doc/failures.rst). The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Items still open are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Set-up
 
