@@ -139,9 +139,6 @@ CQ15 q15 0 5f
 
 .control
 set num_threads=1
-* Integrate with gear here: at fast the trapezoidal rule, which the configuration sets, put the trip point
-* at 7.47 mV and gear at 6.00 mV, against 5.5 mV with either at reltol 1e-4, and trip_table.inc comes from gear.
-option method=gear
 let supply = 0
 let reference = 0
 let low = 0
@@ -181,6 +178,10 @@ while case lt cases
   alterparam background = $&background
   alterparam fire = $&fire
   reset
+  * Integrate with gear, set again after each reset, which restores the configuration's trapezoidal rule: at fast
+  * that rule put the trip point at 7.47 mV and gear at 6.00 mV, against 5.5 mV with either at reltol 1e-4, and
+  * trip_table.inc comes from gear.
+  option method=gear
 
   * bracket of vref -+ 15 mV on rbl
   * The switch injects charge as it opens, so rbl settles about 8 mV below the preset level. The first end

@@ -103,7 +103,7 @@ A retention test writes the checkerboard to the 16 rows in 64 cycles, holds for 
 Figures
 -------
 
-Every figure comes from a transistor-level ngspice run, except the model's and the test mode's, which come from Icarus runs of the real-number model and the controller, and the controller flow's, which come from OpenROAD's timing of the routed block. In the source column, extracted means that the drawn column and latch were simulated as extracted by Magic and reduced (``make column``), with the row drivers, boost, ladder and line buffers as schematics and the word-line wire estimated. CI means the run of ``.ci/run`` on a clean clone of commit 5df3cf4 (``signoff run signoff/asaki.toml`` and ``signoff run signoff/column.toml``). The six corners are typ, slow, fast, sf, fs and ss_bcs, which is slow (ss, 1.08 V, -40 C) with bcs resistors, capacitors and HBTs. The limit is that of the locked specification row where one applies, and a project row's where it says so. The CI run integrates with the trapezoidal rule, except in the retention and trip benches, which set gear. The runs outside CI integrated with gear throughout, which put the figures of the benches that write the array up to 20 mV away from the trapezoidal rule's (the victim zero's margin at ss_bcs, 248 against 228 mV; doc/failures.rst).
+Every figure comes from a transistor-level ngspice run, except the model's and the test mode's, which come from Icarus runs of the real-number model and the controller, and the controller flow's, which come from OpenROAD's timing of the routed block. In the source column, extracted means that the drawn column and latch were simulated as extracted by Magic and reduced (``make column``), with the row drivers, boost, ladder and line buffers as schematics and the word-line wire estimated. CI means the run of ``.ci/run`` on a clean clone of commit 2b6f4d6 (``signoff run signoff/asaki.toml`` and ``signoff run signoff/column.toml``). The six corners are typ, slow, fast, sf, fs and ss_bcs, which is slow (ss, 1.08 V, -40 C) with bcs resistors, capacitors and HBTs. The limit is that of the locked specification row where one applies, and a project row's where it says so. The CI run integrates with the trapezoidal rule, except in the retention and trip benches, which set gear. The runs outside CI integrated with gear throughout, which put the figures of the benches that write the array up to 20 mV away from the trapezoidal rule's (the victim zero's margin at ss_bcs, 248 against 228 mV; doc/failures.rst).
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - CI, ``signoff/column.toml``
    * - storage-node window
      - at least 0.3 V
-     - 0.779 V at slow, 0.779 at fs, 0.799 at ss_bcs, 0.884 at typ, 1.062 at sf, 1.085 at fast; at slow the lowest zero, 0.380 V, is a write cut by reset in its boost cycle
+     - 0.778 V at slow, 0.779 at fs, 0.799 at ss_bcs, 0.885 at typ, 1.063 at sf, 1.084 at fast; at slow the lowest zero, 0.380 V, is a write cut by reset in its boost cycle
      - all six
      - extracted
      - CI, window bench
@@ -177,7 +177,7 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - ``make disturb`` on an earlier version
    * - read access
      - at most 8 ns
-     - 6.86 ns, margins 152.5 mV (one) and 543.6 mV (a zero written over a one, read before any other row is written), every read right
+     - 6.91 ns, margins 154.5 mV (one) and 539.2 mV (a zero written over a one, read before any other row is written), every read right
      - slow
      - extracted
      - CI, access bench
@@ -189,13 +189,13 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - CI, victim bench
    * - read margins of those two reads
      - at least 60 mV (project row)
-     - zero 255 mV at slow, 248 at ss_bcs, 354 at fs, 639 at fast, 651 at typ, 677 at sf; one 131 to 142 mV
+     - zero 249 mV at slow, 228 at ss_bcs, 360 at fs, 639 at fast, 651 at typ, 676 at sf; one 132 to 143 mV
      - all six
      - extracted
      - CI, victim bench
    * - sense offset sigma, 40 samples a corner
      - at most 10 mV
-     - 3.01 mV at slow, 3.26 at fs, 3.80 at typ, 4.47 at sf, 4.94 at fast
+     - 3.01 mV at slow, 3.25 at fs, 3.78 at typ, 4.44 at sf, 4.92 at fast
      - typ, slow, fast, sf, fs
      - extracted latch
      - CI, offset bench
@@ -213,7 +213,7 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - CI, trip bench
    * - largest VDD-VNEG (oxide)
      - at most 1.6 V
-     - 1.57 V at sf, 1.56 at fast, 1.46 at ss_bcs, 1.44 at slow, 1.43 at typ, 1.38 at fs
+     - 1.57 V at sf and fast, 1.46 at ss_bcs, 1.44 at slow, 1.43 at typ, 1.39 at fs
      - all six
      - extracted
      - CI, window bench
@@ -225,7 +225,7 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - ``make vneg``, outside CI, folders not kept
    * - model retention against the transistors'
      - within 25 %
-     - 0.05 % at fast, 0.99 at sf, 1.56 at typ, 1.35 at fs, 1.24 at slow, 1.20 at ss_bcs
+     - 0.02 % at fast, 1.17 at sf, 1.25 at typ, 1.52 at fs, 1.32 at slow, 1.24 at ss_bcs
      - all six
      - model and extracted
      - CI, model bench
@@ -295,41 +295,41 @@ Retention ends when the read margin of the weakest cell, its RBL at SAE measured
      - error (%)
      - set by
    * - fast
-     - 1655.7
-     - 1656.5
-     - 0.05
+     - 1659.1
+     - 1659.5
+     - 0.02
      - stored zero, row 5
    * - sf
-     - 4163.9
-     - 4205.4
-     - 0.99
+     - 4162.8
+     - 4211.9
+     - 1.17
      - stored zero, row 5
    * - typ
-     - 8829.6
-     - 8693.9
-     - 1.56
+     - 8828.5
+     - 8719.6
+     - 1.25
      - stored one, row 8
    * - fs
-     - 57220
-     - 56457
-     - 1.35
+     - 57262
+     - 56406
+     - 1.52
      - stored one, row 8
    * - slow
-     - 131145
-     - 129541
-     - 1.24
+     - 131164
+     - 129451
+     - 1.32
      - stored one, row 8
    * - ss_bcs
-     - 122375
-     - 120921
-     - 1.20
+     - 122239
+     - 120747
+     - 1.24
      - stored one, row 8
 
-Every transistor crossing was bracketed within a hold ratio of 1.095. The retention bench's figure at fast (1679 us, stored zero in row 3) comes from 16 cells and reads 1.24 apart, and the long-hold figure (1656.5 us) from two cells and reads 1.095 apart.
+Every transistor crossing was bracketed within a hold ratio of 1.095. The retention bench's figure at fast (1679 us, stored zero in row 3) comes from 16 cells and reads 1.24 apart, and the long-hold figure (1659.5 us) from two cells and reads 1.095 apart, the one with gear and the other with the trapezoidal rule.
 
 .. figure:: margin_hold.png
 
-   Read margin of the stored zero in row 5 and the stored one in row 8 against hold time at fast, sf, typ, fs and slow, from the real-number model (model, not transistors) with the parameters that the model bench's block runs gave at each corner in the CI run of commit 5df3cf4, the run of the table above. The dashed level is the 60 mV end margin. Generated by ``scripts/plot_margin.py``.
+   Read margin of the stored zero in row 5 and the stored one in row 8 against hold time at fast, sf, typ, fs and slow, from the real-number model (model, not transistors) with the parameters that the model bench's block runs gave at each corner in the CI run of commit 2b6f4d6, the run of the table above. The dashed level is the 60 mV end margin. Generated by ``scripts/plot_margin.py``.
 
 Refresh
 -------

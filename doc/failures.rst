@@ -254,5 +254,5 @@ Recovery bench without the second kick's divider
 
 CI over its CPU budget with the second kick
    With the second kick, the ss_bcs corner and the victim bench, the whole of ``.ci/run`` on a clean clone of commit a44c761, alone on the machine, took 214.4 CPU-minutes against 200. The second kick added 7 % of Newton iterations to the column bench at typ (one sample, against the same run with the first kick's boost alone, scratch runs not kept). The benches integrated with gear. The trapezoidal rule meets the same truncation tolerance with fewer steps, and scratch runs of the CI decks with it, not kept, read every bit right and gave, against gear: pattern at slow 409 against 583 CPU-s (VDD-VNEG 1.427 against 1.434 V), at ss_bcs 405 against 588 s; retention at fast 1679.4 us both, 86 against 126 s; window at slow 0.7784 against 0.7787 V, 40 against 56 s; victim at slow zero margin 248.8 against 254.7 mV and one 132.0 against 131.0 mV, 32 against 44 s; trip at slow -7.159 against -7.162 mV and one offset sample at slow 2.151 against 2.124 mV, at the same cost. Every configuration now integrates with the trapezoidal rule.
-   With the trapezoidal rule, retention mismatch sample 15 at fast stopped with a time step too small at 1240.35 us, 350 ns into the read round that follows a hold on 10 us steps (CI run of 4c857c3, 162 CPU-minutes in all). The trapezoidal rule does not damp the stiff parts of the circuit that the long steps leave behind, and gear does, so the retention bench integrates with gear (``option method=gear`` in its control section). The long-hold reference of the model bench ran through with the trapezoidal rule at all six corners in that run.
-   The same run moved two figures by more than the scratch runs had shown, and runs at tighter tolerances (scratch, not kept) tell which rule is nearer. The victim zero's margin at ss_bcs was 248.1 mV with gear and 227.5 mV with the trapezoidal rule, against 228.0 and 230.6 mV with the step capped at 50 ps, so gear had been 19 mV high there. The trip point at fast was 6.00 mV with gear and 7.47 mV with the trapezoidal rule, against 5.48 and 5.46 mV at reltol 1e-4, so there gear is nearer. The trip bench, which gains nothing in time from the trapezoidal rule, integrates with gear, and ``benches/trip_table.inc`` keeps its values from gear.
+   With the trapezoidal rule, retention mismatch sample 15 at fast stopped with a time step too small at 1240.35 us, 350 ns into the read round that follows a hold on 10 us steps (CI run of 4c857c3, 162 CPU-minutes in all). The trapezoidal rule does not damp the stiff parts of the circuit that the long steps leave behind, and gear does, so the retention bench integrates with gear (``option method=gear`` in its control section). The long-hold reference of the model bench and of ``make hbsweep`` is built from the retention deck, so it integrates with gear too.
+   The same run moved two figures by more than the scratch runs had shown, and runs at tighter tolerances (scratch, not kept) tell which rule is nearer. The victim zero's margin at ss_bcs was 248.1 mV with gear and 227.5 mV with the trapezoidal rule, against 228.0 and 230.6 mV with the step capped at 50 ps, so gear had been 19 mV high there. The trip point at fast was 6.00 mV with gear and 7.47 mV with the trapezoidal rule, against 5.48 and 5.46 mV at reltol 1e-4, so there gear is nearer. The trip bench, which gains nothing in time from the trapezoidal rule, integrates with gear, and ``benches/trip_table.inc`` keeps its values from gear. Its first ``option method=gear``, at the top of its control section, did nothing, because the ``reset`` before each background restores the configuration's options (CI run of 2b6f4d6, whose trip figures matched the trapezoidal rule's), so it is now set after each reset.

@@ -173,7 +173,7 @@ The design bench `vneg` (`make vneg`, schematic, one write pulse on a row of 16 
 | sf, 85 C | 1.287 | 1.357 | 1.427 | 1.498 | 1.567 |
 | ff, 85 C | 1.280 | 1.350 | 1.420 | 1.490 | 1.559 |
 
-The run covered the five processes and ss with bcs passives at -40, 27 and 85 C, and no case exceeds 1.581 V. In 20 mismatch samples at ss, fs and ss with bcs passives (-40 C, at 1.08, 1.2, 1.26 and 1.32 V) the largest is 1.580 V and the sigma at most 11 mV. VNEG moves at most 4.1 mV (1.8 %) between 0x0000 and 0xFFFF words, and the word line falls to 10 % within 0.34 ns in every case. A zero written over a one ends at 0.31 V at slow before its neighbours are written (window bench in CI), and stands at 0.42 V once both neighbouring rows have been written to one, where it keeps 255 mV of read margin (victim bench in CI). A write cut by reset in its boost cycle ends at 0.38 V (open item `budget_v0_slow`). The comparator's level comes from the ladder's 0.6 VDD tap, which sags with HB for about a microsecond after HOLD reconnects grounded bitlines, and a write in that time gets the first kick alone; a zero written over a one then and lifted by both neighbours reads as a one at slow (open item `second_kick_after_hold`).
+The run covered the five processes and ss with bcs passives at -40, 27 and 85 C, and no case exceeds 1.581 V. In 20 mismatch samples at ss, fs and ss with bcs passives (-40 C, at 1.08, 1.2, 1.26 and 1.32 V) the largest is 1.580 V and the sigma at most 11 mV. VNEG moves at most 4.1 mV (1.8 %) between 0x0000 and 0xFFFF words, and the word line falls to 10 % within 0.34 ns in every case. A zero written over a one ends at 0.32 V at slow before its neighbours are written (window bench in CI), and stands at 0.42 V once both neighbouring rows have been written to one, where it keeps 249 mV of read margin (victim bench in CI). A write cut by reset in its boost cycle ends at 0.38 V (open item `budget_v0_slow`). The comparator's level comes from the ladder's 0.6 VDD tap, which sags with HB for about a microsecond after HOLD reconnects grounded bitlines, and a write in that time gets the first kick alone; a zero written over a one then and lifted by both neighbours reads as a one at slow (open item `second_kick_after_hold`).
 
 ### Sense latch
 
@@ -183,7 +183,7 @@ The input pair kicks both inputs up by about 0.45 V while it integrates, and RBL
 
 The trip point is RBL minus VREF at the victim's decision boundary with the other 15 latches reading ones, zeros and alternating. The trip bench bisects the latch of the extracted column as every macro bench simulates it, with its RBL preset through a kit switch that reaches the column's inner net by its flattened name, within a bracket of 15 mV and seven halvings. The other 15 latches sit on stand-in bitlines, because on extracted columns they moved the trip point by 0.0002 mV at typ (one scratch run, not kept) for 75 % more CPU. The values are kept in `benches/trip_table.inc`, and CI checks them in the project row `trip`. `make trip` adds a run with the other latches idle and prints the shift that they cause. The offset bench bisects RBL against the sampled reference on a floating RBL of the column's capacitance, preset through a kit switch and released before SAE. A trial still between the rails 2.5 ns after SAE lies inside the latch's metastable window (about 0.1 mV at slow), and both bisections end on it. The drawn latch decides more slowly than its schematic, because of the wire on its inner nodes (open item `latch_decision`). The trip points, the offset sigma over 40 samples (taken over n - 1, as signoff takes it) and the decision of the slowest sample at each corner are in the datasheet.
 
-VREF is one value, 0.15 V, at every supply from 1.08 to 1.32 V, set low because a stored one leaves RBL within about 20 mV of ground at SAE at every corner and supply, while the weakest zero, one written over a one whose two neighbouring rows are then written to one (the victim bench), lifts RBL far higher once the second kick has written it. A one therefore keeps 128 to 145 mV of margin wherever it is read, and the victim zero keeps more than that at every corner and supply run. The victim bench at the six corners and at 1.08, 1.14, 1.2, 1.26 and 1.32 V (`signoff sim signoff/asaki.toml victim --at vdd=...`, outside CI, run folders not kept) read every victim right, with the zero's margin at least 248 mV at 1.08 V, 285 mV at 1.14 V, 385 mV at 1.2 V, 482 mV at 1.26 V and 639 mV at 1.32 V, and the one's at least 128 mV. At 1.08 V the second kick weakens as the pMOS threshold falls with temperature, and the zero's margin is smallest near room temperature: 160 mV at ss and 125 mV at ss with bcs passives at 27 C, against 236 and 204 mV at -20 C (the same bench with `--at temp=...`, outside CI, not kept), and in 20 mismatch samples at 27 C it falls to 54 and 28 mV (open item `victim_room_temperature`). VREF does not move RBL, so a margin moves one for one with it.
+VREF is one value, 0.15 V, at every supply from 1.08 to 1.32 V, set low because a stored one leaves RBL within about 20 mV of ground at SAE at every corner and supply, while the weakest zero, one written over a one whose two neighbouring rows are then written to one (the victim bench), lifts RBL far higher once the second kick has written it. A one therefore keeps 128 to 145 mV of margin wherever it is read, and the victim zero keeps more than that at every corner and supply run. The victim bench at the six corners and at 1.08, 1.14, 1.2, 1.26 and 1.32 V (`signoff sim signoff/asaki.toml victim --at vdd=...`, outside CI with gear integration, run folders not kept; the datasheet gives the CI run's figures at 1.08 V) read every victim right, with the zero's margin at least 248 mV at 1.08 V, 285 mV at 1.14 V, 385 mV at 1.2 V, 482 mV at 1.26 V and 639 mV at 1.32 V, and the one's at least 128 mV. At 1.08 V the second kick weakens as the pMOS threshold falls with temperature, and the zero's margin is smallest near room temperature: 160 mV at ss and 125 mV at ss with bcs passives at 27 C, against 236 and 204 mV at -20 C (the same bench with `--at temp=...`, outside CI, not kept), and in 20 mismatch samples at 27 C it falls to 54 and 28 mV (open item `victim_room_temperature`). VREF does not move RBL, so a margin moves one for one with it.
 
 ### Write disturb and refresh
 
@@ -214,14 +214,14 @@ The model treats a neighbour that holds the other datum as held still, uses the 
 
 | corner | C_SN (fF) | trip point in the block run (mV) | read delay (ns) |
 |---|---|---|---|
-| fast | 5.32 | 6.61 | 11.15 |
-| sf | 5.62 | 1.64 | 11.34 |
-| typ | 5.62 | -0.51 | 11.52 |
-| fs | 5.63 | -2.18 | 11.87 |
-| slow | 5.92 | -6.72 | 12.25 |
-| ss_bcs | 5.33 | 1.04 | 12.27 |
+| fast | 5.32 | 5.45 | 11.19 |
+| sf | 5.62 | 1.47 | 11.36 |
+| typ | 5.62 | -0.46 | 11.56 |
+| fs | 5.63 | -1.90 | 11.89 |
+| slow | 5.92 | -6.69 | 12.27 |
+| ss_bcs | 5.33 | 0.60 | 12.28 |
 
-The model's retention and its agreement with the transistors at each corner are in the datasheet. Every transistor reference bracketed its crossing within a hold ratio of 1.095, the model and the transistors agree on the cell and datum that end retention at every corner, and the bench refuses a reference that is only a bound. The read delay runs from the start of the read cycle to the latch's decision. The model's trip point comes from its own bisection with the other latches idle, within 0.7 mV of the trip table. The whole bench took 3.3 to 3.6 CPU-minutes a corner in the CI run.
+The model's retention and its agreement with the transistors at each corner are in the datasheet. Every transistor reference bracketed its crossing within a hold ratio of 1.095, the model and the transistors agree on the cell and datum that end retention at every corner, and the bench refuses a reference that is only a bound. The read delay runs from the start of the read cycle to the latch's decision. The model's trip point comes from its own bisection with the other latches idle, integrated with the trapezoidal rule, within 0.7 mV of the trip table. The whole bench took 3.3 to 3.6 CPU-minutes a corner in the CI run.
 
 ### Stress-hold recovery
 
