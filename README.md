@@ -24,7 +24,7 @@ asaki-hold is a 256-bit gain-cell eDRAM macro for the IHP SG13G2 process, built 
 
 ## Results
 
-The figures of the macro, each with its limit, corner, source (model, schematic or extracted) and the run that made it, are in the datasheet (`doc/datasheet.rst`), with plots of the read margin against hold time and of the HB code sweep. Every bench of `signoff/asaki.toml` simulates the drawn column and its latch as extracted by signoff's Magic run (wire capacitance, layout of `make column`) and reduced (see Drawn column), and the other blocks as schematics, with the word-line wire estimated in the array. Both configurations integrate with the trapezoidal rule, except the retention and trip benches, which set gear. The design runs outside CI that this README and the datasheet name integrated with gear throughout, before that change, which moved the CI figures of the benches that write the array by up to 20 mV (the victim zero's margin at ss_bcs, where gear had been high; doc/failures.rst). The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Items still open are listed in `signoff/pending` with their reasons, and CI prints that list.
+The figures of the macro, each with its limit, corner, source (model, schematic or extracted) and the run that made it, are in the datasheet (`doc/datasheet.rst`), with plots of the read margin against hold time and of the HB code sweep. Every bench of `signoff/asaki.toml` simulates the drawn column and its latch as extracted by signoff's Magic run (wire capacitance, layout of `make column`) and reduced (see Drawn column), and the other blocks as schematics, with the word-line wire estimated in the array. Both configurations integrate with the trapezoidal rule, except the retention and trip benches and the long-hold reference built from the retention deck, which set gear. The design runs outside CI that this README and the datasheet name integrated with gear throughout, before that change, which moved the CI figures of the benches that write the array by up to 20 mV (the victim zero's margin at ss_bcs, where gear had been high; doc/failures.rst). The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Items still open are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Set-up
 
@@ -38,7 +38,7 @@ Run the tests of the logic, the bench top modules, the make variables and the be
 
     make test
 
-A bench target on a fresh clone first draws and extracts the column (`make column`), since every bench simulates it. `make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column (about 74 CPU-minutes, from the CI bench times below). `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold reads of one column; a corner given alone runs at its own supply and temperature, and HB left out runs the chosen code. `make column` draws the column into `build/gds/column.gds`, renders `doc/column_layout.png` and writes the reduced netlists of the column and the latch into `build/netlist/`, and `make pex` redraws it and runs the pattern at every corner and the retention benches at fast and typ, which simulate the extracted column in the array (about 51 CPU-minutes). `make model` runs the model bench at the six corners. `make hbsweep` runs the long-hold retention of codes 3 to 7 at fast, typ and slow (about 70 CPU-minutes). `make trip`, `make disturb`, `make ioff`, `make vneg`, `make holdbias` and `make crossings` run the design benches described below. Every target checks its variables when make reads the Makefile, so a value outside its range stops it before anything is built, and `JOBS` (default 2) sets the cores that a target uses. `make bist` runs the test-mode bench in Icarus (about 17 CPU-s). `make flow` takes the controller through the OpenROAD flow and leaves its routed netlist in `build/netlist/asaki_ctrl.spice` (about 2.7 CPU-minutes), which `make standby` needs for the standby bench at the five corners. `make hbrecovery` runs the recovery of HB after a stress hold at slow and fast, and `make plots` redraws the datasheet's plots from the runs of `make hbsweep` and `make model`.
+A bench target on a fresh clone first draws and extracts the column (`make column`), since every bench simulates it. `make corners SEEDS=20` runs the pattern at every corner and the 20 mismatch samples of the column (about 60 CPU-minutes, from the CI bench times below). `make retention CORNER=ff VDD=1.32 T=85 HB=6` runs the hold reads of one column; a corner given alone runs at its own supply and temperature, and HB left out runs the chosen code. `make column` draws the column into `build/gds/column.gds`, renders `doc/column_layout.png` and writes the reduced netlists of the column and the latch into `build/netlist/`, and `make pex` redraws it and runs the pattern at every corner and the retention benches at fast and typ, which simulate the extracted column in the array (about 43 CPU-minutes). `make model` runs the model bench at the six corners. `make hbsweep` runs the long-hold retention of codes 3 to 7 at fast, typ and slow (about 70 CPU-minutes). `make trip`, `make disturb`, `make ioff`, `make vneg`, `make holdbias` and `make crossings` run the design benches described below. Every target checks its variables when make reads the Makefile, so a value outside its range stops it before anything is built, and `JOBS` (default 2) sets the cores that a target uses. `make bist` runs the test-mode bench in Icarus (about 17 CPU-s). `make flow` takes the controller through the OpenROAD flow and leaves its routed netlist in `build/netlist/asaki_ctrl.spice` (about 2.7 CPU-minutes), which `make standby` needs for the standby bench at the five corners. `make hbrecovery` runs the recovery of HB after a stress hold at slow and fast, and `make plots` redraws the datasheet's plots from the runs of `make hbsweep` and `make model`.
 
 One bench at one corner, without the mismatch samples of the rows that read it, is run as
 
@@ -272,23 +272,24 @@ Every window, trip and victim figure lies within its row, every access and victi
 
 ## Bench times
 
-The whole of `.ci/run` on a clean clone of commit 91203cb, with an empty HOME and timed with `/usr/bin/time`, took 10,828 s of user and 54 s of system time, 181.4 CPU-minutes, and 37 minutes of wall time on 8 cores, five standby runs outside CI sharing the machine for its first 13 minutes, against the plan's 200 CPU-minutes. The CPU time of each ngspice run (one thread each) comes from the run itself: `scripts/bench_times.py shim` put a wrapper first on PATH that ran every ngspice under `/usr/bin/time` and logged its user and system time, and `scripts/bench_times.py report` summed them by bench:
+The whole of `.ci/run` on a clean clone of commit cc1b2e4, with an empty HOME and timed with `/usr/bin/time`, alone on the machine, took 10,486 s of user and 83 s of system time, 176.2 CPU-minutes, and 32 minutes of wall time on 8 cores, against the plan's 200 CPU-minutes. The CPU time of each ngspice run (one thread each) comes from the run itself: `scripts/bench_times.py shim` put a wrapper first on PATH that ran every ngspice under `/usr/bin/time` and logged its user and system time, and `scripts/bench_times.py report` summed them by bench:
 
 | bench | what it runs | runs in CI | CPU in CI (min) |
 |---|---|---|---|
-| pattern | whole macro with 16 extracted columns, 64 accesses, step cap 250 ps | 5 | 46.3 |
-| retention | one extracted column, 16 writes and five rounds of 16 reads, clock stopped in the holds | 18 | 33.9 |
-| column | one extracted column, 32 row drivers, 64 accesses | 20 | 26.6 |
-| model | block runs on the column and the two-cell long-hold reference, five ngspice runs a corner | 25 | 14.6 |
-| trip | the latch in the extracted column and 15 latches on stand-in bitlines, three bisections | 5 | 13.9 |
-| offset | one extracted latch, bisection of up to 12 steps | 200 | 12.0 |
-| standby | the array run and the routed controller's run at typ | 2 | 7.8 |
-| window | one extracted column with neighbour cells on the written rows | 5 | 4.4 |
-| column (drawn), `signoff/column.toml` | reduced netlist of the column at typ, slow and fast | 3 | 4.5 |
+| pattern | whole macro with 16 extracted columns, 64 accesses, at six corners | 6 | 44.4 |
+| retention | one extracted column, 16 writes and five rounds of 16 reads, clock stopped in the holds, gear | 18 | 31.9 |
+| column | one extracted column, 32 row drivers, 64 accesses | 20 | 25.3 |
+| model | block runs on the column and the two-cell long-hold reference, five ngspice runs a corner | 30 | 17.4 |
+| trip | the latch in the extracted column and 15 latches on stand-in bitlines, three bisections, gear | 6 | 13.8 |
+| offset | one extracted latch, bisection of up to 12 steps | 200 | 11.7 |
+| standby | the array run and the routed controller's run at typ | 2 | 6.0 |
+| window | one extracted column with neighbour cells on the written rows | 6 | 4.2 |
+| column (drawn), `signoff/column.toml` | reduced netlist of the column at typ, slow and fast | 3 | 3.4 |
+| victim | one extracted column, writes of the victims and their neighbours and two reads | 6 | 3.2 |
 | access | one extracted column, 21 accesses | 1 | 0.5 |
-| other | the ngspice runs of `make test` and of the planted faults, in copies of the project | 28 | 8.4 |
+| other | the ngspice runs of `make test` and of the planted faults, in copies of the project | 34 | 6.5 |
 
-The ngspice runs take 172.8 CPU-minutes of the 181.4. The rest is the drawing, extraction, DRC and LVS of the column, the controller's flow (twice, about 2.7 CPU-minutes each), the Icarus runs and the Python of CI. A 2-core machine would therefore take about 90 minutes of CI's 120. The same run on commit 0bcf5e6, before the controller's standby run tightened reltol, took 178.4 CPU-minutes, and the timed run of commit a4fa5b9 took 188.6 with 10 to 12 % more in each of the benches that did not change, for a reason not found, so a bench time here is good to about 10 %. The PSP model's evaluation is about three quarters of a macro run (a `perf` profile of the pattern run at slow, not kept), so the time follows the number of devices and time steps. The simulated column has 101 devices against its schematic's 86 (the latch 56 against 41), because its matched devices are drawn as separate fingers, and merging those into `m` widened the mismatch (doc/failures.rst).
+The ngspice runs take 168.4 CPU-minutes of the 176.2. The rest is the drawing, extraction, DRC and LVS of the column, the controller's flow (twice, about 2.7 CPU-minutes each), the Icarus runs and the Python of CI. A 2-core machine would therefore take about 90 minutes of CI's 120. The same run with every bench on gear (commit a44c761) took 214.4 CPU-minutes, and the trapezoidal rule brought it under the budget (doc/failures.rst). Timed runs of the same commit have differed by about 10 %, so a bench time here is good to about that. The PSP model's evaluation is about nine tenths of a macro run (ngspice's `rusage` of the pattern run at slow, not kept), so the time follows the number of devices and Newton iterations. The simulated column has 101 devices against its schematic's 86 (the latch 56 against 41), because its matched devices are drawn as separate fingers, and merging those into `m` widened the mismatch (doc/failures.rst).
 
 ## Directory
 
