@@ -268,7 +268,7 @@ The design benches were run once at the crossings that the specification's range
 | ss_bcs | ss, 1.08 V, -40 C, bcs | 0.799 | at least 1910 | 6.86, 160 and 560 | 248 and 138 | 0.30 | 2.51 | 0.2 | 1.462 |
 | ff_wcs | ff, 1.32 V, 85 C, wcs | 1.086 | 1880, stored zero in row 5 | 5.95, 171 and 648 | 638 and 143 | -1.81 | 4.33 | 1.6 | 1.569 |
 
-Every window, trip and victim figure lies within its row, every access and victim read came back right, and no retention read was wrong. The retention schedule is set for the fast corner, so four crossings print lower bounds: at ff, 1.08 V and 85 C a stored zero crosses between the reads at 250 and 1000 us, where the low supply gives its read device less drive, and the other three hold every cell to the last read at 1910 us. The other latches shift the trip point by 0.25 to 0.97 mV at the crossings (the trip bench's idle case); at the six corners of the configuration that case was not run on the present circuit. The HB error is the worst over the eight codes.
+These crossing runs integrated with gear; the CI run, with the trapezoidal rule, gives the victim zero at ss_bcs 228 mV in place of 248 mV. Every window, trip and victim figure lies within its row, every access and victim read came back right, and no retention read was wrong. The retention schedule is set for the fast corner, so four crossings print lower bounds: at ff, 1.08 V and 85 C a stored zero crosses between the reads at 250 and 1000 us, where the low supply gives its read device less drive, and the other three hold every cell to the last read at 1910 us. The other latches shift the trip point by 0.25 to 0.97 mV at the crossings (the trip bench's idle case); at the six corners of the configuration that case was not run on the present circuit. The HB error is the worst over the eight codes.
 
 ## Bench times
 
