@@ -30,6 +30,9 @@ build retention_top retention_top -P "retention_top.ROUNDS=$rounds"
 build access_top access_top -P "access_top.MASK=16'h0001"
 build victim_top victim_top -P "victim_top.MASK=16'h0001"
 
+# The idle-gap victim runs on the whole macro and compares every column.
+build victim_gap_top victim_gap_top
+
 build window_top window_top
 
 # Standby writes the checkerboard and then stays idle.

@@ -120,7 +120,8 @@ verdict $result "planted: x and z compared as equal gives failures = ${count:-mi
 result=pass
 BUILD_DIR=$out/build bash scripts/rtl_build.sh >"$out/build.log" 2>&1 || result=fail
 for top in pattern_top:pattern_top column_top:pattern_top window_top:window_top \
-    retention_top:retention_top access_top:access_top victim_top:victim_top disturb_top:disturb_top test_mode_top:test_mode_top; do
+    retention_top:retention_top access_top:access_top victim_top:victim_top victim_gap_top:victim_gap_top \
+    disturb_top:disturb_top test_mode_top:test_mode_top; do
     vvp_file=$out/build/rtl/${top%%:*}.vvp
     [ -f "$vvp_file" ] && [ "$(root_scope "$vvp_file")" = "${top##*:}" ] || result=fail
 done
@@ -130,7 +131,7 @@ done
 rounds=$(sed -n 's/^\.csparam retention_rounds=\([0-9][0-9]*\)$/\1/p' benches/retention_clock.inc)
 built=$(sed -n 's/^.*"ROUNDS" .*C4<\([01]*\)>;$/\1/p' "$out/build/rtl/retention_top.vvp" 2>/dev/null)
 [ -n "$rounds" ] && [ -n "$built" ] && [ "$((2#$built))" = "$rounds" ] || result=fail
-verdict $result "build of the eight bench tops, the column, retention, access and victim tops with MASK = 16'h0001, retention rounds as its deck's clock"
+verdict $result "build of the nine bench tops, the column, retention, access and victim tops with MASK = 16'h0001, retention rounds as its deck's clock"
 
 # column top, column 0 compared
 simulate column column_tb "$ctrl" "$engine" "$driver" "$model" "$bench_case" tests/rtl/column_tb.sv || true
@@ -160,6 +161,10 @@ outcome access "access top"
 simulate victim victim_tb "$ctrl" "$engine" benches/victim_top.sv "$model" "$bench_case" tests/rtl/victim_tb.sv || true
 outcome victim "victim top"
 
+# victim top with the idle gap, every column compared
+simulate victim_gap victim_gap_tb "$ctrl" "$engine" benches/victim_gap_top.sv "$model" "$bench_case" tests/rtl/victim_gap_tb.sv || true
+outcome victim_gap "victim gap top"
+
 # disturb top, bit 0 of row 0 flipping after a set number of opposite writes
 simulate disturb disturb_tb "$ctrl" "$engine" benches/disturb_top.sv "$model" tests/rtl/disturb_tb.sv || true
 outcome disturb "disturb top"
@@ -182,5 +187,11 @@ simulate retention_no_wait retention_tb "$ctrl" "$engine" "$copy" "$model" "$ben
 count=$(figure retention_no_wait failures)
 [ -n "$count" ] && [ "$count" -gt 0 ] && result=pass || result=fail
 verdict $result "planted: pairs without the idle wait give failures = ${count:-missing}, expected more than 0"
+
+planted planted_victim_gap_none.patch benches/victim_gap_top.sv victim_gap_none.sv &&
+simulate victim_gap_none victim_gap_tb "$ctrl" "$engine" "$copy" "$model" "$bench_case" tests/rtl/victim_gap_tb.sv || true
+count=$(figure victim_gap_none failures)
+[ -n "$count" ] && [ "$count" -gt 0 ] && result=pass || result=fail
+verdict $result "planted: victim written without the idle gap gives failures = ${count:-missing}, expected more than 0"
 
 exit $failed

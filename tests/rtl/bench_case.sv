@@ -70,6 +70,13 @@ module bench_case #(
             .hold (hold), .pdis (pdis), .sae (sae), .busy (busy),
             .errors (errors), .reads (reads), .done (done)
         );
+    end else if (TOP == "vicgap") begin : bench
+        victim_gap_top driver (
+            .clk (clk), .rst_n (rst_n), .q (q),
+            .wwl_sel (wwl_sel), .rwl_sel (rwl_sel), .boost (boost), .wdata (wdata), .wen (wen),
+            .hold (hold), .pdis (pdis), .sae (sae), .busy (busy),
+            .errors (errors), .reads (reads), .done (done)
+        );
     end else if (TOP == "access") begin : bench
         access_top #(.MASK(16'h0001)) driver (
             .clk (clk), .rst_n (rst_n), .q (q),

@@ -173,7 +173,7 @@ The design bench `vneg` (`make vneg`, schematic, one write pulse on a row of 16 
 | sf, 85 C | 1.287 | 1.357 | 1.427 | 1.498 | 1.567 |
 | ff, 85 C | 1.280 | 1.350 | 1.420 | 1.490 | 1.559 |
 
-The run covered the five processes and ss with bcs passives at -40, 27 and 85 C, and no case exceeds 1.581 V. In 20 mismatch samples at ss, fs and ss with bcs passives (-40 C, at 1.08, 1.2, 1.26 and 1.32 V) the largest is 1.580 V and the sigma at most 11 mV. VNEG moves at most 4.1 mV (1.8 %) between 0x0000 and 0xFFFF words, and the word line falls to 10 % within 0.34 ns in every case. A zero written over a one ends at 0.32 V at slow before its neighbours are written (window bench in CI), and stands at 0.42 V once both neighbouring rows have been written to one, where it keeps 249 mV of read margin (victim bench in CI). A write cut by reset in its boost cycle ends at 0.38 V (open item `budget_v0_slow`). The comparator's level comes from the ladder's 0.6 VDD tap, which sags with HB for about a microsecond after HOLD reconnects grounded bitlines, and a write in that time gets the first kick alone; a zero written over a one then and lifted by both neighbours reads as a one at slow (open item `second_kick_after_hold`).
+The run covered the five processes and ss with bcs passives at -40, 27 and 85 C, and no case exceeds 1.581 V. In 20 mismatch samples at ss, fs and ss with bcs passives (-40 C, at 1.08, 1.2, 1.26 and 1.32 V) the largest is 1.580 V and the sigma at most 11 mV. VNEG moves at most 4.1 mV (1.8 %) between 0x0000 and 0xFFFF words, and the word line falls to 10 % within 0.34 ns in every case. A zero written over a one ends at 0.32 V at slow before its neighbours are written (window bench in CI), and stands at 0.42 V once both neighbouring rows have been written to one, where it keeps 249 mV of read margin (victim bench in CI). A write cut by reset in its boost cycle ends at 0.38 V (open item `budget_v0_slow`). The comparator's level comes from the ladder's 0.6 VDD tap, which sags with HB for about a microsecond after HOLD reconnects grounded bitlines, and a write in that time gets the first kick alone; a zero written over a one then and lifted by both neighbours reads as a one at slow and ss_bcs (row `victim_gap`, open in `signoff/pending`).
 
 ### Sense latch
 
