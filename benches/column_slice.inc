@@ -2,9 +2,9 @@
 * the other columns are their word line load (wire plus 15 cell gates)
 * Their latches are left out. Each latch holds its reference on its own sampled capacitor, so the
 * other latches move this one's trip point by 0.5 to 2.3 mV (trip bench, others_shift_mv).
-xboost boost tap vneg vdd 0 wwl_boost
+xboost boost vneg vdd 0 wwl_boost
 xbuf wen hold pdis sae wen_a hold_a pdis_a sae_a vdd 0 line_buffers
-xladder hb2 hb1 hb0 hb tap vdd 0 hold_ladder
+xladder hb2 hb1 hb0 hb vdd 0 hold_ladder
 xsaeload sae_a vdd 0 sae_load
 xcref vref 0 cap_cmim w=17u l=17u
 

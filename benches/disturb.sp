@@ -10,8 +10,8 @@ disturb bench
 
 * shared lines, negative rail, ladder and reference decoupler
 xbuf wen hold pdis sae wen_a hold_a pdis_a sae_a vdd 0 line_buffers
-xboost boost tap vneg vdd 0 wwl_boost
-xladder hb2 hb1 hb0 hb tap vdd 0 hold_ladder
+xboost boost vneg vdd 0 wwl_boost
+xladder hb2 hb1 hb0 hb vdd 0 hold_ladder
 xcref vref 0 cap_cmim w=17u l=17u
 
 * rows 0 and 1, each word line with its wire and the gates of the 15 other columns as one load

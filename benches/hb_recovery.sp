@@ -43,13 +43,8 @@ RIDLE idles idle 1k
 XBUF wen hold idle idle wen_a hold_a pdis_a sae_a vdd 0 line_buffers
 
 * ladder and the hold-bias wire across 16 columns
-XLADDER code2 code1 code0 hb tap vddl 0 hold_ladder
+XLADDER code2 code1 code0 hb vddl 0 hold_ladder
 XCHB hb 0 cparasitic c=7.2f
-
-* the idle boost: the second kick's divider hangs on the ladder's 0.6 VDD tap, as in the array
-VBOOST boosts 0 0
-RBOOST boosts boost 1k
-XBOOST boost tap vneg vdd 0 wwl_boost
 
 * bitline of one column: 16 cells and the drawn wire
 .subckt bitline_load WBL WWL RWL VDD VSS
@@ -111,6 +106,9 @@ XK15 wbl15 wwl rwl vdd 0 bitline_load
 set num_threads=1
 save hb hold hold_a wbl0 wbl15
 let tstop = tenter + tstress + trecover
+* Integrate with gear here: with the trapezoidal rule, which the configuration sets, HB ended up to 2.5 mV away
+* from its tap after 4 us and crossed tap - 5 mV up to 1.6 us later than with gear.
+option method=gear
 tran 1n $&tstop 0 10n
 
 * the settled tap before the stress hold, and the bitlines at ground in it

@@ -50,7 +50,7 @@ RDEVEN devens dataeven 1k
 RDODD dodd dataodd 1k
 
 * ladder and the hold-bias wire across 16 columns
-XLADDER code2 code1 code0 hb tap vddl 0 hold_ladder
+XLADDER code2 code1 code0 hb vddl 0 hold_ladder
 XCHB hb 0 cparasitic c=7.2f
 
 * column of 16 cells with wire
@@ -110,7 +110,7 @@ XK14 wbl14 wwl rwl 0 vdd 0 column_load
 XK15 wbl15 wwl rwl 0 vdd 0 column_load
 
 * second ladder, unloaded, for the tap resistance from a 10 nA step
-XLADDERR code2 code1 code0 hbr tapr vddr 0 hold_ladder
+XLADDERR code2 code1 code0 hbr vddr 0 hold_ladder
 VDDR vddr 0 {vdd}
 IR 0 hbr PWL(0 0 {tburst} 0 {tburst+1n} 10n)
 

@@ -11,9 +11,8 @@ rboost boost_s boost 1k
 vwbl wbl_s 0 {data*vdd}
 rwbl wbl_s wbl 1k
 
-* the ladder's 0.6 vdd tap precharges the rail's divider
-xboost boost tap vneg vdd 0 wwl_boost
-xladder 0 0 0 hb tap vdd 0 hold_ladder
+xboost boost vneg vdd 0 wwl_boost
+xladder 0 0 0 hb vdd 0 hold_ladder
 xwwl0 sel vneg wwl0 vdd 0 wwl_driver
 xwwl1 0 vneg wwl1 vdd 0 wwl_driver
 xwwl2 0 vneg wwl2 vdd 0 wwl_driver

@@ -18,8 +18,8 @@ crst rst_n 0 5f
 
 * shared lines, negative rail, ladder and reference decoupler
 xbuf wen hold pdis sae wen_a hold_a pdis_a sae_a vdd 0 line_buffers
-xboost boost tap vneg vdd 0 wwl_boost
-xladder hb2 hb1 hb0 hb tap vdd 0 hold_ladder
+xboost boost vneg vdd 0 wwl_boost
+xladder hb2 hb1 hb0 hb vdd 0 hold_ladder
 xcref vref 0 cap_cmim w=17u l=17u
 
 * row drivers

@@ -3,8 +3,8 @@
 + RWL_SEL0 RWL_SEL1 RWL_SEL2 RWL_SEL3 RWL_SEL4 RWL_SEL5 RWL_SEL6 RWL_SEL7 RWL_SEL8 RWL_SEL9 RWL_SEL10 RWL_SEL11 RWL_SEL12 RWL_SEL13 RWL_SEL14 RWL_SEL15
 + BOOST WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15
 + WEN HOLD PDIS SAE HB2 HB1 HB0 VREF Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
-XBOOST BOOST TAP VNEG VDD VSS wwl_boost
-XLADDER HB2 HB1 HB0 HB TAP VDD VSS hold_ladder
+XBOOST BOOST VNEG VDD VSS wwl_boost
+XLADDER HB2 HB1 HB0 HB VDD VSS hold_ladder
 XCREF VREF VSS cap_cmim w=17u l=17u                ; 430 ff, takes the charge of the 16 latches' reference switches at each sae edge
 
 * row drivers

@@ -1,5 +1,5 @@
 * switched rhigh ladder for the write-bitline hold bias
-.subckt hold_ladder HB2 HB1 HB0 HB T0 VDD VSS
+.subckt hold_ladder HB2 HB1 HB0 HB VDD VSS
 
 * code complements
 XI0P HB0B HB0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; static input, leakage only
@@ -10,7 +10,6 @@ XI2P HB2B HB2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; static input, leakage only
 XI2N HB2B HB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; static input, leakage only
 
 * string of twenty equal units, taps T0 to T7 at 0.60 to 0.95 vdd
-* T0 is also a port: it precharges the divider of the negative rail's second kick, which draws no current from it.
 XR20 VDD T7 VSS rhigh w=0.5u l=31.5u ; unit of 102 kohm, 0.59 ua in all
 XR19 T7 T6 VSS rhigh w=0.5u l=31.5u ; same unit
 XR18 T6 T5 VSS rhigh w=0.5u l=31.5u ; same unit

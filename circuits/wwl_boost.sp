@@ -1,5 +1,5 @@
 * negative write word line rail: kick, second kick to a tracked level, clamp and reset switch
-.subckt wwl_boost BOOST TAP VNEG VDD VSS
+.subckt wwl_boost BOOST VNEG VDD VSS
 XMP0 BOOSTB BOOST VDD VDD sg13_lv_pmos w=0.6u l=0.13u    ; input inverter
 XMN0 BOOSTB BOOST VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; input inverter
 
@@ -19,35 +19,42 @@ XMP3 K3 K2 VDD VDD sg13_lv_pmos w=1u l=0.13u    ; taper toward the kick driver
 XMN3 K3 K2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; taper toward the kick driver
 XMP4 K4 K3 VDD VDD sg13_lv_pmos w=2u l=0.13u    ; taper toward the kick driver
 XMN4 K4 K3 VSS VSS sg13_lv_nmos w=1u l=0.13u    ; taper toward the kick driver
-XMP5 KICK K4 VDD VDD sg13_lv_pmos w=6u l=0.13u     ; kick edge under 200 ps into 116 ff
-XMN5 KICK K4 VSS VSS sg13_lv_nmos w=3u l=0.13u    ; half the pmos, kick edge into 116 ff
-XCK VNEG KICK cap_cmim w=9u l=9u                   ; first kick near 0.2 vdd, 1.57 v at slow with 1.32 v
+XMP5 KICK K4 VDD VDD sg13_lv_pmos w=6u l=0.13u     ; kick edge under 200 ps into the kick capacitor
+XMN5 KICK K4 VSS VSS sg13_lv_nmos w=3u l=0.13u    ; half the pmos
+XCK VNEG KICK cap_cmim w=6.6u l=6.6u               ; with the plate's share through the divider, first kick near 0.2 vdd
 XCF VNEG VSS cap_cmim w=15u l=15u                  ; swamps the data-dependent word line load
 
-* second kick, ramped until vdd-vneg reaches 2.5 pmos thresholds
+* second kick, ramped until vdd-vneg reaches a level that tracks the pmos threshold
 * Its controls come from a buffer of their own, so the first kick's delay chain keeps its load and timing.
 XPB1 BDB BOOST VDD VDD sg13_lv_pmos w=1u l=0.13u   ; drives the 16 um comparator switch
-XNB1 BDB BOOST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; half the pmos
-XPB2 BD BDB VDD VDD sg13_lv_pmos w=1u l=0.13u      ; drives the second kick's return and the precharge
+XNB1 BDB BOOST VSS VSS sg13_lv_nmos w=1u l=0.13u   ; its fall starts the plate, which must land before the first kick
+XPB2 BD BDB VDD VDD sg13_lv_pmos w=2u l=0.13u      ; drives the second kick's return, the precharge and the plate's inverter
 XNB2 BD BDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; half the pmos
-* While boosted the divider holds x at vdd - 0.4 (vdd - vneg), so the comparator turns on at a level that tracks
-* the cell's pmos threshold and not the supply. That level lies above the first kick only at low supply and cold,
-* where the write and read devices need more, and below it at high supply and hot, where no second kick is added.
-XCDA X VNEG cap_cmim w=6.8u l=6.8u                 ; about 0.4 of the divider, mim against mim at every cap corner
-XCDB X VDD cap_cmim w=8.4u l=8.4u                  ; the rest of the divider with the comparator's gate
-XPDN X BDB TAP VSS sg13_lv_nmos w=0.3u l=0.13u     ; divider precharged to the ladder's 0.6 vdd tap outside boost
-XPDP X BD TAP VDD sg13_lv_pmos w=0.3u l=0.13u      ; as XPDN
+* Outside boost x sits at vdd. The boost drops the plate pl from vdd to ground and vneg follows, so that x falls
+* by about 0.41 vdd + 0.36 (0 - vneg), the shares of xcdc and xcda in the divider. The comparator then turns on at
+* a level of vdd-vneg that tracks the cell's pmos threshold and falls a little with the supply. That level lies
+* above the first kick only at low supply and cold, where the write and read devices need more, and below it at
+* high supply, where no second kick is added. Only the supply and the divider set x, so the level does not move
+* with the hold ladder or HB.
+* pl = not(bd), one stage after the precharge lets go of x
+XPPL PL BD VDD VDD sg13_lv_pmos w=2u l=0.13u       ; returns the plate after boost, with the precharge on
+XNPL PL BD VSS VSS sg13_lv_nmos w=4u l=0.13u       ; lands the plate before the first kick, so the comparator has settled
+XCDA X VNEG cap_cmim w=9.6u l=9.6u                 ; vneg's share, large so the comparator's gate is a small part
+XCDC X PL cap_cmim w=10.25u l=10.25u               ; the plate's share, above xcda's so the level falls with the supply
+XCDS X VDD cap_cmim w=6.875u l=6.875u              ; the rest of the divider with the comparator's gate
+XPDP X BD VDD VDD sg13_lv_pmos w=0.3u l=0.13u      ; divider precharged to vdd outside boost
 XPCP CS X VDD VDD sg13_lv_pmos w=16u l=0.26u       ; comparator, wide so it outruns the ramp near its threshold
 XPCS STOP BDB CS VDD sg13_lv_pmos w=16u l=0.13u    ; comparator on only while boosted, drops little
+XPCH CS BD VDD VDD sg13_lv_pmos w=0.3u l=0.13u     ; holds cs at vdd outside boost, where both devices above are off
 XNSK STOP VDD VSS VSS sg13_lv_nmos w=0.15u l=1u    ; a few ua, against which the comparator stops the ramp
 XPGI GO STOP VDD VDD sg13_lv_pmos w=0.3u l=0.13u   ; go = not stop
 XNGI GO STOP VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; go = not stop
 
-* The ramp waits for the first kick to land, so the comparator has seen the full first kick at 1.32 V.
+* The ramp waits for the first kick to land, so the comparator has seen the plate and the full first kick at 1.32 V.
 XPE1 KE1 KICK VDD VDD sg13_lv_pmos w=0.3u l=0.5u   ; slow delay stage
 XNE1 KE1 KICK VSS VSS sg13_lv_nmos w=0.15u l=0.5u  ; slow delay stage
-XPE2 KE2 KE1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u    ; slow delay stage
-XNE2 KE2 KE1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u   ; slow delay stage
+XPE2 KE2 KE1 VDD VDD sg13_lv_pmos w=0.3u l=0.7u    ; slower, the comparator's time to stop the ramp at 1.32 v
+XNE2 KE2 KE1 VSS VSS sg13_lv_nmos w=0.15u l=0.7u   ; as xpe2
 XPE3 EN KE2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u    ; ramp enable
 XNE3 EN KE2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u   ; ramp enable
 

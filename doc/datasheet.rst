@@ -103,7 +103,7 @@ A retention test writes the checkerboard to the 16 rows in 64 cycles, holds for 
 Figures
 -------
 
-Every figure comes from a transistor-level ngspice run, except the model's and the test mode's, which come from Icarus runs of the real-number model and the controller, and the controller flow's, which come from OpenROAD's timing of the routed block. In the source column, extracted means that the drawn column and latch were simulated as extracted by Magic and reduced (``make column``), with the row drivers, boost, ladder and line buffers as schematics and the word-line wire estimated. CI means the run of ``.ci/run`` on a clean clone of commit cc1b2e4 (``signoff run signoff/asaki.toml`` and ``signoff run signoff/column.toml``). The six corners are typ, slow, fast, sf, fs and ss_bcs, which is slow (ss, 1.08 V, -40 C) with bcs resistors, capacitors and HBTs. The limit is that of the locked specification row where one applies, and a project row's where it says so. The CI run integrates with the trapezoidal rule, except in the retention and trip benches and the model bench's long-hold reference, which set gear. The runs outside CI integrated with gear throughout, which put the figures of the benches that write the array up to 20 mV away from the trapezoidal rule's (the victim zero's margin at ss_bcs, 248 against 228 mV; doc/failures.rst).
+Every figure comes from a transistor-level ngspice run, except the model's and the test mode's, which come from Icarus runs of the real-number model and the controller, and the controller flow's, which come from OpenROAD's timing of the routed block. In the source column, extracted means that the drawn column and latch were simulated as extracted by Magic and reduced (``make column``), with the row drivers, boost, ladder and line buffers as schematics and the word-line wire estimated. CI means the run of ``.ci/run`` on a clean clone of commit cc1b2e4 (``signoff run signoff/asaki.toml`` and ``signoff run signoff/column.toml``). The six corners are typ, slow, fast, sf, fs and ss_bcs, which is slow (ss, 1.08 V, -40 C) with bcs resistors, capacitors and HBTs. The limit is that of the locked specification row where one applies, and a project row's where it says so. The CI run integrates with the trapezoidal rule, except in the retention and trip benches and the model bench's long-hold reference, which set gear. Of the runs outside CI, ``make vneg``, the victim bench at 27 C and the recovery bench ran on the present circuit, the first two with the trapezoidal rule and the recovery bench with gear, which it sets. The others ran with gear on the circuit before the second kick's divider was precharged to VDD (commit ad17360 and earlier), each says so where it is given, and gear put the figures of the benches that write the array up to 20 mV away from the trapezoidal rule's (the victim zero's margin at ss_bcs, 248 against 228 mV; doc/failures.rst).
 
 .. list-table::
    :header-rows: 1
@@ -219,7 +219,7 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - CI, window bench
    * - largest VDD-VNEG over supply and temperature
      - at most 1.6 V
-     - 1.581 V (ss, 1.32 V, -40 C); 1.580 V in 20 mismatch samples at ss, fs and ss_bcs
+     - 1.585 V (ss, 1.32 V, -40 C); 1.599 V in 20 mismatch samples at ss, fs and ss_bcs
      - the five processes and ss_bcs, each supply step from 1.08 to 1.32 V, -40, 27 and 85 C
      - schematic boost, ladder, row driver and 16 cells
      - ``make vneg``, outside CI, folders not kept
@@ -240,7 +240,7 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - macro 0.403 uW at slow, 0.540 at fs, 0.959 at typ (array 0.758, controller 0.200), 5.14 at sf (1.696, 3.441), 15.66 at fast (4.553, 11.11)
      - typ, slow, fast, sf, fs
      - extracted column, routed controller in the kit's standard cells
-     - ``make standby`` (``signoff sim`` of the standby bench at the five corners), outside CI on the present circuit, folders not kept
+     - ``make standby`` (``signoff sim`` of the standby bench at the five corners), outside CI with gear on the circuit of ad17360, before the divider change, not rerun, folders not kept
    * - retention test mode around the model
      - 0 mismatches; short-hold cell flagged
      - 0 mismatches in 10 tests (WAIT 0, 1 and 255 with and without TM_STRESS, a short-hold cell at WAIT 1 with and without TM_STRESS, forced failures); the short-hold cell flagged in both of its tests
@@ -255,10 +255,10 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - ``signoff sim signoff/asaki.toml testmode --corner fast``, outside CI, 19.6 CPU-minutes, before the negative rail's second kick (which adds nothing at fast), not rerun
    * - HB within 5 mV of its tap after a stress hold
      - none (the test waits 1.92 us)
-     - 1.02 us at slow, 0.68 at typ, 0.47 at fast after a 100 ns stress hold; 1.03 us at slow and 0.47 at fast after 5.12 us
+     - 0.83 us at slow, 0.56 at typ, 0.38 at fast after a 100 ns stress hold; 0.83 us at slow and 0.38 at fast after 5.12 us
      - slow, typ, fast
-     - schematic ladder, idle boost, drivers and cells
-     - ``make hbrecovery`` and ``signoff sim`` of the same bench at typ and with a 5.12 us stress hold, outside CI, folders not kept
+     - schematic ladder, drivers and cells
+     - ``make hbrecovery`` and ``signoff sim`` of the same bench at typ and with a 5.12 us stress hold, outside CI, gear integration, folders not kept
    * - controller flow
      - no violation, slack at least 0 ns with a 5 % derate
      - 0 violations; setup slack 0.146 ns at slow and 0.818 at fast, hold slack 0.311 ns at slow and 0.099 at fast; 1057 cells, 99 flip-flops, no decap cell

@@ -40,7 +40,7 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
    * - R6
      - A stress force on the tristate driver's input never parks WBL at ground.
      - medium
-     - A stress-hold state in the controller with HOLD open and the drivers enabled on zero data, entered and left in the order of a write. The write driver needs nothing more. The first read after it waits 384 cycles for HB, 1.8 times its slowest recovery to within 5 mV (1.05 us at ss, 1.32 V, -40 C, 1.02 us at slow).
+     - A stress-hold state in the controller with HOLD open and the drivers enabled on zero data, entered and left in the order of a write. The write driver needs nothing more. The first read after it waits 384 cycles for HB, 2.3 times its slowest recovery to within 5 mV (0.83 us at ss, 1.32 V, -40 C and at slow).
      - Rows ``bist`` and ``bist_short_hold`` (WAIT 0, 1 and 255 with and without TM_STRESS around the model, whose stress input follows HOLD, WEN and WDATA); ``tests/rtl/bist_test.sh`` with a planted stress hold that leaves data on the drivers; ``make hbrecovery``; one transistor run of the macro at fast, WAIT = 1 with the stress hold, outside CI (no failing bit, HB within 0.3 mV of its tap at the first read).
    * - R7
      - The controller's fill and leakage take standby to 1.64 uW, and a bench that runs the controller in Icarus draws nothing for it.
@@ -147,7 +147,7 @@ The drawn column was reviewed by reading its netlists, layout and runs and by sc
      - The planted fault that moves the model aims at read access, the row with the least headroom among the schematic blocks: the sense-enable buffer written with 1.3 um devices moves the model's SAE_NS from 5.14 to 8.21 ns at slow (read block of the model bench, by hand on a patched copy) and read access past 8 ns. The second circuit fault (the HB1 complement's pMOS gate on HB0) draws 73 uW in standby. The model's leakage table covers WBL at HB, at ground and at VDD for the stress hold, the tester screens margin by moving VREF 60 mV each way, and the flow names fill cells only. The RWL pull-up written at a tenth of its width was tried first and is caught by no row, since it only cuts the zero's margin from 140 to 110 mV at slow.
      - The faults ``sae_buffer_length``, ``ladder_complement_gate`` and ``wait_short`` with the layout fault of ``signoff/column.toml`` in CI; the bench ``bist``; the bench ``flow``; the standby row.
 
-A zero written over a one was found weak at slow after the corners were closed.
+A zero written over a one was found weak at slow after the corners were closed, and again after HOLD reconnected grounded bitlines.
 
 .. list-table::
    :header-rows: 1
@@ -161,5 +161,10 @@ A zero written over a one was found weak at slow after the corners were closed.
    * - H1
      - Slow, 1.08 V: a zero written over a one, then both neighbours written to one, read as a one.
      - high
-     - Second kick ramps VNEG until VDD-VNEG tracks 2.5 pMOS thresholds; VREF 0.15 V.
+     - Second kick ramps VNEG until VDD-VNEG tracks the pMOS threshold; VREF 0.15 V.
      - Victim bench, every corner; ss_bcs corner.
+   * - H2
+     - Write 100 ns after writing 0x0000: the comparator's precharge tap sagged with HB; the victim zero read as a one.
+     - high
+     - Divider precharged to VDD, dropped by a switched MIM plate; no ladder tap.
+     - victim_gap bench, whole macro, slow, ss_bcs.

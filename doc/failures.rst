@@ -252,6 +252,11 @@ Operating point lost with the second kick
 Recovery bench without the second kick's divider
    The hold-bias recovery bench simulated the ladder alone, so the divider that the second kick hangs on the 0.6 VDD tap was missing from it, and it gave 0.83 us to within 5 mV at slow. With the idle boost on the tap the bench gives 1.02 us at slow and 1.05 us at ss, 1.32 V, -40 C, still within the test mode's 1.92 us wait. The bench now carries the boost.
 
+Second kick lost after HOLD reconnects the bitlines
+   The second kick's divider was precharged from the ladder's 0.6 VDD tap, a node of the same string as HB. When HOLD closed after a write of 0x0000, the sixteen grounded bitlines pulled HB from about 1.0 to 0.62 V and the tap from 0.652 to 0.509 V at slow, and both took about a microsecond to return. Each millivolt lost on the tap lowered the comparator's level by about 2.5 mV, so a write in that time stopped at the first kick's VDD-VNEG. The victim bench missed it: its column slice loads HB with one bitline and writes back to back, so HOLD never closes before the victim's write. The victim_gap bench (whole macro, the victim written 100 ns after a write of 0x0000) read all 16 bits of the zero as a one at slow and ss_bcs, with VDD-VNEG 1.299 and 1.285 V in the victim's write.
+   The divider is now precharged to VDD and a third MIM, whose plate falls from VDD to ground at the start of boost, takes it down by a share of VDD, so that only the supply and MIM ratios set the level. Attempts, each with ``signoff sim`` of the vneg bench at the six corners at 1.08 and 1.32 V (scratch, not kept; the old circuit gave 1.447 and 1.577 V at slow): equal plate and VNEG shares gave 1.566 and 1.764 V at slow, because the comparator's gate makes the divider's shares smaller than their MIM ratio; a plate share raised to match the old 0.6 VDD gave 1.511 and 1.727 V, because the plate, driven one inverter after the precharge, landed after the first kick and the ramp ran on before the comparator had settled, and its swing, coupled into VNEG through the divider, deepened the first kick by about 60 mV at slow and 1.32 V; the plate on the first kick's own driver landed with the kick and gave 1.630 V at slow and 1.32 V. The kept version drives the plate from a 4 um inverter, with the first buffer's nMOS and the second's pMOS doubled so it lands before the kick, shrinks the kick MIM from 9 to 6.6 um for the plate's share, doubles the divider's MIM so the comparator's gate is 4 % of it and the level moves less with the MIM corner (ss_bcs 27 mV deeper than slow at 1.08 V, against 39 mV at the smaller size), and slows the ramp enable's second stage to l = 0.7 um, which gives the comparator time to stop the ramp at 1.32 V and -40 C (1.598 V at slow without it). The victim bench at slow then gave 186 mV of zero margin against 249 mV before, with VDD-VNEG 1.439 against 1.452 V in the same bench, and a plate share 0.004 lower brought it to 239 mV. With the comparator's gate at VDD outside boost, the node between the comparator and its switch sat between two off devices, and the victim bench's operating point failed at slow and at ss_bcs at -20 C, as it had before the switch was moved (above); a 0.3 um pMOS on BD now holds that node at VDD outside boost. The operating point at -20 C still fails after it (``signoff sim`` of the victim bench, scratch), where the old circuit converges, and that case stays open. ``make vneg`` on the kept circuit gives at most 1.585 V nominal and 1.599 V in mismatch (ss_bcs, 1.32 V, -40 C), against 1.581 and 1.580 V before, and victim_gap reads every bit right at slow and ss_bcs.
+   The hold-bias recovery bench no longer carries the idle boost, which no longer loads the ladder. Run with the configuration's trapezoidal rule it gave recovery to 5 mV up to 1.6 us later than gear (2.05 against 0.45 us at ff, -40 C) and HB up to 2.5 mV from its tap after 4 us, so it integrates with gear, as its earlier runs had.
+
 CI over its CPU budget with the second kick
    With the second kick, the ss_bcs corner and the victim bench, the whole of ``.ci/run`` on a clean clone of commit a44c761, alone on the machine, took 214.4 CPU-minutes against 200. The second kick added 7 % of Newton iterations to the column bench at typ (one sample, against the same run with the first kick's boost alone, scratch runs not kept). The benches integrated with gear. The trapezoidal rule meets the same truncation tolerance with fewer steps, and scratch runs of the CI decks with it, not kept, read every bit right and gave, against gear: pattern at slow 409 against 583 CPU-s (VDD-VNEG 1.427 against 1.434 V), at ss_bcs 405 against 588 s; retention at fast 1679.4 us both, 86 against 126 s; window at slow 0.7784 against 0.7787 V, 40 against 56 s; victim at slow zero margin 248.8 against 254.7 mV and one 132.0 against 131.0 mV, 32 against 44 s; trip at slow -7.159 against -7.162 mV and one offset sample at slow 2.151 against 2.124 mV, at the same cost. Every configuration now integrates with the trapezoidal rule.
    With the trapezoidal rule, retention mismatch sample 15 at fast stopped with a time step too small at 1240.35 us, 350 ns into the read round that follows a hold on 10 us steps (CI run of 4c857c3, 162 CPU-minutes in all). The trapezoidal rule does not damp the stiff parts of the circuit that the long steps leave behind, and gear does, so the retention bench integrates with gear (``option method=gear`` in its control section). The long-hold reference of the model bench and of ``make hbsweep`` is built from the retention deck, so it integrates with gear too.

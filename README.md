@@ -24,7 +24,7 @@ asaki-hold is a 256-bit gain-cell eDRAM macro for the IHP SG13G2 process, built 
 
 ## Results
 
-The figures of the macro, each with its limit, corner, source (model, schematic or extracted) and the run that made it, are in the datasheet (`doc/datasheet.rst`), with plots of the read margin against hold time and of the HB code sweep. Every bench of `signoff/asaki.toml` simulates the drawn column and its latch as extracted by signoff's Magic run (wire capacitance, layout of `make column`) and reduced (see Drawn column), and the other blocks as schematics, with the word-line wire estimated in the array. Both configurations integrate with the trapezoidal rule, except the retention and trip benches and the long-hold reference built from the retention deck, which set gear. The design runs outside CI that this README and the datasheet name integrated with gear throughout, before that change, which moved the CI figures of the benches that write the array by up to 20 mV (the victim zero's margin at ss_bcs, where gear had been high; doc/failures.rst). The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Items still open are listed in `signoff/pending` with their reasons, and CI prints that list.
+The figures of the macro, each with its limit, corner, source (model, schematic or extracted) and the run that made it, are in the datasheet (`doc/datasheet.rst`), with plots of the read margin against hold time and of the HB code sweep. Every bench of `signoff/asaki.toml` simulates the drawn column and its latch as extracted by signoff's Magic run (wire capacitance, layout of `make column`) and reduced (see Drawn column), and the other blocks as schematics, with the word-line wire estimated in the array. Both configurations integrate with the trapezoidal rule, except the retention and trip benches and the long-hold reference built from the retention deck, which set gear. Of the design runs outside CI that this README and the datasheet name, `make vneg`, the victim bench at 27 C and the recovery bench ran on the present circuit, the first two with the trapezoidal rule and the recovery bench with gear, which it sets. The others (the crossings, the victim bench's supply and temperature sweeps, standby at five corners, the HB code sweep) ran with gear on the circuit before the second kick's divider was precharged to VDD (commit ad17360 and earlier) and were not rerun; gear had moved the CI figures of the benches that write the array by up to 20 mV (the victim zero's margin at ss_bcs, where gear had been high; doc/failures.rst). The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Items still open are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Set-up
 
@@ -96,10 +96,10 @@ A tester runs the test at WAIT = 1, which is 5.12 us, the retention limit, and u
 |---|---|---|
 | gc_cell | `circuits/gc_cell.sp` | MW pMOS 0.15/0.5 um, MR pMOS 0.5/0.13 um, CS cap_cmim 1.4 x 1.4 um (bottom plate on SN) |
 | wwl_driver | `circuits/wwl_driver.sp` | input inverter, level shifter to the VNEG rail, last stage on VDD and VNEG |
-| wwl_boost | `circuits/wwl_boost.sp` | first kick (122 fF MIM and its five-stage driver), 340 fF fixed MIM on VNEG, second kick (294 fF MIM) ramped until a comparator on a MIM divider of VDD-VNEG stops it, reset switch whose gate follows VNEG, clamp diodes to ground |
+| wwl_boost | `circuits/wwl_boost.sp` | first kick (66 fF MIM and its five-stage driver, with the divider's plate), 340 fF fixed MIM on VNEG, second kick (294 fF MIM) ramped until a comparator on a MIM divider, precharged to VDD and dropped by a switched plate, stops it, reset switch whose gate follows VNEG, clamp diodes to ground |
 | rwl_driver | `circuits/rwl_driver.sp` | two inverters, 6 um pull-up |
 | write_driver | `circuits/write_driver.sp` | tristate inverter and a long-channel transmission gate to HB |
-| hold_ladder | `circuits/hold_ladder.sp` | 20 rhigh units, eight taps, three-level long-channel tree on HB[2:0], 50 fF decoupler; the 0.6 VDD tap also precharges the second kick's divider |
+| hold_ladder | `circuits/hold_ladder.sp` | 20 rhigh units, eight taps, three-level long-channel tree on HB[2:0], 50 fF decoupler |
 | rbl_predischarge | `circuits/rbl_predischarge.sp` | nMOS 0.3/0.13 um |
 | sense_latch | `circuits/sense_latch.sp` | two-stage StrongARM: VREF sampled onto a 2.7 x 2.7 um local MIM and a drawn comb, pMOS input pair 6/0.3 um integrating into two nodes, nMOS-input regenerating stage (cross-coupled 4/0.3 and 2/0.3 um) with reset switches and an equaliser, NOR SR output latch |
 | line_buffers | `circuits/line_buffers.sp` | buffers of WEN, HOLD, PDIS and SAE; WEN falls and HOLD closes late |
@@ -158,22 +158,22 @@ The stress hold of the test mode needs nothing more from the driver: HOLD open a
 
 ### Negative word line
 
-The first kick is about 0.2 VDD, with the kick and fixed capacitors both MIM, so the ratio does not move with the MIM corner, and two diodes to ground hold VNEG at the hot corners. A kick that is a fixed share of VDD is bound by the oxide at 1.32 V and -40 C and is too small at 1.08 V, so a second kick ramps VNEG further until a pMOS comparator, whose gate sits on a MIM divider of VDD-VNEG precharged from the ladder's 0.6 VDD tap, stops it at about 2.5 pMOS thresholds of VDD-VNEG. At low supply and cold that level lies beyond the first kick; at typical, hot or high supply it does not, and the second kick adds nothing.
+The first kick is about 0.2 VDD, with the kick and fixed capacitors both MIM, so the ratio does not move with the MIM corner, and two diodes to ground hold VNEG at the hot corners. A kick that is a fixed share of VDD is bound by the oxide at 1.32 V and -40 C and is too small at 1.08 V, so a second kick ramps VNEG further until a pMOS comparator stops it. The comparator's gate sits on a MIM divider that is precharged to VDD outside boost; at the start of boost a plate of the divider falls from VDD to ground, which takes the gate down by about 0.41 VDD, and VNEG's share takes it down by about 0.36 of VNEG's fall. The comparator turns on at a level of VDD-VNEG that tracks the pMOS threshold and falls a little with the supply. Only the supply and MIM ratios set that level, so it does not move with the hold ladder or HB. At low supply and cold the level lies beyond the first kick; at typical, hot or high supply it does not, and the second kick adds nothing. The plate's fall also reaches VNEG through the divider and is part of the first kick.
 
-The design bench `vneg` (`make vneg`, schematic, one write pulse on a row of 16 cells holding zeros or ones) gives VDD-VNEG, worst of the two data words:
+The design bench `vneg` (`make vneg`, schematic, one write pulse on a row of 16 cells holding zeros or ones, with the configuration's trapezoidal rule) gives VDD-VNEG, worst of the two data words:
 
 | process, temperature | 1.08 V | 1.14 V | 1.2 V | 1.26 V | 1.32 V |
 |---|---|---|---|---|---|
-| ss, -40 C | 1.448 | 1.468 | 1.492 | 1.526 | 1.581 |
-| ss, bcs passives, -40 C | 1.462 | 1.480 | 1.498 | 1.524 | 1.572 |
-| fs, -40 C | 1.414 | 1.428 | 1.452 | 1.503 | 1.574 |
-| tt, -40 C | 1.346 | 1.379 | 1.432 | 1.503 | 1.574 |
-| ss, 27 C | 1.353 | 1.387 | 1.439 | 1.509 | 1.579 |
-| tt, 27 C | 1.290 | 1.360 | 1.431 | 1.502 | 1.572 |
-| sf, 85 C | 1.287 | 1.357 | 1.427 | 1.498 | 1.567 |
-| ff, 85 C | 1.280 | 1.350 | 1.420 | 1.490 | 1.559 |
+| ss, -40 C | 1.450 | 1.475 | 1.503 | 1.537 | 1.585 |
+| ss, bcs passives, -40 C | 1.477 | 1.503 | 1.524 | 1.552 | 1.583 |
+| fs, -40 C | 1.427 | 1.448 | 1.472 | 1.511 | 1.567 |
+| tt, -40 C | 1.365 | 1.399 | 1.441 | 1.497 | 1.567 |
+| ss, 27 C | 1.363 | 1.400 | 1.444 | 1.502 | 1.570 |
+| tt, 27 C | 1.299 | 1.356 | 1.424 | 1.495 | 1.563 |
+| sf, 85 C | 1.283 | 1.352 | 1.420 | 1.489 | 1.556 |
+| ff, 85 C | 1.273 | 1.342 | 1.410 | 1.478 | 1.546 |
 
-The run covered the five processes and ss with bcs passives at -40, 27 and 85 C, and no case exceeds 1.581 V. In 20 mismatch samples at ss, fs and ss with bcs passives (-40 C, at 1.08, 1.2, 1.26 and 1.32 V) the largest is 1.580 V and the sigma at most 11 mV. VNEG moves at most 4.1 mV (1.8 %) between 0x0000 and 0xFFFF words, and the word line falls to 10 % within 0.34 ns in every case. A zero written over a one ends at 0.32 V at slow before its neighbours are written (window bench in CI), and stands at 0.42 V once both neighbouring rows have been written to one, where it keeps 249 mV of read margin (victim bench in CI). A write cut by reset in its boost cycle ends at 0.38 V (open item `budget_v0_slow`). The comparator's level comes from the ladder's 0.6 VDD tap, which sags with HB for about a microsecond after HOLD reconnects grounded bitlines, and a write in that time gets the first kick alone; a zero written over a one then and lifted by both neighbours reads as a one at slow and ss_bcs (row `victim_gap`, open in `signoff/pending`).
+The run covered the five processes and ss with bcs passives at -40, 27 and 85 C, and no case exceeds 1.585 V. In 20 mismatch samples at ss, fs and ss with bcs passives (-40 C, at 1.08, 1.2, 1.26 and 1.32 V) the largest is 1.599 V (ss with bcs passives, 1.32 V), within 1 mV of the 1.6 V limit, and the sigma at most 11.2 mV. VNEG moves at most 3.9 mV (1.7 %) between 0x0000 and 0xFFFF words, and the word line falls to 10 % within 0.34 ns in every case. The crossings' vneg runs (`make crossings`) give at most 1.585 V (ss, 1.32 V, -40 C). These runs were made on the present circuit outside CI and their folders were not kept. The zero written over a one, read after both neighbouring rows are written to one, keeps its read margin at every corner (victim bench in CI, figures in the datasheet), and the same zero written 100 ns after a write of 0x0000, when HOLD has reconnected sixteen grounded bitlines to HB, reads right on the whole macro at slow and ss_bcs (row `victim_gap` in CI). A write cut by reset in its boost cycle ends above the plan's 0.35 V (open item `budget_v0_slow`).
 
 ### Sense latch
 
@@ -225,20 +225,20 @@ The model's retention and its agreement with the transistors at each corner are 
 
 ### Stress-hold recovery
 
-When HOLD closes after a stress hold, the 16 grounded bitlines share their charge with the ladder's 50 fF decoupler, so HB falls to between a quarter and a third of its tap and returns through the tap resistance. The design bench `hbrecovery` (`make hbrecovery`, `benches/hb_recovery.sp`) simulates the ladder with its decoupler, the idle boost whose second-kick divider hangs on the ladder's 0.6 VDD tap, the line buffers and 16 write drivers, each loaded by 16 cells and the drawn WBL wire (schematic blocks, estimated wire), and times HB from the controller's HOLD after a 100 ns stress hold:
+When HOLD closes after a stress hold, the 16 grounded bitlines share their charge with the ladder's 50 fF decoupler, so HB falls to between a quarter and a third of its tap and returns through the tap resistance. The design bench `hbrecovery` (`make hbrecovery`, `benches/hb_recovery.sp`) simulates the ladder with its decoupler, the line buffers and 16 write drivers, each loaded by 16 cells and the drawn WBL wire (schematic blocks, estimated wire), and times HB from the controller's HOLD after a 100 ns stress hold:
 
 | corner | tap (V) | lowest HB (V) | within 20 mV (us) | within 5 mV (us) |
 |---|---|---|---|---|
-| slow | 0.972 | 0.244 | 0.636 | 1.024 |
-| typ | 1.080 | 0.296 | 0.451 | 0.684 |
-| fast | 1.188 | 0.354 | 0.304 | 0.465 |
-| ss, 1.32 V, -40 C | 1.188 | 0.311 | 0.692 | 1.049 |
-| ff, wcs passives | 1.188 | 0.334 | 0.548 | 0.816 |
-| ss, bcs passives | 0.972 | 0.254 | 0.351 | 0.554 |
-| ff, -40 C | 1.188 | 0.349 | 0.373 | 0.566 |
-| ff, 1.08 V, 85 C | 0.972 | 0.285 | 0.293 | 0.446 |
+| slow | 0.972 | 0.245 | 0.599 | 0.827 |
+| typ | 1.080 | 0.296 | 0.405 | 0.558 |
+| fast | 1.188 | 0.353 | 0.271 | 0.384 |
+| ss, 1.32 V, -40 C | 1.188 | 0.312 | 0.607 | 0.832 |
+| ff, wcs passives | 1.188 | 0.334 | 0.485 | 0.660 |
+| ss, bcs passives | 0.972 | 0.254 | 0.339 | 0.466 |
+| ff, -40 C | 1.188 | 0.349 | 0.331 | 0.454 |
+| ff, 1.08 V, 85 C | 0.972 | 0.285 | 0.268 | 0.380 |
 
-The resistor corner and the divider's 175 fF or so on the string's 0.6 VDD tap set the recovery time. The first read waits 384 cycles (1.92 us), 1.8 times the slowest 5 mV figure. A 5.12 us stress hold gave 1.029 us at slow and 0.466 us at fast. These runs were made once with `signoff sim` on the bench and on `benches/crossings.toml`, outside CI, on the present circuit, and their folders were not kept. One transistor run of the whole macro at fast (`signoff sim signoff/asaki.toml testmode --corner fast --samples 0`, extracted column, outside CI, 19.6 CPU-minutes, folder not kept) ran the test at WAIT = 1 with the stress hold and gave TM_FAILS = 0, TM_FIRST = 0 and TM_DONE = 1, with HB at 1.1875 V at the first read against its tap of 1.1878 V and VDD-VNEG at most 1.561 V. That run came before the negative rail's second kick, which adds nothing at fast, and was not run again.
+The resistor corner sets the recovery time. The first read waits 384 cycles (1.92 us), 2.3 times the slowest 5 mV figure. A 5.12 us stress hold gave 0.828 us at slow and 0.384 us at fast. These runs were made once with `signoff sim` on the bench and on `benches/crossings.toml`, outside CI, on the present circuit, with gear integration, which the bench sets, and their folders were not kept. One transistor run of the whole macro at fast (`signoff sim signoff/asaki.toml testmode --corner fast --samples 0`, extracted column, outside CI, 19.6 CPU-minutes, folder not kept) ran the test at WAIT = 1 with the stress hold and gave TM_FAILS = 0, TM_FIRST = 0 and TM_DONE = 1, with HB at 1.1875 V at the first read against its tap of 1.1878 V and VDD-VNEG at most 1.561 V. That run came before the negative rail's second kick, which adds nothing at fast, and was not run again.
 
 ### Test-mode bench
 
@@ -258,7 +258,7 @@ Standby is the supply power of the macro with the clock stopped and BUSY low, ta
 
 ### Crossings
 
-The design benches were run once at the crossings that the specification's ranges allow, outside CI on the present circuit, with `make crossings` (corners in `benches/crossings.toml` and ss_bcs, drawn column and latch extracted and reduced, ten offset samples a crossing, run folders not kept). The crossing of passives against transistors at slow, ss_bcs, is also a corner of `signoff/asaki.toml`, so CI runs there every row that runs at all corners, the pattern among them, which read all 512 bits right in the CI run:
+The design benches were run once at the crossings that the specification's ranges allow, outside CI with gear on the circuit before the second kick's divider was precharged to VDD (commit ad17360), not rerun since, with `make crossings` (corners in `benches/crossings.toml` and ss_bcs, drawn column and latch extracted and reduced, ten offset samples a crossing, run folders not kept). The crossing of passives against transistors at slow, ss_bcs, is also a corner of `signoff/asaki.toml`, so CI runs there every row that runs at all corners, the pattern among them, which read all 512 bits right in the CI run:
 
 | crossing | process, supply, temperature, passives | window (V) | retention (us) | read access (ns), margins one and zero (mV) | victim margins zero and one (mV) | trip point, worst background (mV) | offset sigma, 10 samples (mV) | HB error after a burst (mV) | VDD-VNEG, worst data (V) |
 |---|---|---|---|---|---|---|---|---|---|
