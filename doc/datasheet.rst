@@ -103,7 +103,7 @@ A retention test writes the checkerboard to the 16 rows in 64 cycles, holds for 
 Figures
 -------
 
-Every figure comes from a transistor-level ngspice run, except the model's and the test mode's, which come from Icarus runs of the real-number model and the controller, and the controller flow's, which come from OpenROAD's timing of the routed block. In the source column, extracted means that the drawn column and latch were simulated as extracted by Magic and reduced (``make column``), with the row drivers, boost, ladder and line buffers as schematics and the word-line wire estimated. CI means the run of ``.ci/run`` on a clean clone of commit cc1b2e4 (``signoff run signoff/asaki.toml`` and ``signoff run signoff/column.toml``). The six corners are typ, slow, fast, sf, fs and ss_bcs, which is slow (ss, 1.08 V, -40 C) with bcs resistors, capacitors and HBTs. The limit is that of the locked specification row where one applies, and a project row's where it says so. The CI run integrates with the trapezoidal rule, except in the retention and trip benches and the model bench's long-hold reference, which set gear. Of the runs outside CI, ``make vneg``, the victim bench at 27 C and the recovery bench ran on the present circuit, the first two with the trapezoidal rule and the recovery bench with gear, which it sets. The others ran with gear on the circuit before the second kick's divider was precharged to VDD (commit ad17360 and earlier), each says so where it is given, and gear put the figures of the benches that write the array up to 20 mV away from the trapezoidal rule's (the victim zero's margin at ss_bcs, 248 against 228 mV; doc/failures.rst).
+Every figure comes from a transistor-level ngspice run, except the model's and the test mode's, which come from Icarus runs of the real-number model and the controller, and the controller flow's, which come from OpenROAD's timing of the routed block. In the source column, extracted means that the drawn column and latch were simulated as extracted by Magic and reduced (``make column``), with the row drivers, boost, ladder and line buffers as schematics and the word-line wire estimated. CI means the run of ``.ci/run`` on a clean clone of commit d05e47e (``signoff run signoff/asaki.toml`` and ``signoff run signoff/column.toml``). The six corners are typ, slow, fast, sf, fs and ss_bcs, which is slow (ss, 1.08 V, -40 C) with bcs resistors, capacitors and HBTs. The limit is that of the locked specification row where one applies, and a project row's where it says so. The CI run integrates with the trapezoidal rule, except in the retention and trip benches and the model bench's long-hold reference, which set gear. Of the runs outside CI, ``make vneg``, the victim bench at 27 C and the recovery bench ran on the present circuit, the first two with the trapezoidal rule and the recovery bench with gear, which it sets. The others ran with gear on the circuit before the second kick's divider was precharged to VDD (commit ad17360 and earlier), each says so where it is given, and gear put the figures of the benches that write the array up to 20 mV away from the trapezoidal rule's (the victim zero's margin at ss_bcs, 248 against 228 mV; doc/failures.rst).
 
 .. list-table::
    :header-rows: 1
@@ -135,19 +135,19 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - CI, ``signoff/column.toml``
    * - storage-node window
      - at least 0.3 V
-     - 0.778 V at slow, 0.779 at fs, 0.799 at ss_bcs, 0.885 at typ, 1.063 at sf, 1.084 at fast; at slow the lowest zero, 0.380 V, is a write cut by reset in its boost cycle
+     - 0.789 V at slow, 0.806 at fs, 0.818 at ss_bcs, 0.884 at typ, 1.058 at sf, 1.074 at fast; at slow the lowest zero, 0.373 V, is a write cut by reset in its boost cycle
      - all six
      - extracted
      - CI, window bench
    * - retention
      - at least 5 us
-     - 1679 us, set by the stored zero in row 3 (reads at 1540 and 1910 us), no wrong read
+     - 1657 us, set by the stored zero in row 3 (reads at 1540 and 1910 us), no wrong read
      - fast
      - extracted
      - CI, retention bench
    * - retention, 16 mismatch samples
      - at least 5 us
-     - 1063 to 1433 us, each set by a stored zero and bracketed by reads 1.24 apart; no wrong read
+     - 1000 to 1592 us in 14 samples, each set by a stored zero and bracketed by reads 1.24 apart; in two samples a stored zero crosses between the reads at 250 and 1000 us, so their figure is the lower bound 250 us; no wrong read
      - fast
      - extracted
      - CI, retention bench
@@ -177,7 +177,7 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - ``make disturb`` on an earlier version
    * - read access
      - at most 8 ns
-     - 6.91 ns, margins 154.5 mV (one) and 539.2 mV (a zero written over a one, read before any other row is written), every read right
+     - 6.91 ns, margins 154.5 mV (one) and 638.1 mV (a zero written over a one, read before any other row is written), every read right
      - slow
      - extracted
      - CI, access bench
@@ -189,10 +189,16 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - CI, victim bench
    * - read margins of those two reads
      - at least 60 mV (project row)
-     - zero 249 mV at slow, 228 at ss_bcs, 360 at fs, 639 at fast, 651 at typ, 676 at sf; one 132 to 143 mV
+     - zero 291 mV at slow, 289 at ss_bcs, 393 at fs, 648 at fast, 650 at typ, 681 at sf; one 132 to 143 mV
      - all six
      - extracted
      - CI, victim bench
+   * - wrong reads of a zero written over a one 100 ns after a write of 0x0000, when HOLD has reconnected sixteen grounded bitlines to HB, read after both neighbouring rows were written to one, on the whole macro
+     - 0 (project row)
+     - 0 at slow and ss_bcs; VDD-VNEG in the victim's write 1.457 V at slow and 1.477 at ss_bcs
+     - slow, ss_bcs
+     - extracted
+     - CI, victim_gap bench
    * - sense offset sigma, 40 samples a corner
      - at most 10 mV
      - 3.01 mV at slow, 3.25 at fs, 3.78 at typ, 4.44 at sf, 4.92 at fast
@@ -213,7 +219,7 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - CI, trip bench
    * - largest VDD-VNEG (oxide)
      - at most 1.6 V
-     - 1.57 V at sf and fast, 1.46 at ss_bcs, 1.44 at slow, 1.43 at typ, 1.39 at fs
+     - 1.56 V at sf, 1.55 at fast, 1.49 at ss_bcs, 1.46 at slow, 1.43 at typ, 1.42 at fs
      - all six
      - extracted
      - CI, window bench
@@ -225,13 +231,13 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - ``make vneg``, outside CI, folders not kept
    * - model retention against the transistors'
      - within 25 %
-     - 0.15 % at fast, 1.04 at sf, 1.44 at typ, 1.37 at fs, 1.17 at slow, 1.10 at ss_bcs
+     - 0.15 % at fast, 1.08 at sf, 1.30 at typ, 1.34 at fs, 1.23 at slow, 1.10 at ss_bcs
      - all six
      - model and extracted
      - CI, model bench
    * - standby power with the routed controller
      - at most 1.5 uW
-     - 0.959 uW (array, ladder and line buffers 0.758, controller 0.200)
+     - 0.959 uW (array, ladder and line buffers 0.759, controller 0.200)
      - typ
      - extracted column, routed controller in the kit's standard cells
      - CI, standby bench
@@ -295,41 +301,41 @@ Retention ends when the read margin of the weakest cell, its RBL at SAE measured
      - error (%)
      - set by
    * - fast
-     - 1659.1
-     - 1656.6
+     - 1639.3
+     - 1636.8
      - 0.15
      - stored zero, row 5
    * - sf
-     - 4162.8
-     - 4206.6
-     - 1.04
+     - 4124.0
+     - 4169.2
+     - 1.08
      - stored zero, row 5
    * - typ
-     - 8828.5
-     - 8703.2
-     - 1.44
+     - 8828.6
+     - 8715.1
+     - 1.30
      - stored one, row 8
    * - fs
-     - 57262
-     - 56490
-     - 1.37
+     - 57273
+     - 56515
+     - 1.34
      - stored one, row 8
    * - slow
-     - 131164
-     - 129651
-     - 1.17
+     - 131179
+     - 129583
+     - 1.23
      - stored one, row 8
    * - ss_bcs
-     - 122239
-     - 120910
+     - 122277
+     - 120951
      - 1.10
      - stored one, row 8
 
-Every transistor crossing was bracketed within a hold ratio of 1.095. The retention bench's figure at fast (1679 us, stored zero in row 3) comes from 16 cells and reads 1.24 apart, and the long-hold figure (1656.6 us) from two cells and reads 1.095 apart. The transistor runs of both integrate with gear, and the model's block runs with the trapezoidal rule.
+Every transistor crossing was bracketed within a hold ratio of 1.095. The retention bench's figure at fast (1657 us, stored zero in row 3) comes from 16 cells and reads 1.24 apart, and the long-hold figure (1636.8 us) from two cells and reads 1.095 apart. The transistor runs of both integrate with gear, and the model's block runs with the trapezoidal rule.
 
 .. figure:: margin_hold.png
 
-   Read margin of the stored zero in row 5 and the stored one in row 8 against hold time at fast, sf, typ, fs and slow, from the real-number model (model, not transistors) with the parameters that the model bench's block runs gave at each corner in the CI run of commit cc1b2e4, the run of the table above. The dashed level is the 60 mV end margin. Generated by ``scripts/plot_margin.py``.
+   Read margin of the stored zero in row 5 and the stored one in row 8 against hold time at fast, sf, typ, fs and slow, from the real-number model (model, not transistors) with the parameters that the model bench's block runs gave at each corner in the CI run of commit d05e47e, the run of the table above. The dashed level is the 60 mV end margin. Generated by ``scripts/plot_margin.py``.
 
 Refresh
 -------

@@ -121,7 +121,7 @@ The length of MW was chosen from its off current at fast, 1.32 V and 85 C, with 
 | I_off, bitline at 0 V (pA) | 705 | 428 | 236 | 119 | 80 | 54 | 36 | 27 | 18 |
 | I_off, bitline at 0.85 VDD (pA) | 312 | 340 | 218 | 116 | 78 | 53 | 35 | 27 | 18 |
 
-The halo implants show at short lengths, where 0.2 um leaks more than 0.13 um with the bitline at the hold bias. Above 0.3 um the off current falls as 1/L. MW is 0.5 um long. A 1 um device would halve the off current, but the channel charge that it releases when the word line returns from VNEG lifts a written one 0.25 V above VDD at fast (1.57 V on MR's gate oxide) and doubles the data-dependent load on VNEG. At fast the stored zero, leaking up through MW towards HB, sets retention, so a 1 um device would lengthen it, but retention at fast is already more than 300 times its limit.
+The halo implants show at short lengths, where 0.2 um leaks more than 0.13 um with the bitline at the hold bias. Above 0.3 um the off current falls as 1/L. MW is 0.5 um long. A 1 um device would halve the off current, but the channel charge that it releases when the word line returns from VNEG lifts a written one 0.25 V above VDD at fast (1.57 V on MR's gate oxide) and doubles the data-dependent load on VNEG. At fast the stored zero, leaking up through MW towards HB, sets retention, so a 1 um device would lengthen it, but the nominal retention at fast is already more than 300 times its limit.
 
 ### Hold bias and retention
 
@@ -141,7 +141,7 @@ The code was chosen by `make hbsweep`, which runs the long-hold bench for codes 
 | 6 (0.90 VDD) | 1656, zero | 8710, one | 129788, one | 1656 |
 | 7 (0.95 VDD) | 209, zero | 12855, one | 130306, one | 209 |
 
-Codes 3 to 5 lose the stored one at fast within a millisecond, because it settles near HB and turns MR on when RWL rises, and code 7 loses the zero at fast within 209 us. Code 6 holds longest at its worst corner and is the chosen code (`benches/vref_table.inc`). The sweep ran outside CI on the circuit of commit a3f341f, which is the present one, with VREF at 0.15 V, and its output was not kept beyond this table and the datasheet's plot. At typ the stored one sets retention for every code, at more than 40 times the stretch row's 200 us.
+Codes 3 to 5 lose the stored one at fast within a millisecond, because it settles near HB and turns MR on when RWL rises, and code 7 loses the zero at fast within 209 us. Code 6 holds longest at its worst corner and is the chosen code (`benches/vref_table.inc`). The sweep ran outside CI with gear on the circuit of commit a3f341f, before the second kick's divider was precharged to VDD, and was not rerun, with VREF at 0.15 V, and its output was not kept beyond this table and the datasheet's plot. At typ the stored one sets retention for every code, at more than 40 times the stretch row's 200 us.
 
 ### Hold-bias ladder
 
@@ -173,7 +173,7 @@ The design bench `vneg` (`make vneg`, schematic, one write pulse on a row of 16 
 | sf, 85 C | 1.283 | 1.352 | 1.420 | 1.489 | 1.556 |
 | ff, 85 C | 1.273 | 1.342 | 1.410 | 1.478 | 1.546 |
 
-The run covered the five processes and ss with bcs passives at -40, 27 and 85 C, and no case exceeds 1.585 V. In 20 mismatch samples at ss, fs and ss with bcs passives (-40 C, at 1.08, 1.2, 1.26 and 1.32 V) the largest is 1.599 V (ss with bcs passives, 1.32 V), within 1 mV of the 1.6 V limit, and the sigma at most 11.2 mV. VNEG moves at most 3.9 mV (1.7 %) between 0x0000 and 0xFFFF words, and the word line falls to 10 % within 0.34 ns in every case. The crossings' vneg runs (`make crossings`) give at most 1.585 V (ss, 1.32 V, -40 C). These runs were made on the present circuit outside CI and their folders were not kept. The zero written over a one, read after both neighbouring rows are written to one, keeps its read margin at every corner (victim bench in CI, figures in the datasheet), and the same zero written 100 ns after a write of 0x0000, when HOLD has reconnected sixteen grounded bitlines to HB, reads right on the whole macro at slow and ss_bcs (row `victim_gap` in CI). A write cut by reset in its boost cycle ends above the plan's 0.35 V (open item `budget_v0_slow`).
+The run covered the five processes and ss with bcs passives at -40, 27 and 85 C, and no case exceeds 1.585 V. In 20 mismatch samples at ss, fs and ss with bcs passives (-40 C, at 1.08, 1.2, 1.26 and 1.32 V) the largest is 1.599 V (ss with bcs passives, 1.32 V), within 1 mV of the 1.6 V limit, and the sigma at most 11.2 mV. VNEG moves at most 3.9 mV (1.7 %) between 0x0000 and 0xFFFF words, and the word line falls to 10 % within 0.34 ns in every case. The crossings' vneg runs (`make crossings`) give at most 1.585 V (ss, 1.32 V, -40 C). These runs were made on the present circuit outside CI and their folders were not kept. A zero written over a one ends at 0.30 V at slow before its neighbours are written (window bench in CI), and stands at 0.41 V once both neighbouring rows have been written to one, where it keeps 291 mV of read margin (victim bench in CI). The same zero written 100 ns after a write of 0x0000, when HOLD has reconnected sixteen grounded bitlines to HB, reads right on the whole macro at slow and ss_bcs, with VDD-VNEG 1.457 and 1.477 V in its write (row `victim_gap` in CI). A write cut by reset in its boost cycle ends at 0.37 V (open item `budget_v0_slow`).
 
 ### Sense latch
 
@@ -221,7 +221,7 @@ The model treats a neighbour that holds the other datum as held still, uses the 
 | slow | 5.92 | -6.69 | 12.27 |
 | ss_bcs | 5.33 | 0.60 | 12.28 |
 
-The model's retention and its agreement with the transistors at each corner are in the datasheet. Every transistor reference bracketed its crossing within a hold ratio of 1.095, the model and the transistors agree on the cell and datum that end retention at every corner, and the bench refuses a reference that is only a bound. The read delay runs from the start of the read cycle to the latch's decision. The model's trip point comes from its own bisection with the other latches idle, integrated with the trapezoidal rule, within 0.7 mV of the trip table. The whole bench took 3.3 to 3.6 CPU-minutes a corner in the CI run.
+The model's retention and its agreement with the transistors at each corner are in the datasheet. Every transistor reference bracketed its crossing within a hold ratio of 1.095, the model and the transistors agree on the cell and datum that end retention at every corner, and the bench refuses a reference that is only a bound. The read delay runs from the start of the read cycle to the latch's decision. The model's trip point comes from its own bisection with the other latches idle, integrated with the trapezoidal rule, within 0.7 mV of the trip table. Its ngspice runs took 2.6 to 2.7 CPU-minutes a corner in the CI run.
 
 ### Stress-hold recovery
 
@@ -268,28 +268,29 @@ The design benches were run once at the crossings that the specification's range
 | ss_bcs | ss, 1.08 V, -40 C, bcs | 0.799 | at least 1910 | 6.86, 160 and 560 | 248 and 138 | 0.30 | 2.51 | 0.2 | 1.462 |
 | ff_wcs | ff, 1.32 V, 85 C, wcs | 1.086 | 1880, stored zero in row 5 | 5.95, 171 and 648 | 638 and 143 | -1.81 | 4.33 | 1.6 | 1.569 |
 
-These crossing runs integrated with gear; the CI run, with the trapezoidal rule, gives the victim zero at ss_bcs 228 mV in place of 248 mV. Every window, trip and victim figure lies within its row, every access and victim read came back right, and no retention read was wrong. The retention schedule is set for the fast corner, so four crossings print lower bounds: at ff, 1.08 V and 85 C a stored zero crosses between the reads at 250 and 1000 us, where the low supply gives its read device less drive, and the other three hold every cell to the last read at 1910 us. The other latches shift the trip point by 0.25 to 0.97 mV at the crossings (the trip bench's idle case); at the six corners of the configuration that case was not run on the present circuit. The HB error is the worst over the eight codes.
+These crossing runs integrated with gear on the earlier circuit; the CI run on the present circuit, with the trapezoidal rule, gives the victim zero at ss_bcs 289 mV, and the present circuit's VDD-VNEG at the crossings is under Negative word line. Every window, trip and victim figure lies within its row, every access and victim read came back right, and no retention read was wrong. The retention schedule is set for the fast corner, so four crossings print lower bounds: at ff, 1.08 V and 85 C a stored zero crosses between the reads at 250 and 1000 us, where the low supply gives its read device less drive, and the other three hold every cell to the last read at 1910 us. The other latches shift the trip point by 0.25 to 0.97 mV at the crossings (the trip bench's idle case); at the six corners of the configuration that case was not run on the present circuit. The HB error is the worst over the eight codes.
 
 ## Bench times
 
-The whole of `.ci/run` on a clean clone of commit cc1b2e4, with an empty HOME and timed with `/usr/bin/time`, alone on the machine, took 10,486 s of user and 83 s of system time, 176.2 CPU-minutes, and 32 minutes of wall time on 8 cores, against the plan's 200 CPU-minutes. The CPU time of each ngspice run (one thread each) comes from the run itself: `scripts/bench_times.py shim` put a wrapper first on PATH that ran every ngspice under `/usr/bin/time` and logged its user and system time, and `scripts/bench_times.py report` summed them by bench:
+The whole of `.ci/run` on a clean clone of commit d05e47e, with an empty HOME and timed with `/usr/bin/time`, alone on the machine, took 9,791 s of user and 73 s of system time, 164.4 CPU-minutes, and 31 minutes of wall time on 8 cores, against the plan's 200 CPU-minutes. The CPU time of each ngspice run (one thread each) comes from the run itself: `scripts/bench_times.py shim` put a wrapper first on PATH that ran every ngspice under `/usr/bin/time` and logged its user and system time, and `scripts/bench_times.py report` summed them by bench:
 
 | bench | what it runs | runs in CI | CPU in CI (min) |
 |---|---|---|---|
-| pattern | whole macro with 16 extracted columns, 64 accesses, at six corners | 6 | 44.4 |
-| retention | one extracted column, 16 writes and five rounds of 16 reads, clock stopped in the holds, gear | 18 | 31.9 |
-| column | one extracted column, 32 row drivers, 64 accesses | 20 | 25.3 |
-| model | block runs on the column and the two-cell long-hold reference, five ngspice runs a corner | 30 | 17.4 |
-| trip | the latch in the extracted column and 15 latches on stand-in bitlines, three bisections, gear | 6 | 13.8 |
-| offset | one extracted latch, bisection of up to 12 steps | 200 | 11.7 |
-| standby | the array run and the routed controller's run at typ | 2 | 6.0 |
-| window | one extracted column with neighbour cells on the written rows | 6 | 4.2 |
-| column (drawn), `signoff/column.toml` | reduced netlist of the column at typ, slow and fast | 3 | 3.4 |
+| pattern | whole macro with 16 extracted columns, 64 accesses, at six corners | 6 | 38.2 |
+| retention | one extracted column, 16 writes and five rounds of 16 reads, clock stopped in the holds, gear | 18 | 31.2 |
+| column | one extracted column, 32 row drivers, 64 accesses | 20 | 21.0 |
+| model | block runs on the column and the two-cell long-hold reference, five ngspice runs a corner | 30 | 15.8 |
+| trip | the latch in the extracted column and 15 latches on stand-in bitlines, three bisections, gear | 6 | 12.8 |
+| offset | one extracted latch, bisection of up to 12 steps | 200 | 10.7 |
+| standby | the array run and the routed controller's run at typ | 2 | 5.8 |
+| victim_gap | whole macro with 16 extracted columns, 1 us of hold, six writes and a read, at slow and ss_bcs | 2 | 4.6 |
+| window | one extracted column with neighbour cells on the written rows | 6 | 3.9 |
 | victim | one extracted column, writes of the victims and their neighbours and two reads | 6 | 3.2 |
+| column (drawn), `signoff/column.toml` | reduced netlist of the column at typ, slow and fast | 3 | 3.0 |
 | access | one extracted column, 21 accesses | 1 | 0.5 |
-| other | the ngspice runs of `make test` and of the planted faults, in copies of the project | 34 | 6.5 |
+| other | the ngspice runs of `make test` and of the planted faults, in copies of the project | 34 | 6.2 |
 
-The ngspice runs take 168.4 CPU-minutes of the 176.2. The rest is the drawing, extraction, DRC and LVS of the column, the controller's flow (twice, about 2.7 CPU-minutes each), the Icarus runs and the Python of CI. A 2-core machine would therefore take about 90 minutes of CI's 120. The same run with every bench on gear (commit a44c761) took 214.4 CPU-minutes, and the trapezoidal rule brought it under the budget (doc/failures.rst). Timed runs of the same commit have differed by about 10 %, so a bench time here is good to about that. The PSP model's evaluation is about nine tenths of a macro run (ngspice's `rusage` of the pattern run at slow, not kept), so the time follows the number of devices and Newton iterations. The simulated column has 101 devices against its schematic's 86 (the latch 56 against 41), because its matched devices are drawn as separate fingers, and merging those into `m` widened the mismatch (doc/failures.rst).
+The ngspice runs take 157.0 CPU-minutes of the 164.4. The rest is the drawing, extraction, DRC and LVS of the column, the controller's flow (twice, about 2.7 CPU-minutes each), the Icarus runs and the Python of CI. A 2-core machine would therefore take about 85 minutes of CI's 120. The same run with every bench on gear (commit a44c761) took 214.4 CPU-minutes, and the trapezoidal rule brought it under the budget (doc/failures.rst). Timed runs of the same commit have differed by about 10 %, so a bench time here is good to about that. The PSP model's evaluation is about nine tenths of a macro run (ngspice's `rusage` of the pattern run at slow, not kept), so the time follows the number of devices and Newton iterations. The simulated column has 101 devices against its schematic's 86 (the latch 56 against 41), because its matched devices are drawn as separate fingers, and merging those into `m` widened the mismatch (doc/failures.rst).
 
 ## Directory
 
