@@ -41,7 +41,9 @@ XPPL PL BD VDD VDD sg13_lv_pmos w=2u l=0.13u       ; returns the plate after boo
 XNPL PL BD VSS VSS sg13_lv_nmos w=4u l=0.13u       ; lands the plate before the first kick, so the comparator has settled
 XCDA X VNEG cap_cmim w=9.6u l=9.6u                 ; vneg's share, large so the comparator's gate is a small part
 XCDC X PL cap_cmim w=10.25u l=10.25u               ; the plate's share, above xcda's so the level falls with the supply
-XCDS X VDD cap_cmim w=6.875u l=6.875u              ; the rest of the divider with the comparator's gate
+XCDS VDD X cap_cmim w=6.875u l=6.875u              ; the rest of the divider with the comparator's gate
+* xcds has x on its bottom plate, whose parasitic is one more static part of the divider; turned the other way,
+* with three top plates on x, the operating point failed at -20 c (doc/failures.rst)
 XPDP X BD VDD VDD sg13_lv_pmos w=0.3u l=0.13u      ; divider precharged to vdd outside boost
 XPCP CS X VDD VDD sg13_lv_pmos w=16u l=0.26u       ; comparator, wide so it outruns the ramp near its threshold
 XPCS STOP BDB CS VDD sg13_lv_pmos w=16u l=0.13u    ; comparator on only while boosted, drops little
