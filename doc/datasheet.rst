@@ -103,7 +103,7 @@ A retention test writes the checkerboard to the 16 rows in 64 cycles, holds for 
 Figures
 -------
 
-Every figure comes from a transistor-level ngspice run, except the model's and the test mode's, which come from Icarus runs of the real-number model and the controller, and the controller flow's, which come from OpenROAD's timing of the routed block. In the source column, extracted means that the drawn column and latch were simulated as extracted by Magic and reduced (``make column``), with the row drivers, boost, ladder and line buffers as schematics and the word-line wire estimated. CI means the run of ``.ci/run`` on a clean clone of commit d05e47e (``signoff run signoff/asaki.toml`` and ``signoff run signoff/column.toml``). The six corners are typ, slow, fast, sf, fs and ss_bcs, which is slow (ss, 1.08 V, -40 C) with bcs resistors, capacitors and HBTs. The limit is that of the locked specification row where one applies, and a project row's where it says so. The CI run integrates with the trapezoidal rule, except in the retention and trip benches and the model bench's long-hold reference, which set gear. Of the runs outside CI, ``make vneg``, the victim bench at 27 C and the recovery bench ran on the present circuit, the first two with the trapezoidal rule and the recovery bench with gear, which it sets. The others ran with gear on the circuit before the second kick's divider was precharged to VDD (commit ad17360 and earlier), each says so where it is given, and gear put the figures of the benches that write the array up to 20 mV away from the trapezoidal rule's (the victim zero's margin at ss_bcs, 248 against 228 mV; doc/failures.rst).
+Every figure comes from a transistor-level ngspice run, except the model's and the test mode's, which come from Icarus runs of the real-number model and the controller, and the controller flow's, which come from OpenROAD's timing of the routed block. In the source column, extracted means that the drawn column and latch were simulated as extracted by Magic and reduced (``make column``), with the row drivers, boost, ladder and line buffers as schematics and the word-line wire estimated. CI means the run of ``.ci/run`` on a clean clone of commit ba0152a (``signoff run signoff/asaki.toml`` and ``signoff run signoff/column.toml``). The six corners are typ, slow, fast, sf, fs and ss_bcs, which is slow (ss, 1.08 V, -40 C) with bcs resistors, capacitors and HBTs. The limit is that of the locked specification row where one applies, and a project row's where it says so. The CI run integrates with the trapezoidal rule, except in the retention and trip benches and the model bench's long-hold reference, which set gear. Of the runs outside CI, ``make vneg``, the victim bench's supply and temperature sweeps and the recovery bench ran on the present circuit, the first two with the trapezoidal rule and the recovery bench with gear, which it sets. The others ran with gear on the circuit before the second kick's divider was precharged to VDD (commit ad17360 and earlier), each says so where it is given, and gear put the figures of the benches that write the array up to 20 mV away from the trapezoidal rule's (the victim zero's margin at ss_bcs, 248 against 228 mV; doc/failures.rst).
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +141,7 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - CI, window bench
    * - retention
      - at least 5 us
-     - 1657 us, set by the stored zero in row 3 (reads at 1540 and 1910 us), no wrong read
+     - 1658 us, set by the stored zero in row 4 (reads at 1540 and 1910 us), no wrong read
      - fast
      - extracted
      - CI, retention bench
@@ -231,7 +231,7 @@ Every figure comes from a transistor-level ngspice run, except the model's and t
      - ``make vneg``, outside CI, folders not kept
    * - model retention against the transistors'
      - within 25 %
-     - 0.15 % at fast, 1.08 at sf, 1.30 at typ, 1.34 at fs, 1.23 at slow, 1.10 at ss_bcs
+     - 0.16 % at fast, 1.08 at sf, 1.44 at typ, 1.36 at fs, 1.24 at slow, 1.02 at ss_bcs
      - all six
      - model and extracted
      - CI, model bench
@@ -302,40 +302,40 @@ Retention ends when the read margin of the weakest cell, its RBL at SAE measured
      - set by
    * - fast
      - 1639.3
-     - 1636.8
-     - 0.15
+     - 1636.6
+     - 0.16
      - stored zero, row 5
    * - sf
      - 4124.0
-     - 4169.2
+     - 4169.0
      - 1.08
      - stored zero, row 5
    * - typ
-     - 8828.6
-     - 8715.1
-     - 1.30
+     - 8828.5
+     - 8703.1
+     - 1.44
      - stored one, row 8
    * - fs
      - 57273
-     - 56515
-     - 1.34
+     - 56507
+     - 1.36
      - stored one, row 8
    * - slow
      - 131179
-     - 129583
-     - 1.23
+     - 129569
+     - 1.24
      - stored one, row 8
    * - ss_bcs
      - 122277
-     - 120951
-     - 1.10
+     - 121047
+     - 1.02
      - stored one, row 8
 
-Every transistor crossing was bracketed within a hold ratio of 1.095. The retention bench's figure at fast (1657 us, stored zero in row 3) comes from 16 cells and reads 1.24 apart, and the long-hold figure (1636.8 us) from two cells and reads 1.095 apart. The transistor runs of both integrate with gear, and the model's block runs with the trapezoidal rule.
+Every transistor crossing was bracketed within a hold ratio of 1.095. The retention bench's figure at fast (1658 us, stored zero in row 4) comes from 16 cells and reads 1.24 apart, and the long-hold figure (1636.6 us) from two cells and reads 1.095 apart. The transistor runs of both integrate with gear, and the model's block runs with the trapezoidal rule.
 
 .. figure:: margin_hold.png
 
-   Read margin of the stored zero in row 5 and the stored one in row 8 against hold time at fast, sf, typ, fs and slow, from the real-number model (model, not transistors) with the parameters that the model bench's block runs gave at each corner in the CI run of commit d05e47e, the run of the table above. The dashed level is the 60 mV end margin. Generated by ``scripts/plot_margin.py``.
+   Read margin of the stored zero in row 5 and the stored one in row 8 against hold time at fast, sf, typ, fs and slow, from the real-number model (model, not transistors) with the parameters that the model bench's block runs gave at each corner in the CI run of commit ba0152a, the run of the table above. The dashed level is the 60 mV end margin. Generated by ``scripts/plot_margin.py``.
 
 Refresh
 -------

@@ -24,7 +24,7 @@ asaki-hold is a 256-bit gain-cell eDRAM macro for the IHP SG13G2 process, built 
 
 ## Results
 
-The figures of the macro, each with its limit, corner, source (model, schematic or extracted) and the run that made it, are in the datasheet (`doc/datasheet.rst`), with plots of the read margin against hold time and of the HB code sweep. Every bench of `signoff/asaki.toml` simulates the drawn column and its latch as extracted by signoff's Magic run (wire capacitance, layout of `make column`) and reduced (see Drawn column), and the other blocks as schematics, with the word-line wire estimated in the array. Both configurations integrate with the trapezoidal rule, except the retention and trip benches and the long-hold reference built from the retention deck, which set gear. Of the design runs outside CI that this README and the datasheet name, `make vneg`, the victim bench at 27 C and the recovery bench ran on the present circuit, the first two with the trapezoidal rule and the recovery bench with gear, which it sets. The others (the crossings, the victim bench's supply and temperature sweeps, standby at five corners, the HB code sweep) ran with gear on the circuit before the second kick's divider was precharged to VDD (commit ad17360 and earlier) and were not rerun; gear had moved the CI figures of the benches that write the array by up to 20 mV (the victim zero's margin at ss_bcs, where gear had been high; doc/failures.rst). The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Items still open are listed in `signoff/pending` with their reasons, and CI prints that list.
+The figures of the macro, each with its limit, corner, source (model, schematic or extracted) and the run that made it, are in the datasheet (`doc/datasheet.rst`), with plots of the read margin against hold time and of the HB code sweep. Every bench of `signoff/asaki.toml` simulates the drawn column and its latch as extracted by signoff's Magic run (wire capacitance, layout of `make column`) and reduced (see Drawn column), and the other blocks as schematics, with the word-line wire estimated in the array. Both configurations integrate with the trapezoidal rule, except the retention and trip benches and the long-hold reference built from the retention deck, which set gear. Of the design runs outside CI that this README and the datasheet name, `make vneg`, the victim bench's supply and temperature sweeps and the recovery bench ran on the present circuit, the first two with the trapezoidal rule and the recovery bench with gear, which it sets. The others (the crossings, standby at five corners, the HB code sweep, and those that name an earlier circuit) ran with gear on the circuit before the second kick's divider was precharged to VDD (commit ad17360 and earlier) and were not rerun; gear had moved the CI figures of the benches that write the array by up to 20 mV (the victim zero's margin at ss_bcs, where gear had been high; doc/failures.rst). The CI log holds the full table at every corner (`build/signoff/asaki/spec/table.md` after `signoff run`). Items still open are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Set-up
 
@@ -221,7 +221,7 @@ The model treats a neighbour that holds the other datum as held still, uses the 
 | slow | 5.92 | -6.69 | 12.27 |
 | ss_bcs | 5.33 | 0.60 | 12.28 |
 
-The model's retention and its agreement with the transistors at each corner are in the datasheet. Every transistor reference bracketed its crossing within a hold ratio of 1.095, the model and the transistors agree on the cell and datum that end retention at every corner, and the bench refuses a reference that is only a bound. The read delay runs from the start of the read cycle to the latch's decision. The model's trip point comes from its own bisection with the other latches idle, integrated with the trapezoidal rule, within 0.7 mV of the trip table. Its ngspice runs took 2.6 to 2.7 CPU-minutes a corner in the CI run.
+The model's retention and its agreement with the transistors at each corner are in the datasheet. Every transistor reference bracketed its crossing within a hold ratio of 1.095, the model and the transistors agree on the cell and datum that end retention at every corner, and the bench refuses a reference that is only a bound. The read delay runs from the start of the read cycle to the latch's decision. The model's trip point comes from its own bisection with the other latches idle, integrated with the trapezoidal rule, within 0.7 mV of the trip table. Its ngspice runs took 2.5 to 2.6 CPU-minutes a corner in the CI run.
 
 ### Stress-hold recovery
 
@@ -272,25 +272,25 @@ These crossing runs integrated with gear on the earlier circuit; the CI run on t
 
 ## Bench times
 
-The whole of `.ci/run` on a clean clone of commit d05e47e, with an empty HOME and timed with `/usr/bin/time`, alone on the machine, took 9,791 s of user and 73 s of system time, 164.4 CPU-minutes, and 31 minutes of wall time on 8 cores, against the plan's 200 CPU-minutes. The CPU time of each ngspice run (one thread each) comes from the run itself: `scripts/bench_times.py shim` put a wrapper first on PATH that ran every ngspice under `/usr/bin/time` and logged its user and system time, and `scripts/bench_times.py report` summed them by bench:
+The whole of `.ci/run` on a clean clone of commit ba0152a, with an empty HOME and timed with `/usr/bin/time`, alone on the machine, took 9,341 s of user and 68 s of system time, 156.8 CPU-minutes, and 29 minutes of wall time on 8 cores, against the plan's 200 CPU-minutes. The CPU time of each ngspice run (one thread each) comes from the run itself: `scripts/bench_times.py shim` put a wrapper first on PATH that ran every ngspice under `/usr/bin/time` and logged its user and system time, and `scripts/bench_times.py report` summed them by bench:
 
 | bench | what it runs | runs in CI | CPU in CI (min) |
 |---|---|---|---|
-| pattern | whole macro with 16 extracted columns, 64 accesses, at six corners | 6 | 38.2 |
-| retention | one extracted column, 16 writes and five rounds of 16 reads, clock stopped in the holds, gear | 18 | 31.2 |
-| column | one extracted column, 32 row drivers, 64 accesses | 20 | 21.0 |
-| model | block runs on the column and the two-cell long-hold reference, five ngspice runs a corner | 30 | 15.8 |
-| trip | the latch in the extracted column and 15 latches on stand-in bitlines, three bisections, gear | 6 | 12.8 |
-| offset | one extracted latch, bisection of up to 12 steps | 200 | 10.7 |
-| standby | the array run and the routed controller's run at typ | 2 | 5.8 |
-| victim_gap | whole macro with 16 extracted columns, 1 us of hold, six writes and a read, at slow and ss_bcs | 2 | 4.6 |
-| window | one extracted column with neighbour cells on the written rows | 6 | 3.9 |
-| victim | one extracted column, writes of the victims and their neighbours and two reads | 6 | 3.2 |
+| pattern | whole macro with 16 extracted columns, 64 accesses, at six corners | 6 | 35.5 |
+| retention | one extracted column, 16 writes and five rounds of 16 reads, clock stopped in the holds, gear | 18 | 30.3 |
+| column | one extracted column, 32 row drivers, 64 accesses | 20 | 20.1 |
+| model | block runs on the column and the two-cell long-hold reference, five ngspice runs a corner | 30 | 15.2 |
+| trip | the latch in the extracted column and 15 latches on stand-in bitlines, three bisections, gear | 6 | 12.5 |
+| offset | one extracted latch, bisection of up to 12 steps | 200 | 10.2 |
+| standby | the array run and the routed controller's run at typ | 2 | 5.4 |
+| victim_gap | whole macro with 16 extracted columns, 1 us of hold, six writes and a read, at slow and ss_bcs | 2 | 4.3 |
+| window | one extracted column with neighbour cells on the written rows | 6 | 3.6 |
+| victim | one extracted column, writes of the victims and their neighbours and two reads | 6 | 3.0 |
 | column (drawn), `signoff/column.toml` | reduced netlist of the column at typ, slow and fast | 3 | 3.0 |
-| access | one extracted column, 21 accesses | 1 | 0.5 |
-| other | the ngspice runs of `make test` and of the planted faults, in copies of the project | 34 | 6.2 |
+| access | one extracted column, 21 accesses | 1 | 0.4 |
+| other | the ngspice runs of `make test` and of the planted faults, in copies of the project | 34 | 6.0 |
 
-The ngspice runs take 157.0 CPU-minutes of the 164.4. The rest is the drawing, extraction, DRC and LVS of the column, the controller's flow (twice, about 2.7 CPU-minutes each), the Icarus runs and the Python of CI. A 2-core machine would therefore take about 85 minutes of CI's 120. The same run with every bench on gear (commit a44c761) took 214.4 CPU-minutes, and the trapezoidal rule brought it under the budget (doc/failures.rst). Timed runs of the same commit have differed by about 10 %, so a bench time here is good to about that. The PSP model's evaluation is about nine tenths of a macro run (ngspice's `rusage` of the pattern run at slow, not kept), so the time follows the number of devices and Newton iterations. The simulated column has 101 devices against its schematic's 86 (the latch 56 against 41), because its matched devices are drawn as separate fingers, and merging those into `m` widened the mismatch (doc/failures.rst).
+The ngspice runs take 149.6 CPU-minutes of the 156.8. The rest is the drawing, extraction, DRC and LVS of the column, the controller's flow (twice, about 2.7 CPU-minutes each), the Icarus runs and the Python of CI. A 2-core machine would therefore take about 80 minutes of CI's 120. The same run with every bench on gear (commit a44c761) took 214.4 CPU-minutes, and the trapezoidal rule brought it under the budget (doc/failures.rst). Timed runs of the same commit have differed by about 10 %, so a bench time here is good to about that. The PSP model's evaluation is about nine tenths of a macro run (ngspice's `rusage` of the pattern run at slow, not kept), so the time follows the number of devices and Newton iterations. The simulated column has 101 devices against its schematic's 86 (the latch 56 against 41), because its matched devices are drawn as separate fingers, and merging those into `m` widened the mismatch (doc/failures.rst).
 
 ## Directory
 
