@@ -254,7 +254,7 @@ Recovery bench without the second kick's divider
 
 Second kick lost after HOLD reconnects the bitlines
    The second kick's divider was precharged from the ladder's 0.6 VDD tap, a node of the same string as HB. When HOLD closed after a write of 0x0000, the sixteen grounded bitlines pulled HB from about 1.0 to 0.62 V and the tap from 0.652 to 0.509 V at slow, and both took about a microsecond to return. Each millivolt lost on the tap lowered the comparator's level by about 2.5 mV, so a write in that time stopped at the first kick's VDD-VNEG. The victim bench missed it: its column slice loads HB with one bitline and writes back to back, so HOLD never closes before the victim's write. The victim_gap bench (whole macro, the victim written 100 ns after a write of 0x0000) read all 16 bits of the zero as a one at slow and ss_bcs, with VDD-VNEG 1.299 and 1.285 V in the victim's write.
-   The divider is now precharged to VDD and a third MIM, whose plate falls from VDD to ground at the start of boost, takes it down by a share of VDD, so that only the supply and MIM ratios set the level. Attempts, each with ``signoff sim`` of the vneg bench at the six corners at 1.08 and 1.32 V (scratch, not kept; the old circuit gave 1.447 and 1.577 V at slow): equal plate and VNEG shares gave 1.566 and 1.764 V at slow, because the comparator's gate makes the divider's shares smaller than their MIM ratio; a plate share raised to match the old 0.6 VDD gave 1.511 and 1.727 V, because the plate, driven one inverter after the precharge, landed after the first kick and the ramp ran on before the comparator had settled, and its swing, coupled into VNEG through the divider, deepened the first kick by about 60 mV at slow and 1.32 V; the plate on the first kick's own driver landed with the kick and gave 1.630 V at slow and 1.32 V. The kept version drives the plate from a 4 um inverter, with the first buffer's nMOS and the second's pMOS doubled so it lands before the kick, shrinks the kick MIM from 9 to 6.6 um for the plate's share, doubles the divider's MIM so the comparator's gate is 4 % of it and the level moves less with the MIM corner (ss_bcs 27 mV deeper than slow at 1.08 V, against 39 mV at the smaller size), and slows the ramp enable's second stage to l = 0.7 um, which gives the comparator time to stop the ramp at 1.32 V and -40 C (1.598 V at slow without it). The victim bench at slow then gave 186 mV of zero margin against 249 mV before, with VDD-VNEG 1.439 against 1.452 V in the same bench, and a plate share 0.004 lower brought it to 239 mV. With the comparator's gate at VDD outside boost, the node between the comparator and its switch sat between two off devices, and the victim bench's operating point failed at slow and at ss_bcs at -20 C, as it had before the switch was moved (above); a 0.3 um pMOS on BD now holds that node at VDD outside boost. The operating point at -20 C still failed after it at slow and ss_bcs, where the old circuit converges, while -40, -30, -10, 0, 10 and 27 C converged at slow, ss_bcs, fs and typ (``signoff sim`` of the victim bench, not kept). Scratch runs of the failing deck converged when either of the divider's two new MIMs was replaced by a plain capacitor of its value, or left out, and failed with the MIMs resized or the static one moved to ground, so the fault lay in how the operating point's gmin and source stepping meet the MIM model's series resistor and inner node, which sat on the top plate of all three MIMs on the divider's node. The static MIM now has the divider's node on its bottom plate, where its parasitic is one more static part of the divider, and the victim bench converges at slow, ss_bcs, fs and typ at -40, -30, -20, -10, 0, 10 and 27 C and at typ, fast and sf at 50 and 85 C, with every read right and the margins of the other temperatures unchanged (``make vneg`` gives the same figures to the last digit). ``make vneg`` on the kept circuit gives at most 1.585 V nominal and 1.599 V in mismatch (ss_bcs, 1.32 V, -40 C), against 1.581 and 1.580 V before, and victim_gap reads every bit right at slow and ss_bcs.
+   The divider is now precharged to VDD and a third MIM, whose plate falls from VDD to ground at the start of boost, takes it down by a share of VDD, so that only the supply and MIM ratios set the level. Attempts, each with ``signoff sim`` of the vneg bench at the six corners at 1.08 and 1.32 V (scratch, not kept; the old circuit gave 1.447 and 1.577 V at slow): equal plate and VNEG shares gave 1.566 and 1.764 V at slow, because the comparator's gate makes the divider's shares smaller than their MIM ratio; a plate share raised to match the old 0.6 VDD gave 1.511 and 1.727 V, because the plate, driven one inverter after the precharge, landed after the first kick and the ramp ran on before the comparator had settled, and its swing, coupled into VNEG through the divider, deepened the first kick by about 60 mV at slow and 1.32 V; the plate on the first kick's own driver landed with the kick and gave 1.630 V at slow and 1.32 V. The kept version drives the plate from a 4 um inverter, with the first buffer's nMOS and the second's pMOS doubled so it lands before the kick, shrinks the kick MIM from 9 to 6.6 um for the plate's share, doubles the divider's MIM so the comparator's gate is 4 % of it and the level moves less with the MIM corner (ss_bcs 27 mV deeper than slow at 1.08 V, against 39 mV at the smaller size), and slows the ramp enable's second stage to l = 0.7 um, which gives the comparator time to stop the ramp at 1.32 V and -40 C (1.598 V at slow without it). The victim bench at slow then gave 186 mV of zero margin against 249 mV before, with VDD-VNEG 1.439 against 1.452 V in the same bench, and a plate share 0.004 lower brought it to 239 mV. With the comparator's gate at VDD outside boost, the node between the comparator and its switch sat between two off devices, and the victim bench's operating point failed at slow and at ss_bcs at -20 C, as it had before the switch was moved (above); a 0.3 um pMOS on BD now holds that node at VDD outside boost. With it the victim bench's zero margin at slow rose from 239 to 291 mV and at 27 C from 154 to 183 mV, with VDD-VNEG within 2 mV of the run without it; where the gain comes from was not traced. The operating point at -20 C still failed after it at slow and ss_bcs, where the old circuit converges, while -40, -30, -10, 0, 10 and 27 C converged at slow, ss_bcs, fs and typ (``signoff sim`` of the victim bench, not kept). Scratch runs of the failing deck converged when either of the divider's two new MIMs was replaced by a plain capacitor of its value, or left out, and failed with the MIMs resized or the static one moved to ground, so the fault lay in how the operating point's gmin and source stepping meet the MIM model's series resistor and inner node, which sat on the top plate of all three MIMs on the divider's node. The static MIM now has the divider's node on its bottom plate, where its parasitic is one more static part of the divider, and the victim bench converges at slow, ss_bcs, fs and typ at -40, -30, -20, -10, 0, 10 and 27 C and at typ, fast and sf at 50 and 85 C, with every read right and the margins of the other temperatures unchanged (``make vneg`` gives the same figures to the last digit). ``make vneg`` on the kept circuit gives at most 1.585 V nominal and 1.599 V in mismatch (ss_bcs, 1.32 V, -40 C), against 1.581 and 1.580 V before, and victim_gap reads every bit right at slow and ss_bcs.
    The hold-bias recovery bench no longer carries the idle boost, which no longer loads the ladder. Run with the configuration's trapezoidal rule it gave recovery to 5 mV up to 1.6 us later than gear (2.05 against 0.45 us at ff, -40 C) and HB up to 2.5 mV from its tap after 4 us, so it integrates with gear, as its earlier runs had.
 
 CI over its CPU budget with the second kick
