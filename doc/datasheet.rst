@@ -8,7 +8,7 @@ Operation
 
 Every access takes four cycles of the 5 ns clock, counted from the rising edge that samples the request.
 
-A write stores one row. HOLD opens at the first rising edge, and the write drivers put the data on the 16 WBLs half a cycle later. The selected write word line (WWL) falls to ground in cycle 1 and to the negative rail VNEG in cycle 2, when the boost kicks that rail below ground, so that the pMOS write device passes a strong zero. At low supply and cold a second kick takes VNEG further, until VDD-VNEG reaches a level that follows the pMOS threshold, about 1.45 V at slow. At typical, hot or high supply the first kick already lies beyond that level, and the second adds nothing. The word line returns to VDD at the start of cycle 3, and half a cycle later the drivers release the bitlines and HOLD reconnects them to HB.
+A write stores one row. HOLD opens at the first rising edge, and the write drivers put the data on the 16 WBLs half a cycle later. The selected write word line (WWL) falls to ground in cycle 1 and to the negative rail VNEG in cycle 2, when the boost kicks that rail below ground, so that the pMOS write device passes a strong zero. At low supply and cold a second kick takes VNEG further, until VDD-VNEG reaches a level that follows the pMOS threshold, about 1.46 V at slow (window bench in CI, extracted column). At typical, hot or high supply the first kick already lies beyond that level, and the second adds nothing. The word line returns to VDD at the start of cycle 3, and half a cycle later the drivers release the bitlines and HOLD reconnects them to HB.
 
 A read predischarges every read bitline (RBL) to ground, releases it, and raises the selected read word line (RWL) one cycle later. A cell that holds a zero turns MR on and charges RBL, and a cell that holds a one leaves RBL near ground. Each latch samples VREF onto a local capacitor that matches its RBL while SAE is low. One cycle after RWL rises, SAE fires the 16 latches, and DOUT is registered from the latch outputs at the start of cycle 3.
 

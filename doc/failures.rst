@@ -257,6 +257,9 @@ Second kick lost after HOLD reconnects the bitlines
    The divider is now precharged to VDD and a third MIM, whose plate falls from VDD to ground at the start of boost, takes it down by a share of VDD, so that only the supply and MIM ratios set the level. Attempts, each with ``signoff sim`` of the vneg bench at the six corners at 1.08 and 1.32 V (scratch, not kept; the old circuit gave 1.447 and 1.577 V at slow): equal plate and VNEG shares gave 1.566 and 1.764 V at slow, because the comparator's gate makes the divider's shares smaller than their MIM ratio; a plate share raised to match the old 0.6 VDD gave 1.511 and 1.727 V, because the plate, driven one inverter after the precharge, landed after the first kick and the ramp ran on before the comparator had settled, and its swing, coupled into VNEG through the divider, deepened the first kick by about 60 mV at slow and 1.32 V; the plate on the first kick's own driver landed with the kick and gave 1.630 V at slow and 1.32 V. The kept version drives the plate from a 4 um inverter, with the first buffer's nMOS and the second's pMOS doubled so it lands before the kick, shrinks the kick MIM from 9 to 6.6 um for the plate's share, doubles the divider's MIM so the comparator's gate is 4 % of it and the level moves less with the MIM corner (ss_bcs 27 mV deeper than slow at 1.08 V, against 39 mV at the smaller size), and slows the ramp enable's second stage to l = 0.7 um, which gives the comparator time to stop the ramp at 1.32 V and -40 C (1.598 V at slow without it). The victim bench at slow then gave 186 mV of zero margin against 249 mV before, with VDD-VNEG 1.439 against 1.452 V in the same bench, and a plate share 0.004 lower brought it to 239 mV. With the comparator's gate at VDD outside boost, the node between the comparator and its switch sat between two off devices, and the victim bench's operating point failed at slow and at ss_bcs at -20 C, as it had before the switch was moved (above); a 0.3 um pMOS on BD now holds that node at VDD outside boost. With it the victim bench's zero margin at slow rose from 239 to 291 mV and at 27 C from 154 to 183 mV, with VDD-VNEG within 2 mV of the run without it; where the gain comes from was not traced. The operating point at -20 C still failed after it at slow and ss_bcs, where the old circuit converges, while -40, -30, -10, 0, 10 and 27 C converged at slow, ss_bcs, fs and typ (``signoff sim`` of the victim bench, not kept). Scratch runs of the failing deck converged when either of the divider's two new MIMs was replaced by a plain capacitor of its value, or left out, and failed with the MIMs resized or the static one moved to ground, so the fault lay in how the operating point's gmin and source stepping meet the MIM model's series resistor and inner node, which sat on the top plate of all three MIMs on the divider's node. The static MIM now has the divider's node on its bottom plate, where its parasitic is one more static part of the divider, and the victim bench converges at slow, ss_bcs, fs and typ at -40, -30, -20, -10, 0, 10 and 27 C and at typ, fast and sf at 50 and 85 C, with every read right and the margins of the other temperatures unchanged (``make vneg`` gives the same figures to the last digit). ``make vneg`` on the kept circuit gives at most 1.585 V nominal and 1.599 V in mismatch (ss_bcs, 1.32 V, -40 C), against 1.581 and 1.580 V before, and victim_gap reads every bit right at slow and ss_bcs.
    The hold-bias recovery bench no longer carries the idle boost, which no longer loads the ladder. Run with the configuration's trapezoidal rule it gave recovery to 5 mV up to 1.6 us later than gear (2.05 against 0.45 us at ff, -40 C) and HB up to 2.5 mV from its tap after 4 us, so it integrates with gear, as its earlier runs had.
 
+Idle gap of the victim_gap top counted twice
+   The first cut of ``benches/victim_gap_top.sv`` started its 100 ns gap on any edge where the access index was 2 and GO was high, which is true on every cycle of that access, so the gap came before the third write and again after it, and the first run of the deck ended before its read (errors = 528, every read missing). An Icarus run of the top showed it, and the committed test of the top now checks every access's start time. The gap now starts once, on the edge after the index reaches 3, and a planted copy without the gap fails that test.
+
 CI over its CPU budget with the second kick
    With the second kick, the ss_bcs corner and the victim bench, the whole of ``.ci/run`` on a clean clone of commit a44c761, alone on the machine, took 214.4 CPU-minutes against 200. The second kick added 7 % of Newton iterations to the column bench at typ (one sample, against the same run with the first kick's boost alone, scratch runs not kept). The benches integrated with gear. The trapezoidal rule meets the same truncation tolerance with fewer steps, and scratch runs of the CI decks with it, not kept, read every bit right and gave, against gear: pattern at slow 409 against 583 CPU-s (VDD-VNEG 1.427 against 1.434 V), at ss_bcs 405 against 588 s; retention at fast 1679.4 us both, 86 against 126 s; window at slow 0.7784 against 0.7787 V, 40 against 56 s; victim at slow zero margin 248.8 against 254.7 mV and one 132.0 against 131.0 mV, 32 against 44 s; trip at slow -7.159 against -7.162 mV and one offset sample at slow 2.151 against 2.124 mV, at the same cost. Every configuration now integrates with the trapezoidal rule.
    With the trapezoidal rule, retention mismatch sample 15 at fast stopped with a time step too small at 1240.35 us, 350 ns into the read round that follows a hold on 10 us steps (CI run of 4c857c3, 162 CPU-minutes in all). The trapezoidal rule does not damp the stiff parts of the circuit that the long steps leave behind, and gear does, so the retention bench integrates with gear (``option method=gear`` in its control section). The long-hold reference of the model bench and of ``make hbsweep`` is built from the retention deck, so it integrates with gear too.

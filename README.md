@@ -183,7 +183,7 @@ The input pair kicks both inputs up by about 0.45 V while it integrates, and RBL
 
 The trip point is RBL minus VREF at the victim's decision boundary with the other 15 latches reading ones, zeros and alternating. The trip bench bisects the latch of the extracted column as every macro bench simulates it, with its RBL preset through a kit switch that reaches the column's inner net by its flattened name, within a bracket of 15 mV and seven halvings. The other 15 latches sit on stand-in bitlines, because on extracted columns they moved the trip point by 0.0002 mV at typ (one scratch run, not kept) for 75 % more CPU. The values are kept in `benches/trip_table.inc`, and CI checks them in the project row `trip`. `make trip` adds a run with the other latches idle and prints the shift that they cause. The offset bench bisects RBL against the sampled reference on a floating RBL of the column's capacitance, preset through a kit switch and released before SAE. A trial still between the rails 2.5 ns after SAE lies inside the latch's metastable window (about 0.1 mV at slow), and both bisections end on it. The drawn latch decides more slowly than its schematic, because of the wire on its inner nodes (open item `latch_decision`). The trip points, the offset sigma over 40 samples (taken over n - 1, as signoff takes it) and the decision of the slowest sample at each corner are in the datasheet.
 
-VREF is one value, 0.15 V, at every supply from 1.08 to 1.32 V, set low because a stored one leaves RBL within about 20 mV of ground at SAE at every corner and supply, while the weakest zero, one written over a one whose two neighbouring rows are then written to one (the victim bench), lifts RBL far higher once the second kick has written it. A one therefore keeps 128 to 145 mV of margin wherever it is read, and the victim zero keeps more than that at every corner and supply run. The victim bench at the six corners and at 1.14, 1.2, 1.26 and 1.32 V (`signoff sim signoff/asaki.toml victim --at vdd=...`, outside CI with the trapezoidal rule on the present circuit, run folders not kept; the datasheet gives the CI run's figures at 1.08 V) read every victim right, with the zero's margin at least 326 mV at 1.14 V, 461 mV at 1.2 V, 568 mV at 1.26 V and 648 mV at 1.32 V, and the one's at least 129 mV. At 1.08 V the second kick weakens as the pMOS threshold falls with temperature, and the zero's margin falls from 291 mV at -40 C to 183 mV at 27 C at ss, and from 300 mV at -30 C to 191 mV at 27 C at ss with bcs passives (the same bench with `--at temp=...` at -40, -30, -20, -10, 0, 10 and 27 C, outside CI, not kept). In 20 mismatch samples at 27 C it is at least 111 mV at ss and 117 mV at ss with bcs passives, with every read right. VREF does not move RBL, so a margin moves one for one with it.
+VREF is one value, 0.15 V, at every supply from 1.08 to 1.32 V, set low because a stored one leaves RBL within about 20 mV of ground at SAE at every corner and supply, while the weakest zero, one written over a one whose two neighbouring rows are then written to one (the victim bench), lifts RBL far higher once the second kick has written it. A one therefore keeps 128 to 145 mV of margin wherever it is read, and the victim zero keeps more than that at every corner and supply run. The victim bench at the six corners and at 1.14, 1.2, 1.26 and 1.32 V (`signoff sim signoff/asaki.toml victim --at vdd=...`, extracted column, outside CI with the trapezoidal rule on the present circuit, run folders not kept; the datasheet gives the CI run's figures at 1.08 V) read every victim right, with the zero's margin at least 326 mV at 1.14 V, 461 mV at 1.2 V, 568 mV at 1.26 V and 648 mV at 1.32 V, and the one's at least 129 mV. At 1.08 V the second kick weakens as the pMOS threshold falls with temperature, and the zero's margin falls from 291 mV at -40 C to 183 mV at 27 C at ss, and from 300 mV at -30 C to 191 mV at 27 C at ss with bcs passives (the same bench with `--at temp=...` at -40, -30, -20, -10, 0, 10 and 27 C, outside CI, not kept). In 20 mismatch samples at 27 C it is at least 111 mV at ss and 117 mV at ss with bcs passives, with every read right. VREF does not move RBL, so a margin moves one for one with it.
 
 ### Write disturb and refresh
 
